@@ -1,0 +1,56 @@
+ac: channel transimpedance and bandwidth at the default boost code
+.include circuits/rx_analog.sp
+.include benches/lib/photodiode.sp
+.include benches/lib/cml_latch.sp
+.include benches/lib/code.sp
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* LIGHT
+xpd in 0 photodiode
+iin 0 in dc 20u ac 1
+
+* CODE, held by the logic
+vcode0 code0 0 {vdd*code_bit0}
+vcode1 code1 0 {vdd*code_bit1}
+vcode2 code2 0 {vdd*code_bit2}
+
+* CHANNEL
+xrx vdd 0 in outp outn det 0 0 code0 code1 code2 rx_analog
+cdet det 0 0.15p                 $ DET pad
+
+* LATCH, clock held in track
+xlatch outp outn vddl 0 clk clkb cml_latch
+rclk clk vddl 50
+rclkb clkb 0 50
+
+.control
+save v(outp) v(outn) v(in) v(xrx.tia_p) v(xrx.tia_n)
+op
+ac dec 100 10meg 20g
+let zt = db(v(outp) - v(outn))
+meas ac zt_dbohm find zt at=100e6
+let target = zt_dbohm - 3
+meas ac bw_hz when zt=target fall=1 from=100e6
+meas ac zt_peak max zt from=100e6 to=20e9
+let bw_ghz = bw_hz / 1e9
+let peaking_db = zt_peak - zt_dbohm
+echo "bw_ghz = $&bw_ghz"
+echo "peaking_db = $&peaking_db"
+
+* poles at IN and at the coupled TIA output
+let zin = db(v(in))
+meas ac zin_low find zin at=100e6
+let zin_target = zin_low - 3
+meas ac f_in when zin=zin_target fall=1 from=100e6
+let ztia = db(v(xrx.tia_p) - v(xrx.tia_n))
+meas ac ztia_low find ztia at=100e6
+let ztia_target = ztia_low - 3
+meas ac f_tia when ztia=ztia_target fall=1 from=100e6
+let pole_in_ghz = f_in / 1e9
+let pole_tia_ghz = f_tia / 1e9
+echo "pole_in_ghz = $&pole_in_ghz"
+echo "pole_tia_ghz = $&pole_tia_ghz"
+.endc
+.end

@@ -1,0 +1,51 @@
+eye: PRBS7 at 2.5 Gb/s and 40 uApp through the channel into the clocked latch
+.include circuits/rx_analog.sp
+.include benches/lib/photodiode.sp
+.include benches/lib/cml_latch.sp
+.include benches/lib/prbs7.sp
+.include benches/lib/code.sp
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* LIGHT, from the 20 uA mean
+xpd in 0 photodiode
+xlight in 0 prbs7_light
+
+* LOGIC, normal mode with the host code
+vtck tck_a 0 0
+vrst rst_a 0 {vdd}
+vtest test_a 0 0
+vcfg0 cfg0_a 0 {vdd*code_bit0}
+vcfg1 cfg1_a 0 {vdd*code_bit1}
+vcfg2 cfg2_a 0 {vdd*code_bit2}
+aadc [tck_a rst_a test_a cfg2_a cfg1_a cfg0_a] [tck rst_n test_en cfg2 cfg1 cfg0] tologic
+.model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
+actl [tck rst_n test_en cfg2 cfg1 cfg0] [swa swb strobe done code2 code1 code0] null rx_ctrl
+.model rx_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rx_ctrl.vvp"]
+adac [swa swb code2 code1 code0] [swa_a swb_a code2_a code1_a code0_a] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* CHANNEL
+xrx vdd 0 in outp outn det swa_a swb_a code0_a code1_a code2_a rx_analog
+cdet det 0 0.15p
+
+* LATCH, 2.5 GHz clock with 30 ps edges through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 100p 30p 30p 170p 400p)
+vclkb clkb_src 0 pulse({vdd} 0 100p 30p 30p 170p 400p)
+rclk clk_src clk 50
+rclkb clkb_src clkb 50
+xlatch outp outn vddl 0 clk clkb cml_latch
+
+.control
+save v(outp) v(outn) v(vdd) i(vdd)
+* The logic's simulation runs once, so the transient takes its own operating point.
+tran 2p 101.6n 0 5p
+let supply = -v(vdd) * i(vdd)
+meas tran power_w avg supply from=0 to=101.6n
+let power_mw = power_w * 1e3
+echo "power_mw = $&power_mw"
+let vdiff = v(outp) - v(outn)
+wrdata eye.txt vdiff
+.endc
+.end

@@ -1,0 +1,62 @@
+selftest: wafer-sort test mode, first step pair at code 0, latch clock held
+.include circuits/rx_analog.sp
+.include benches/lib/photodiode.sp
+.include benches/lib/cml_latch.sp
+.include benches/lib/code.sp
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+
+* PROBE PAD ALONE, NO LIGHT
+xpad in 0 sort_pad
+
+* TESTER, TCK at 50 MHz with 1 ns edges
+vtck tck_a 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
+vrst rst_a 0 pwl(0 0 45n 0 46n {vdd})
+vtest test_a 0 pwl(0 0 100n 0 101n {vdd})
+vcfg0 cfg0_a 0 {vdd*code_bit0}
+vcfg1 cfg1_a 0 {vdd*code_bit1}
+vcfg2 cfg2_a 0 {vdd*code_bit2}
+
+* LOGIC
+aadc [tck_a rst_a test_a cfg2_a cfg1_a cfg0_a] [tck rst_n test_en cfg2 cfg1 cfg0] tologic
+.model tologic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
+actl [tck rst_n test_en cfg2 cfg1 cfg0] [swa swb strobe done code2 code1 code0] null rx_ctrl
+.model rx_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rx_ctrl.vvp"]
+adac [swa swb strobe code2 code1 code0] [swa_a swb_a strobe_a code2_a code1_a code0_a] fromlogic
+.model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* CHANNEL
+xrx vdd 0 in outp outn det swa_a swb_a code0_a code1_a code2_a rx_analog
+cdet det 0 0.15p                 $ DET pad to the tester
+
+* LATCH, clock held in track
+xlatch outp outn vddl 0 clk clkb cml_latch
+rclk clk vddl 50
+rclkb clkb 0 50
+
+.control
+save v(det) v(strobe_a) v(swa_a) v(swb_a) v(outp) v(outn) v(in)
++ @n.xrx.xinj.xmout_a.nsg13_lv_pmos[ids] @n.xrx.xinj.xmout_b.nsg13_lv_pmos[ids]
+* The logic's simulation runs once, so the transient takes its own operating point.
+tran 1n 5.4u 0 2n
+meas tran t_strobe_off when v(strobe_a)=0.6 rise=1
+meas tran t_strobe_on when v(strobe_a)=0.6 rise=2
+meas tran det_off find v(det) at=t_strobe_off
+meas tran det_on find v(det) at=t_strobe_on
+let det_off_mv = det_off * 1e3
+let det_on_mv = det_on * 1e3
+let det_step_mv = (det_on - det_off) * 1e3
+echo "det_off_mv = $&det_off_mv"
+echo "det_on_mv = $&det_on_mv"
+echo "det_step_mv = $&det_step_mv"
+
+* injector tone, peak to peak over the second hold
+let injected = abs(@n.xrx.xinj.xmout_a.nsg13_lv_pmos[ids]) + abs(@n.xrx.xinj.xmout_b.nsg13_lv_pmos[ids])
+let hold_start = t_strobe_off + 100n
+meas tran injected_max max injected from=$&hold_start to=$&t_strobe_on
+meas tran injected_min min injected from=$&hold_start to=$&t_strobe_on
+let injector_app_ua = (injected_max - injected_min) * 1e6
+echo "injector_app_ua = $&injector_app_ua"
+.endc
+.end

@@ -1,0 +1,121 @@
+tia operating point, transimpedance and noise
+vsupply vdd 0 dc {vdd}
+xbias vdd 0 ib_tia ib_eq ib_la ib_ol ib_det ib_inj bias
+
+* UNUSED BIAS OUTPUTS
+xload_eq ib_eq ib_eq 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_la ib_la ib_la 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ol ib_ol ib_ol 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_det ib_det ib_det 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_inj ib_inj ib_inj 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PHOTODIODE AT ITS MEAN CURRENT
+xphoto in 0 photodiode
+iphoto 0 in dc 20u ac 1
+
+xdut vdd 0 in ib_tia outp outn tia
+
+* Differential drain probe, driven only in its own .ac
+iprobe_signal 0 xdut.drain_signal dc 0 ac 0
+iprobe_dummy xdut.drain_dummy 0 dc 0 ac 0
+
+* Stand-in for the equalizer input until the real equalizer is placed here
+cinput_p outp 0 50f
+cinput_n outn 0 50f
+
+.include benches/lib/photodiode.sp
+
+.control
+save all @n.xdut.xmcg_signal.nsg13_lv_nmos[ids] @n.xdut.xmcg_signal.nsg13_lv_nmos[gm] @n.xdut.xmcg_signal.nsg13_lv_nmos[gmb]
+
+op
+let v_in = v(in)
+let v_gate = v(xdut.gate)
+let v_drain = v(xdut.drain_signal)
+let v_drain_dummy = v(xdut.drain_dummy)
+let v_fold = v(xdut.fold_signal)
+let v_cascode_gate = v(xdut.cascode_gate)
+let v_bleed_gate = v(xdut.bleed_gate)
+let v_drain_reference = v(xdut.drain_reference)
+let v_ib = v(ib_tia)
+let v_outcm = v(outp)
+let i_cg = 1e3*@n.xdut.xmcg_signal.nsg13_lv_nmos[ids]
+let gm_cg = 1e3*@n.xdut.xmcg_signal.nsg13_lv_nmos[gm]
+let gmb_cg = 1e3*@n.xdut.xmcg_signal.nsg13_lv_nmos[gmb]
+let i_load = 1e3*@n.xdut.xmcascode_signal.nsg13_lv_nmos[ids]
+let i_bleed = 1e3*abs(@n.xdut.xmbleed_signal.nsg13_lv_pmos[ids])
+let i_supply = -1e3*i(vsupply)
+print v_in v_gate v_fold v_cascode_gate v_drain v_drain_dummy v_bleed_gate v_drain_reference v_ib v_outcm i_cg gm_cg gmb_cg i_bleed i_load i_supply
+
+* SOURCE MARGINS
+let margin_bleed = @n.xdut.xmbleed_signal.nsg13_lv_pmos[vds] - @n.xdut.xmbleed_signal.nsg13_lv_pmos[vdss]
+let margin_bleed_dummy = @n.xdut.xmbleed_dummy.nsg13_lv_pmos[vds] - @n.xdut.xmbleed_dummy.nsg13_lv_pmos[vdss]
+let margin_cg = @n.xdut.xmcg_signal.nsg13_lv_nmos[vds] - @n.xdut.xmcg_signal.nsg13_lv_nmos[vdss]
+let margin_cascode = @n.xdut.xmcascode_signal.nsg13_lv_nmos[vds] - @n.xdut.xmcascode_signal.nsg13_lv_nmos[vdss]
+let margin_gate_source = @n.xdut.xmpsource.nsg13_lv_pmos[vds] - @n.xdut.xmpsource.nsg13_lv_pmos[vdss]
+let margin_tail = @n.xdut.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xmtail.nsg13_lv_nmos[vdss]
+let margin_turn = @n.xdut.xmturn.nsg13_lv_nmos[vds] - @n.xdut.xmturn.nsg13_lv_nmos[vdss]
+let margin_steer = @n.xdut.xmsteer_mirror.nsg13_lv_pmos[vds] - @n.xdut.xmsteer_mirror.nsg13_lv_pmos[vdss]
+let margin_return = @n.xdut.xmreturn_sink.nsg13_lv_nmos[vds] - @n.xdut.xmreturn_sink.nsg13_lv_nmos[vdss]
+let margin_bias_output = @n.xbias.xmo1.nsg13_lv_pmos[vds] - @n.xbias.xmo1.nsg13_lv_pmos[vdss]
+print margin_bleed margin_bleed_dummy margin_cg margin_cascode margin_gate_source margin_tail margin_turn margin_steer margin_return margin_bias_output
+
+* TRANSIMPEDANCE AND POLES
+* The input pole is the node's own G/C taken at 1 GHz, where the drain no longer lifts the cg input resistance.
+ac dec 40 1e5 2e10
+let zt = abs(v(outp) - v(outn))
+let zt_dbohm_curve = db(zt)
+meas ac zt_dbohm find zt_dbohm_curve at=100e6
+let yin = 1/v(in)
+let f_in_curve = real(yin)/imag(yin)*frequency
+let c_in_curve = imag(yin)/(2*3.14159265*frequency)
+let g_in_curve = real(yin)
+meas ac f_in find f_in_curve at=1e9
+meas ac c_in find c_in_curve at=1e9
+meas ac g_in find g_in_curve at=1e9
+meas ac zt_ref find zt at=100e6
+meas ac f_tia find frequency when zt=zt_ref/sqrt(2) cross=last
+meas ac f_low find frequency when zt=zt_ref/sqrt(2) cross=1
+let f_in_pole_ghz = f_in/1e9
+let f_tia_ghz = f_tia/1e9
+let f_low_khz = f_low/1e3
+let c_in_ff = 1e15*c_in
+let g_in_ms = 1e3*g_in
+print zt_dbohm f_in_pole_ghz c_in_ff g_in_ms f_tia_ghz f_low_khz
+
+* DRAIN POLE
+alter iphoto ac=0
+alter iprobe_signal ac=0.5
+alter iprobe_dummy ac=0.5
+ac dec 40 1e6 2e10
+let zd = abs(v(xdut.drain_signal) - v(xdut.drain_dummy))
+meas ac zd_ref find zd at=10e6
+meas ac f_drain find frequency when zd=zd_ref/sqrt(2)
+let f_drain_pole_ghz = f_drain/1e9
+let c_drain_ff = 1e15/(2*3.14159265*zd_ref*f_drain)
+print f_drain_pole_ghz c_drain_ff
+
+* What is left once the equalizer zero cancels the drain pole
+setplot ac1
+let zt_rest = zt*sqrt(1 + (frequency/ac2.f_drain)^2)
+meas ac zt_rest_ref find zt_rest at=100e6
+meas ac f_rest find frequency when zt_rest=zt_rest_ref/sqrt(2) cross=last
+let f_rest_ghz = f_rest/1e9
+print f_rest_ghz
+setplot ac2
+alter iprobe_signal ac=0
+alter iprobe_dummy ac=0
+alter iphoto ac=1
+
+* NOISE
+noise v(outp,outn) iphoto dec 40 1e6 1.9e9
+let in_total_ua = 1e6*inoise_total
+setplot previous
+let density = inoise_spectrum*inoise_spectrum
+let points = length(frequency)
+let steps = frequency[1,points-1] - frequency[0,points-2]
+let areas = steps*(density[1,points-1] + density[0,points-2])/2
+let in_rms_ua_tia = 1e6*sqrt(mean(areas)*length(areas))
+print in_rms_ua_tia
+.endc
+.end

@@ -1,0 +1,31 @@
+.subckt limiter VDD VSS INP INN OUTP OUTN IB FBP FBN
+
+* BIAS
+XMB IB IB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ 4 um fingers, as in every tail
+
+* STAGE 1
+* The loads also carry the offset loop's 0.2 mA, so 507 ohm keeps the drop at 0.228 V.
+XR1P VDD FBP VSS rppd w=2u l=3.64u
+XR1N VDD FBN VSS rppd w=2u l=3.64u
+XM1P FBN INP TAIL1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ small, it loads the NIC
+XM1N FBP INN TAIL1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM1T TAIL1 IB VSS VSS sg13_lv_nmos w=280u l=0.5u ng=70 as=54.4p ad=53.2p ps=315.2u pd=306.6u  $ 0.7 mA, wide for headroom at ss_hot
+
+* STAGE 2
+XR2P VDD OUT2P VSS rppd w=2u l=4.76u  $ 651 ohm, 0.228 V drop
+XR2N VDD OUT2N VSS rppd w=2u l=4.76u
+XM2P OUT2N FBP TAIL2 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ twin of stage 1
+XM2N OUT2P FBN TAIL2 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM2T TAIL2 IB VSS VSS sg13_lv_nmos w=280u l=0.5u ng=70 as=54.4p ad=53.2p ps=315.2u pd=306.6u  $ 0.7 mA, wide for headroom at ss_hot
+
+* STAGE 3
+XR3P VDD OUTP VSS rppd w=2u l=2.82u  $ 400 ohm, 0.32 V swing a side
+XR3N VDD OUTN VSS rppd w=2u l=2.82u
+XM3P OUTN OUT2P TAIL3 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ kept at 20 um so stage 2 stays fast
+XM3N OUTP OUT2N TAIL3 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM3T TAIL3 IB VSS VSS sg13_lv_nmos w=320u l=0.5u ng=80 as=62p ad=60.8p ps=359u pd=350.4u  $ 0.8 mA
+
+* WIRES
+CW2P OUT2P VSS 5f  $ wire 5 fF
+CW2N OUT2N VSS 5f  $ wire 5 fF
+.ends limiter

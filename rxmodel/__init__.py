@@ -1,0 +1,1 @@
+"""Channel model and waveform measurements of the schooner-rx receiver."""

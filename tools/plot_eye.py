@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Plot the PRBS7 eye of an eye-bench waveform, folded at the measured sampling delay."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rxmodel import eye  # noqa: E402
+from rxmodel.prbs import prbs7  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("waveform")
+    parser.add_argument("png")
+    parser.add_argument("--bit-time", type=float, default=400e-12)
+    parser.add_argument("--title", default="PRBS7 eye at the limiter output, tt")
+    args = parser.parse_args()
+
+    time, value = eye.read_waveform(args.waveform)
+    result = eye.measure(time, value, prbs7(254), args.bit_time)
+    bit = args.bit_time
+    start = 8 * bit + result.delay - bit
+    keep = time >= start
+    phase = np.mod(time[keep] - start, 2 * bit)
+    trace = value[keep]
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+    for segment_time, segment_value in zip(np.split(phase, breaks), np.split(trace, breaks)):
+        axes.plot(segment_time * 1e12, segment_value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.5)
+    axes.axvline(bit * 1e12, color="tab:red", linewidth=0.8)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("OUTP - OUTN (mV)")
+    axes.set_title(
+        f"{args.title}: {result.height * 1e3:.0f} mV, {result.jitter * 1e12:.0f} ps pp, {result.errors} errors",
+        fontsize=8,
+    )
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(args.png)
+
+
+if __name__ == "__main__":
+    main()
