@@ -61,6 +61,12 @@ let ib_ua = i(vib) * 1e6
 let limiter_ma = -i(vdda) * 1000
 let latch_ma = -i(vddl) * 1000
 print gm_id ua_per_um vout_cm gm_id_2 gm_id_3 vin_cm out2_cm out3_cm tail1_margin tail2_margin tail3_margin ib_ua limiter_ma latch_ma
+compose margins values 0 0 0
+let margins[0] = tail1_margin
+let margins[1] = tail2_margin
+let margins[2] = tail3_margin
+let margin_min_mv = 1e3 * vecmin(margins)
+echo "margin_min_mv = $&margin_min_mv"
 
 ac dec 40 10meg 40g
 let stage1 = (v(fbp) - v(fbn)) / (v(inp) - v(inn))

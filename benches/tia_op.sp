@@ -59,6 +59,19 @@ let margin_steer = @n.xdut.xmsteer_mirror.nsg13_lv_pmos[vds] - @n.xdut.xmsteer_m
 let margin_return = @n.xdut.xmreturn_sink.nsg13_lv_nmos[vds] - @n.xdut.xmreturn_sink.nsg13_lv_nmos[vdss]
 let margin_bias_output = @n.xbias.xmo1.nsg13_lv_pmos[vds] - @n.xbias.xmo1.nsg13_lv_pmos[vdss]
 print margin_bleed margin_bleed_dummy margin_cg margin_cascode margin_gate_source margin_tail margin_turn margin_steer margin_return margin_bias_output
+compose margins values 0 0 0 0 0 0 0 0 0 0
+let margins[0] = margin_bleed
+let margins[1] = margin_bleed_dummy
+let margins[2] = margin_cg
+let margins[3] = margin_cascode
+let margins[4] = margin_gate_source
+let margins[5] = margin_tail
+let margins[6] = margin_turn
+let margins[7] = margin_steer
+let margins[8] = margin_return
+let margins[9] = margin_bias_output
+let margin_min_mv = 1e3 * vecmin(margins)
+echo "margin_min_mv = $&margin_min_mv"
 
 * TRANSIMPEDANCE AND POLES
 * The input pole is the node's own G/C taken at 1 GHz, where the drain no longer lifts the cg input resistance.

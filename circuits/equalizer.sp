@@ -1,55 +1,64 @@
 .subckt equalizer VDD VSS INP INN OUTP OUTN IB CODE0 CODE1 CODE2
 
 * BIAS
-xmdiode IB IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
+xmdiode IB IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u                 ; 5 uA/um, shared by every tail
 
 * INPUT PAIR
-xm1 OUTN INP sp VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u
+xm1 OUTN INP sp VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u                  ; gm/Id near 11, input under 50 fF
 xm2 OUTP INN sn VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u
-xmtail1 sp IB VSS VSS sg13_lv_nmos w=110u l=0.5u ng=22 as=21.6p ad=21.6p ps=123.7u pd=123.7u
+xmtail1 sp IB VSS VSS sg13_lv_nmos w=110u l=0.5u ng=22 as=21.6p ad=21.6p ps=123.7u pd=123.7u            ; 0.65 mA, 65 mV above Vdsat at ss_hot
 xmtail2 sn IB VSS VSS sg13_lv_nmos w=110u l=0.5u ng=22 as=21.6p ad=21.6p ps=123.7u pd=123.7u
-xrs sp sn VSS rppd w=1u l=5.25u
+xrs sp sn VSS rppd w=1u l=5.25u                                                                         ; 1.44 kOhm, degeneration near 5
 
 * BOOST BANK
-xcb0p sp b0p cap_cmim w=10.05u l=10.05u
+* Each bit is a MIM pair with its switch between the bottom plates, so the tail nodes see only the
+* bottom-plate and switch junctions when a bit is off. The rhigh pull-downs hold the bottom plates
+* at VSS so that an on switch gets the full supply as gate drive.
+xcb0p sp b0p cap_cmim w=10.05u l=10.05u                                                                 ; 76 fF across Rs
 xcb0n sn b0n cap_cmim w=10.05u l=10.05u
 xmsw0 b0p CODE0 b0n VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrb0p b0p VSS VSS rhigh w=0.5u l=30u
 xrb0n b0n VSS VSS rhigh w=0.5u l=30u
-Cb0p b0p VSS 1.5f
-Cb0n b0n VSS 1.5f
+Cb0p b0p VSS 1.5f                                                                                       ; MIM bottom plate
+Cb0n b0n VSS 1.5f                                                                                       ; MIM bottom plate
 
 xcb1p sp b1p cap_cmim w=14.2u l=14.2u
 xcb1n sn b1n cap_cmim w=14.2u l=14.2u
 xmsw1 b1p CODE1 b1n VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrb1p b1p VSS VSS rhigh w=0.5u l=30u
 xrb1n b1n VSS VSS rhigh w=0.5u l=30u
-Cb1p b1p VSS 3f
-Cb1n b1n VSS 3f
+Cb1p b1p VSS 3f                                                                                         ; MIM bottom plate
+Cb1n b1n VSS 3f                                                                                         ; MIM bottom plate
 
 xcb2p sp b2p cap_cmim w=20.1u l=20.1u
 xcb2n sn b2n cap_cmim w=20.1u l=20.1u
-xmsw2 b2p CODE2 b2n VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
+xmsw2 b2p CODE2 b2n VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u           ; Ron zero above 10 GHz
 xrb2p b2p VSS VSS rhigh w=0.5u l=30u
 xrb2n b2n VSS VSS rhigh w=0.5u l=30u
-Cb2p b2p VSS 6.1f
-Cb2n b2n VSS 6.1f
+Cb2p b2p VSS 6.1f                                                                                       ; MIM bottom plate
+Cb2n b2n VSS 6.1f                                                                                       ; MIM bottom plate
 
 * LOADS
-xrdp VDD OUTP VSS rppd w=2u l=1.5u
+* No bleed source. The loads carry all of the pair and NIC current, so they are small and the drop
+* follows the bias current, 0.15 V at ss_cold and 0.24 V at ss_hot. The gain they give away is taken
+* back by the NIC's resistor below.
+xrdp VDD OUTP VSS rppd w=2u l=1.5u                                                                      ; 230 Ohm
 xrdn VDD OUTN VSS rppd w=2u l=1.5u
 
 * NIC
-xmnic1 OUTP OUTN np VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u
+* Rn beside Cc makes the NIC a negative conductance at low frequency as well as a negative
+* capacitance above about 1 GHz. A shorter Rn buys gain at the cost of the output pole, and 380 Ohm
+* is where the channel still keeps 1.8 GHz at ss_hot.
+xmnic1 OUTP OUTN np VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u          ; wide enough to keep its tail clear at ss_hot
 xmnic2 OUTN OUTP nn VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u
-xmntail1 np IB VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 as=12p ad=12p ps=70u pd=70u
+xmntail1 np IB VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 as=12p ad=12p ps=70u pd=70u                      ; 0.35 mA
 xmntail2 nn IB VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 as=12p ad=12p ps=70u pd=70u
-xrnic np nn VSS rppd w=1u l=1.2u
-xcc1 np nn cap_cmim w=10u l=10u
+xrnic np nn VSS rppd w=1u l=1.2u                                                                        ; 380 Ohm, NIC conductance about half the loads
+xcc1 np nn cap_cmim w=10u l=10u                                                                         ; drawn as two halves, plates crossed
 xcc2 nn np cap_cmim w=10u l=10u
-Ccc1 nn VSS 1.5f
-Ccc2 np VSS 1.5f
+Ccc1 nn VSS 1.5f                                                                                        ; MIM bottom plate
+Ccc2 np VSS 1.5f                                                                                        ; MIM bottom plate
 
-Cwp OUTP VSS 6f
-Cwn OUTN VSS 6f
+Cwp OUTP VSS 6f                                                                                         ; wire 6 fF
+Cwn OUTN VSS 6f                                                                                         ; wire 6 fF
 .ends equalizer
