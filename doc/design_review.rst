@@ -73,3 +73,55 @@ First review of the plan
      - The injector holds 20 uA through the test and tones 0/40 uA around it. Loop and coupling corners
        at or below 200 kHz at tt. The loop row reads the channel's low corner from IN.
      - ``selftest`` prints DET at both strobes and the injector amplitude; ``loop.corner_khz``.
+
+Second review of the plan
+-------------------------
+
+The second review worked four cases by hand against the plan. Each was then run as the shortest
+simulation that shows it, one block at one corner where that serves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - C1
+     - The constant-gm current rises about 1.5 times from -40 C to 85 C while rppd hardly moves, so at
+       ss_hot the load drops grow and the CG device, the equalizer's NIC tails and the limiter tails lose
+       their headroom. The plan checked headroom at ss_cold only. It held for the first equalizer, whose
+       output fell to 0.784 V at ss_hot with its NIC tails 65 mV into triode (``eq_op``).
+     - serious
+     - Fixed. The TIA's replica sink is rhigh, whose temperature coefficient offsets the current's rise,
+       and a common-mode loop sets the drains. The equalizer's loads carry all its current at a smaller
+       resistance, with the NIC's source resistor buying back gain. Every block is checked at ss_hot.
+     - Project rows ``tia_headroom`` and ``limiter_headroom`` (at least 50 mV on every current source,
+       at every corner) and ``eq_op`` at every corner.
+   * - C2
+     - A 1 us supply ramp drives enough displacement current to start a constant-gm core whose start-up
+       device never conducts, and two dead currents can give a ratio near 1.
+     - serious
+     - Fixed. ``startup`` also ramps over 10 ms, reports the worse of the two ratios, and prints no ratio
+       when the operating-point current lies outside 10 to 40 uA. With the kick device removed the core
+       still started at tt on both ramps, but stayed off after the fast ramp at ss_cold (ratio 7e-6), so
+       the row, which runs at every corner, catches it.
+     - ``startup.bias_ratio`` at every corner.
+   * - C3
+     - The plan's tt poles give 1.47 GHz, not 1.7 GHz, so the bandwidth row cannot close at ss_hot.
+     - serious
+     - The channel no longer has the plan's poles. The TIA load pole sits at 0.84 GHz at tt, and the
+       equalizer's degeneration ratio is near 5, so its degeneration pole lies above 3 GHz. The bandwidth
+       at ss_hot at the default code is in the results table. The default code stays the one whose zero
+       sits nearest the TIA load pole at tt.
+     - ``ac.bw_ghz`` and ``ac.pole_tia_ghz`` at every corner.
+   * - C4
+     - The NIC's current flows through the equalizer loads, so the budgeted gm RD of 2.7 needs gm/Id of
+       18.8 from the pair, and the channel falls about 4 dB short.
+     - serious
+     - Still open. pMOS bleeds for the NIC current were built and dropped: at ss_hot they needed 160 um
+       and pulled the output pole to 2.1 GHz. The equalizer's DC gain is -5.5 dB at code 3 against the
+       plan's -3.5 dB, and the shortfall is carried by the transimpedance row in ``signoff/pending``.
+     - ``eqboost.dc_gain0_db``, ``ac.zt_dbohm``.
