@@ -26,17 +26,17 @@ xmsteer_diode steer steer VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36
 xmsteer_mirror return steer VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmreturn_diode return return VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmreturn_sink bleed_gate return VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrbleed_replica VDD bleed_source_replica VSS rppd w=1u l=28.8u b=0                                ; 40x a bleed resistor
-xmbleed_replica bleed_gate bleed_gate bleed_source_replica VDD sg13_lv_pmos w=2.4u l=0.5u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u   ; 1/40 of a bleed
+xrbleed_replica VDD bleed_source_replica VSS rppd w=1u l=18.5u b=0                                ; 40x a bleed resistor
+xmbleed_replica bleed_gate bleed_gate bleed_source_replica VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1/40 of a bleed
 xcbleed bleed_gate VDD cap_cmim w=35u l=35u                                                     ; loop pole
 
 * SIGNAL HALF
 xmcg_signal fold_signal gate IN VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u   ; gm 10.6 mS at 0.58 mA, ss_cold
 xrsink_signal IN VSS VSS rppd w=10u l=13u b=0                                                 ; 345 ohm
-xrbleed_signal VDD bleed_source_signal VSS rppd w=10u l=7u b=0                                ; 0.11 V of degeneration
-xmbleed_signal fold_signal bleed_gate bleed_source_signal VDD sg13_lv_pmos w=96u l=0.5u ng=12 as=20.64p ad=18.24p ps=117.4u pd=100.6u   ; small fold capacitance
-xmcascode_signal drain_signal cascode_gate fold_signal VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u   ; isolates the load from the cg ro
-xrload_signal VDD drain_signal VSS rppd w=4u l=21u b=0                                        ; 1.38k, drain pole 0.84 GHz
+xrbleed_signal VDD bleed_source_signal VSS rppd w=10u l=4.5u b=0                              ; 75 mV of degeneration, leaves the return sink room at ss_hot
+xmbleed_signal fold_signal bleed_gate bleed_source_signal VDD sg13_lv_pmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u   ; small fold capacitance
+xmcascode_signal drain_signal cascode_gate fold_signal VSS sg13_lv_nmos w=24u l=0.16u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u   ; narrow for drain capacitance, 0.16 um for cg headroom at ss_hot
+xrload_signal VDD drain_signal VSS rppd w=4u l=25u b=0                                        ; 1.63k, drain pole 0.85 GHz
 xccouple_signal OUTP drain_signal cap_cmim w=36.5u l=36.5u                                    ; 2 pF, corner 165 kHz
 cbottom_signal drain_signal VSS 16f        ; MIM bottom plate
 cwire_signal drain_signal VSS 10f          ; wire
@@ -46,17 +46,17 @@ xcdummy input_dummy VSS cap_cmim w=16.3u l=16.3u                                
 cwire_input input_dummy VSS 10f            ; wire
 xmcg_dummy fold_dummy gate input_dummy VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.7u pd=129.1u
 xrsink_dummy input_dummy VSS VSS rppd w=10u l=13u b=0
-xrbleed_dummy VDD bleed_source_dummy VSS rppd w=10u l=7u b=0
-xmbleed_dummy fold_dummy bleed_gate bleed_source_dummy VDD sg13_lv_pmos w=96u l=0.5u ng=12 as=20.64p ad=18.24p ps=117.4u pd=100.6u
-xmcascode_dummy drain_dummy cascode_gate fold_dummy VSS sg13_lv_nmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
-xrload_dummy VDD drain_dummy VSS rppd w=4u l=21u b=0
+xrbleed_dummy VDD bleed_source_dummy VSS rppd w=10u l=4.5u b=0
+xmbleed_dummy fold_dummy bleed_gate bleed_source_dummy VDD sg13_lv_pmos w=80u l=0.5u ng=10 as=17.6p ad=15.2p ps=100.4u pd=83.8u
+xmcascode_dummy drain_dummy cascode_gate fold_dummy VSS sg13_lv_nmos w=24u l=0.16u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xrload_dummy VDD drain_dummy VSS rppd w=4u l=25u b=0
 xccouple_dummy OUTN drain_dummy cap_cmim w=36.5u l=36.5u
 cbottom_dummy drain_dummy VSS 16f          ; MIM bottom plate
 cwire_dummy drain_dummy VSS 10f            ; wire
 
 * REFERENCE DIVIDER
-xrdivider_cascode VDD cascode_gate VSS rhigh w=1u l=3.33u b=0                                 ; 0.96 VDD
-xrdivider_common cascode_gate common_mode VSS rhigh w=1u l=12.8u b=0                          ; 0.81 VDD
+xrdivider_cascode VDD cascode_gate VSS rhigh w=1u l=0.86u b=0                                 ; 0.99 VDD
+xrdivider_common cascode_gate common_mode VSS rhigh w=1u l=15.25u b=0                         ; 0.81 VDD
 xrdivider_drain common_mode drain_reference VSS rhigh w=1u l=9.36u b=0                        ; 0.70 VDD
 xrdivider_bottom drain_reference VSS VSS rhigh w=1u l=60.2u b=0
 xccascode cascode_gate VSS cap_cmim w=20u l=20u
