@@ -4,7 +4,7 @@ nic: equalizer output admittance and NIC stability in the channel, every code
 .include benches/lib/cml_latch.sp
 .include benches/lib/code.sp
 
-.param code = 0
+.param code = {default_code}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
@@ -29,9 +29,28 @@ iprobep 0 xrx.eq_p dc 0 ac 1 0 pulse(0 100u 0.5n 20p 20p 50p 1)
 iproben 0 xrx.eq_n dc 0 ac 1 180 pulse(0 -100u 0.5n 20p 20p 50p 1)
 
 .control
+save all @n.xrx.xeq.xmtail1.nsg13_lv_nmos[vds] @n.xrx.xeq.xmtail1.nsg13_lv_nmos[vdss]
++ @n.xrx.xeq.xmtail2.nsg13_lv_nmos[vds] @n.xrx.xeq.xmtail2.nsg13_lv_nmos[vdss]
++ @n.xrx.xeq.xmntail1.nsg13_lv_nmos[vds] @n.xrx.xeq.xmntail1.nsg13_lv_nmos[vdss]
++ @n.xrx.xeq.xmntail2.nsg13_lv_nmos[vds] @n.xrx.xeq.xmntail2.nsg13_lv_nmos[vdss]
++ @n.xrx.xeq.xm1.nsg13_lv_nmos[vds] @n.xrx.xeq.xm1.nsg13_lv_nmos[vdss]
++ @n.xrx.xeq.xmnic1.nsg13_lv_nmos[vds] @n.xrx.xeq.xmnic1.nsg13_lv_nmos[vdss]
 op
 let default = v(default)
 set default = "$&default"
+
+* EQUALIZER HEADROOM AT THE DEFAULT CODE
+compose margins values 0 0 0 0 0 0
+let margins[0] = @n.xrx.xeq.xmtail1.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmtail1.nsg13_lv_nmos[vdss]
+let margins[1] = @n.xrx.xeq.xmtail2.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmtail2.nsg13_lv_nmos[vdss]
+let margins[2] = @n.xrx.xeq.xmntail1.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmntail1.nsg13_lv_nmos[vdss]
+let margins[3] = @n.xrx.xeq.xmntail2.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmntail2.nsg13_lv_nmos[vdss]
+let margins[4] = @n.xrx.xeq.xm1.nsg13_lv_nmos[vds] - @n.xrx.xeq.xm1.nsg13_lv_nmos[vdss]
+let margins[5] = @n.xrx.xeq.xmnic1.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmnic1.nsg13_lv_nmos[vdss]
+let eq_margin_min_mv = 1e3 * vecmin(margins)
+let eq_out_cm = (v(xrx.eq_p) + v(xrx.eq_n)) / 2
+echo "eq_margin_min_mv = $&eq_margin_min_mv"
+echo "eq_out_cm = $&eq_out_cm"
 set lowest = 1e3
 set growing = 0
 

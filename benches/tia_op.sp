@@ -1,63 +1,61 @@
-tia operating point, transimpedance and noise
+tia_op: TIA operating point, transimpedance, poles and noise in the channel
 vsupply vdd 0 dc {vdd}
-xbias vdd 0 ib_tia ib_eq ib_la ib_ol ib_det ib_inj bias
-
-* UNUSED BIAS OUTPUTS
-xload_eq ib_eq ib_eq 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_la ib_la ib_la 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_ol ib_ol ib_ol 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_det ib_det ib_det 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_inj ib_inj ib_inj 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vddl vddl 0 {vdd}
 
 * PHOTODIODE AT ITS MEAN CURRENT
 xphoto in 0 photodiode
 iphoto 0 in dc 20u ac 1
 
-xdut vdd 0 in ib_tia outp outn tia
+* CHANNEL AT THE DEFAULT CODE
+vcode0 code0 0 {vdd*code_bit0}
+vcode1 code1 0 {vdd*code_bit1}
+vcode2 code2 0 {vdd*code_bit2}
+xrx vdd 0 in lap lan det 0 0 code0 code1 code2 rx_analog
+cdet det 0 0.15p
+xlatch lap lan vddl 0 vddl 0 cml_latch
 
 * Differential drain probe, driven only in its own .ac
-iprobe_signal 0 xdut.drain_signal dc 0 ac 0
-iprobe_dummy xdut.drain_dummy 0 dc 0 ac 0
+iprobe_signal 0 xrx.xtia.drain_signal dc 0 ac 0
+iprobe_dummy xrx.xtia.drain_dummy 0 dc 0 ac 0
 
-* Stand-in for the equalizer input until the real equalizer is placed here
-cinput_p outp 0 50f
-cinput_n outn 0 50f
-
+.include circuits/rx_analog.sp
 .include benches/lib/photodiode.sp
+.include benches/lib/cml_latch.sp
+.include benches/lib/code.sp
 
 .control
-save all @n.xdut.xmcg_signal.nsg13_lv_nmos[ids] @n.xdut.xmcg_signal.nsg13_lv_nmos[gm] @n.xdut.xmcg_signal.nsg13_lv_nmos[gmb]
+save all @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[ids] @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gm] @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gmb]
 
 op
 let v_in = v(in)
-let v_gate = v(xdut.gate)
-let v_drain = v(xdut.drain_signal)
-let v_drain_dummy = v(xdut.drain_dummy)
-let v_fold = v(xdut.fold_signal)
-let v_cascode_gate = v(xdut.cascode_gate)
-let v_bleed_gate = v(xdut.bleed_gate)
-let v_drain_reference = v(xdut.drain_reference)
-let v_ib = v(ib_tia)
-let v_outcm = v(outp)
-let i_cg = 1e3*@n.xdut.xmcg_signal.nsg13_lv_nmos[ids]
-let gm_cg = 1e3*@n.xdut.xmcg_signal.nsg13_lv_nmos[gm]
-let gmb_cg = 1e3*@n.xdut.xmcg_signal.nsg13_lv_nmos[gmb]
-let i_load = 1e3*@n.xdut.xmcascode_signal.nsg13_lv_nmos[ids]
-let i_bleed = 1e3*abs(@n.xdut.xmbleed_signal.nsg13_lv_pmos[ids])
-let i_supply = -1e3*i(vsupply)
+let v_gate = v(xrx.xtia.gate)
+let v_drain = v(xrx.xtia.drain_signal)
+let v_drain_dummy = v(xrx.xtia.drain_dummy)
+let v_fold = v(xrx.xtia.fold_signal)
+let v_cascode_gate = v(xrx.xtia.cascode_gate)
+let v_bleed_gate = v(xrx.xtia.bleed_gate)
+let v_drain_reference = v(xrx.xtia.drain_reference)
+let v_ib = v(xrx.ib_tia)
+let v_outcm = v(xrx.tia_p)
+let i_cg = 1e3*@n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[ids]
+let gm_cg = 1e3*@n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gm]
+let gmb_cg = 1e3*@n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gmb]
+let i_load = 1e3*@n.xrx.xtia.xmcascode_signal.nsg13_lv_nmos[ids]
+let i_bleed = 1e3*abs(@n.xrx.xtia.xmbleed_signal.nsg13_lv_pmos[ids])
+let i_supply = -1e3*i(vsupply)   $ whole channel
 print v_in v_gate v_fold v_cascode_gate v_drain v_drain_dummy v_bleed_gate v_drain_reference v_ib v_outcm i_cg gm_cg gmb_cg i_bleed i_load i_supply
 
 * SOURCE MARGINS
-let margin_bleed = @n.xdut.xmbleed_signal.nsg13_lv_pmos[vds] - @n.xdut.xmbleed_signal.nsg13_lv_pmos[vdss]
-let margin_bleed_dummy = @n.xdut.xmbleed_dummy.nsg13_lv_pmos[vds] - @n.xdut.xmbleed_dummy.nsg13_lv_pmos[vdss]
-let margin_cg = @n.xdut.xmcg_signal.nsg13_lv_nmos[vds] - @n.xdut.xmcg_signal.nsg13_lv_nmos[vdss]
-let margin_cascode = @n.xdut.xmcascode_signal.nsg13_lv_nmos[vds] - @n.xdut.xmcascode_signal.nsg13_lv_nmos[vdss]
-let margin_gate_source = @n.xdut.xmpsource.nsg13_lv_pmos[vds] - @n.xdut.xmpsource.nsg13_lv_pmos[vdss]
-let margin_tail = @n.xdut.xmtail.nsg13_lv_nmos[vds] - @n.xdut.xmtail.nsg13_lv_nmos[vdss]
-let margin_turn = @n.xdut.xmturn.nsg13_lv_nmos[vds] - @n.xdut.xmturn.nsg13_lv_nmos[vdss]
-let margin_steer = @n.xdut.xmsteer_mirror.nsg13_lv_pmos[vds] - @n.xdut.xmsteer_mirror.nsg13_lv_pmos[vdss]
-let margin_return = @n.xdut.xmreturn_sink.nsg13_lv_nmos[vds] - @n.xdut.xmreturn_sink.nsg13_lv_nmos[vdss]
-let margin_bias_output = @n.xbias.xmo1.nsg13_lv_pmos[vds] - @n.xbias.xmo1.nsg13_lv_pmos[vdss]
+let margin_bleed = @n.xrx.xtia.xmbleed_signal.nsg13_lv_pmos[vds] - @n.xrx.xtia.xmbleed_signal.nsg13_lv_pmos[vdss]
+let margin_bleed_dummy = @n.xrx.xtia.xmbleed_dummy.nsg13_lv_pmos[vds] - @n.xrx.xtia.xmbleed_dummy.nsg13_lv_pmos[vdss]
+let margin_cg = @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[vdss]
+let margin_cascode = @n.xrx.xtia.xmcascode_signal.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmcascode_signal.nsg13_lv_nmos[vdss]
+let margin_gate_source = @n.xrx.xtia.xmpsource.nsg13_lv_pmos[vds] - @n.xrx.xtia.xmpsource.nsg13_lv_pmos[vdss]
+let margin_tail = @n.xrx.xtia.xmtail.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmtail.nsg13_lv_nmos[vdss]
+let margin_turn = @n.xrx.xtia.xmturn.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmturn.nsg13_lv_nmos[vdss]
+let margin_steer = @n.xrx.xtia.xmsteer_mirror.nsg13_lv_pmos[vds] - @n.xrx.xtia.xmsteer_mirror.nsg13_lv_pmos[vdss]
+let margin_return = @n.xrx.xtia.xmreturn_sink.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmreturn_sink.nsg13_lv_nmos[vdss]
+let margin_bias_output = @n.xrx.xbias.xmo1.nsg13_lv_pmos[vds] - @n.xrx.xbias.xmo1.nsg13_lv_pmos[vdss]
 print margin_bleed margin_bleed_dummy margin_cg margin_cascode margin_gate_source margin_tail margin_turn margin_steer margin_return margin_bias_output
 compose margins values 0 0 0 0 0 0 0 0 0 0
 let margins[0] = margin_bleed
@@ -76,7 +74,7 @@ echo "margin_min_mv = $&margin_min_mv"
 * TRANSIMPEDANCE AND POLES
 * The input pole is the node's own G/C taken at 1 GHz, where the drain no longer lifts the cg input resistance.
 ac dec 40 1e5 2e10
-let zt = abs(v(outp) - v(outn))
+let zt = abs(v(xrx.tia_p) - v(xrx.tia_n))
 let zt_dbohm_curve = db(zt)
 meas ac zt_dbohm find zt_dbohm_curve at=100e6
 let yin = 1/v(in)
@@ -101,7 +99,7 @@ alter iphoto ac=0
 alter iprobe_signal ac=0.5
 alter iprobe_dummy ac=0.5
 ac dec 40 1e6 2e10
-let zd = abs(v(xdut.drain_signal) - v(xdut.drain_dummy))
+let zd = abs(v(xrx.xtia.drain_signal) - v(xrx.xtia.drain_dummy))
 meas ac zd_ref find zd at=10e6
 meas ac f_drain find frequency when zd=zd_ref/sqrt(2)
 let f_drain_pole_ghz = f_drain/1e9
@@ -121,7 +119,7 @@ alter iprobe_dummy ac=0
 alter iphoto ac=1
 
 * NOISE
-noise v(outp,outn) iphoto dec 40 1e6 1.9e9
+noise v(xrx.tia_p,xrx.tia_n) iphoto dec 40 1e6 1.9e9
 let in_total_ua = 1e6*inoise_total
 setplot previous
 let density = inoise_spectrum*inoise_spectrum
