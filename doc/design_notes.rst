@@ -21,6 +21,16 @@ Bias
 TIA
 ---
 
+* **Narrow cascode for CG headroom.** With the load raised from 1.38 to 1.63 kOhm, a 56 um cascode at
+  L = 0.13 um left the CG 6 mV of margin at ss_hot. The cascode is 24 um at L = 0.16 um with its gate at
+  0.99 VDD. Longer cascodes (0.26 and 0.5 um) kept the CG in saturation but lowered the IN pole to 1.53
+  and 1.31 GHz, because the load reflects to IN through the cascode's low intrinsic gain.
+* **More CG current lowered the IN pole.** At 1.5 times the CG width and current (230 Ohm sinks) the
+  input and folding capacitance grew faster than gm, and the IN pole fell from 1.60 to 1.55 GHz.
+* **Bleed too narrow for the drain loop.** At 64 and 48 um the common-mode loop's return sink left
+  saturation at ss_hot and the drain drifted off its reference. The bleeds are 80 um with 117 Ohm of
+  degeneration.
+
 * **Plain CG half gave 58 dBOhm and 0.63 GHz.** The CG device at L = 0.13 um has an output conductance
   near 1 mS at 1 mA, so the load and the bleed saw it in parallel and about 220 fF sat on the drain. A
   cascode now isolates the load from the CG drain, and the bleed feeds the folding node between them.
@@ -51,8 +61,15 @@ Equalizer
   degeneration ratio near 3.2. Rs is 1.45 kOhm, which costs 2 dB of DC gain.
 * **NIC cancelling only 47 %.** The first NIC pair (8 um, 0.15 mA, 75 fF) had its own pole near
   2 GHz. It is 12 um at 0.2 mA with 90 fF, which cancels 59 % at tt.
-* **Load drop taken by the NIC current.** pMOS bleeds carry three quarters of the NIC current, so the
-  loads carry mostly the pair's current.
+* **Load drop taken by the NIC current.** The first equalizer put pMOS bleeds under the NIC current so
+  that the loads carried mostly the pair's current. At ss_hot the constant-gm current rose at the same
+  1.08 V, the output fell to 0.784 V and the NIC tails sat 65 mV in triode. A bleed set from a reference
+  that subtracts an rppd current held the common mode (0.824 V at ss_hot) but needed 160 um of pMOS, which
+  pulled the output pole to 2.1 GHz. The bleeds are gone. The loads carry all the current at 230 Ohm, and
+  a 380 Ohm rppd between the NIC sources lets the NIC cancel about half of the load conductance at low
+  frequency, which buys the gain back. Even with that resistor at 135 Ohm the pair did not latch.
+* **Mirror slip in a generated netlist.** 100 um tails on a 2 um diode gave 50 times the reference and put
+  the NIC tail 150 mV into triode. The IB diode is now 4 um, and every tail shares its current density.
 
 Limiter and offset loop
 -----------------------
@@ -67,6 +84,10 @@ Limiter and offset loop
   1.08 V and 85 C. The drops are 0.228 V and the tails twice as wide.
 * **Detector loading stage 3.** 12 um and 24 um rectifier devices pulled stage 3's pole from 10.3 to
   7.3 GHz. They are 8 um and 16 um.
+* **Stage 3 output common mode.** Stage 3's load was raised from 400 to 910 Ohm for 5 to 6 dB of gain,
+  which puts the limiter output at 0.82 V at tt and 0.69 V at ss_hot. The bench latch's resistor tail then
+  falls from 0.49 mA to 0.15 to 0.30 mA. A CDR latch with a stacked tail would not fit under 0.69 V, so the
+  latch interface has to be settled with the CDR before this stage is final.
 * **pMOS bleeds in the limiter did not pay.** With 0.22 to 0.25 V of drop the pMOS saturation voltage
   (never below about 0.14 V) left 20 to 60 mV of margin, and the drain capacitance per uA of bleed
   cancelled the gain of running the pairs denser. No bleed was kept. Three plain stages reach about
@@ -82,3 +103,33 @@ Benches and tools
   the supply from ``v(vdd)``. A one-point ``ac`` result is a scalar and cannot be indexed.
 * **Standard cells included twice.** signoff supplies ``sg13g2_buf_1`` from the kit, and a second
   include only produced a redefinition warning, so it was dropped.
+
+Attempts on the transimpedance row
+----------------------------------
+
+The first channel gave 69.3 dBOhm at tt against the specification's 80 dBOhm at every corner. The
+split at tt was about 60 dBOhm in the TIA, -5.5 dB in the equalizer at code 3 and 14.9 dB in the
+limiter. Three attempts have been recorded so far, each simulated with ``signoff sim`` at tt and then
+at ss_hot and ss_cold.
+
+1. **pMOS bleeds in the limiter.** The bleeds let the loads carry part of each tail, so the pairs could
+   run denser for the same drop. The best variant that kept every margin gave 16.0 dB at 2.78 GHz
+   against 14.4 dB at 2.31 GHz, and variants with more gain failed the 50 mV rule on the bleeds or on
+   the tails at ss_hot. Search points near 22.5 dB fell to 1.3 GHz. A stage loaded by its twin gives 10
+   to 12 GHz of gain-bandwidth at L = 0.13 um, where the gate-drain overlap is 38 % of the gate
+   capacitance, so three stages at 22 dB cannot exceed about 2.6 GHz. Not adopted.
+2. **Equalizer gain.** Bleeds under the pair and NIC currents and then a resistor between the NIC
+   sources were tried. The product gm RD x output pole stayed at 10 to 12 GHz for every variant, and at
+   most 7.7 to 9.3 GHz with bleeds. gm RD of 3.29 (DC gain -4.5 dB) cost the ss_hot bandwidth (1.66 GHz).
+   The chosen point gives gm RD of 2.91 and an output pole of 3.4 GHz.
+3. **Rebalanced chain.** A narrower TIA cascode with a 1.63 kOhm load (TIA 61.4 dBOhm, drain capacitance
+   120 fF), 910 Ohm in limiter stage 3 (limiter 21.1 dB at 1.57 GHz), and the default code moved to 5 so
+   that its peaking holds 1.7 GHz at ss_hot. The channel reached 76.9 dBOhm at tt, 77.5 at ss_hot and
+   73.2 at ss_cold. A 1.93 kOhm load gave 77.5 dBOhm at tt but 1.63 GHz at ss_hot.
+
+What still limits the row: the TIA stack (IN, CG, cascode and load drop) fills the 1.08 V supply at
+ss_hot, the cascode's low intrinsic gain lets a larger load lower the IN pole, the limiter sits at its
+gain-bandwidth limit, and the constant-gm reference gives 12.8 uA at ss_cold against 20.4 uA at tt,
+which costs the limiter about 4.5 dB there. The row stays in ``signoff/pending`` with its best figures.
+Levers not yet tried are a flatter reference over corners, a lower drain capacitance at the coupling
+(the equalizer input is 48 fF of the 120 fF), and an offset loop with less current in stage 1's loads.

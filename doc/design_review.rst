@@ -112,11 +112,12 @@ simulation that shows it, one block at one corner where that serves.
    * - C3
      - The plan's tt poles give 1.47 GHz, not 1.7 GHz, so the bandwidth row cannot close at ss_hot.
      - serious
-     - The channel no longer has the plan's poles. The TIA load pole sits at 0.84 GHz at tt, and the
-       equalizer's degeneration ratio is near 5, so its degeneration pole lies above 3 GHz. The bandwidth
-       at ss_hot at the default code is in the results table. The default code stays the one whose zero
-       sits nearest the TIA load pole at tt.
-     - ``ac.bw_ghz`` and ``ac.pole_tia_ghz`` at every corner.
+     - Held. The code nearest the TIA load pole at tt is code 2 (zero 0.75 GHz against a 0.85 GHz pole),
+       and it gives only 1.54 GHz at tt and 1.45 GHz at ss_hot, because the limiter (1.6 GHz alone) and
+       the IN pole (1.7 GHz) come on top. Fixed by choosing the default code by the worst corner's
+       bandwidth. Code 5 (zero 0.35 GHz) peaks the channel by 3 to 4 dB and holds 1.7 GHz at ss_hot with
+       little margin, and code 4 gives 1.67 GHz there.
+     - ``ac.bw_ghz``, ``ac.peaking_db`` and ``ac.pole_tia_ghz`` at every corner; ``eqboost`` zeros.
    * - C4
      - The NIC's current flows through the equalizer loads, so the budgeted gm RD of 2.7 needs gm/Id of
        18.8 from the pair, and the channel falls about 4 dB short.

@@ -24,8 +24,11 @@ def main():
     parser.add_argument("--title", default="PRBS7 eye at the limiter output, tt")
     args = parser.parse_args()
 
-    time, value = eye.read_waveform(args.waveform)
-    result = eye.measure(time, value, prbs7(254), args.bit_time)
+    try:
+        time, value = eye.read_waveform(args.waveform)
+        result = eye.measure(time, value, prbs7(254), args.bit_time)
+    except eye.EyeError as error:
+        sys.exit(f"plot_eye: {error}")
     bit = args.bit_time
     start = 8 * bit + result.delay - bit
     keep = time >= start

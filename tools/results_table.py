@@ -17,7 +17,7 @@ def main():
     units = {}
     with path.open() as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split(",")[0].split()[0]
             values[record["row"]][corner].append(float(record["value"]))
             units[record["row"]] = record["unit"]
 

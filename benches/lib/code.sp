@@ -1,5 +1,6 @@
-* Default boost code. Code 5 puts its zero (0.35 GHz at tt) well below the TIA load pole (0.85 GHz),
-* because the peaking it adds is what holds 1.7 GHz at ss_hot against the input and limiter poles.
+* Default boost code, chosen by the worst corner's bandwidth. Code 5 puts its zero (0.35 GHz at tt) well
+* below the TIA load pole (0.85 GHz), because the peaking it adds is what holds 1.7 GHz at ss_hot against the
+* input and limiter poles. Code 2, the zero nearest the load pole, gives 1.45 GHz at ss_hot.
 .param default_code = 5
 .param code_bit0 = {default_code - 2*floor(default_code/2)}
 .param code_bit1 = {floor(default_code/2) - 2*floor(default_code/4)}
