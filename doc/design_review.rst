@@ -126,3 +126,87 @@ simulation that shows it, one block at one corner where that serves.
        and pulled the output pole to 2.1 GHz. The equalizer's DC gain is -5.5 dB at code 3 against the
        plan's -3.5 dB, and the shortfall is carried by the transimpedance row in ``signoff/pending``.
      - ``eqboost.dc_gain0_db``, ``ac.zt_dbohm``.
+
+Figures of the covering runs
+----------------------------
+
+From the whole ``signoff run signoff/schooner_rx.toml`` on the schematic, default code 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - R1
+     - ``limiter_stage``: stage 1 gm/Id (1/V), uA/um, output common mode (V), gain (dB), pole (GHz)
+     - 10.6, 18.1, 0.964, 4.56, 4.55
+     - 10.3, 17.0, 0.837, 4.51, 4.33
+     - 14.3, 9.5, 0.942, 2.68, 4.23
+     - 8.4, 29.8, 0.972, 5.71, 4.96
+     - 11.2, 18.4, 1.103, 4.46, 4.71
+   * - R1
+     - ``limiter_stage``: whole limiter gain (dB) and bandwidth (GHz)
+     - 21.1, 1.57
+     - 20.8, 1.50
+     - 16.6, 1.45
+     - 23.6, 1.73
+     - 21.1, 1.60
+   * - R2
+     - ``ac``: pole at IN and at the coupled TIA output (GHz)
+     - 1.72, 0.83
+     - 1.47, 0.74
+     - 1.78, 0.78
+     - 1.74, 0.87
+     - 2.04, 0.92
+   * - R3
+     - ``loop``: DC loop gain, unity-gain frequency (kHz)
+     - 18.4, 199
+     - 14.2, 128
+     - 12.7, 86
+     - 21.8, 396
+     - 24.3, 274
+   * - R4
+     - ``eqboost``: zeros of codes 0, 3, 5 and 7 (GHz)
+     - 3.12, 0.54, 0.35, 0.256
+     - 2.75, 0.47, 0.30, 0.221
+     - 2.70, 0.45, 0.29, 0.214
+     - 3.53, 0.65, 0.42, 0.308
+     - 3.41, 0.54, 0.34, 0.253
+   * - R4
+     - ``ac``: peaking at the default code (dB)
+     - 3.33
+     - 3.53
+     - 3.79
+     - 2.65
+     - 3.98
+   * - R7
+     - ``tia_op``: IN (V), CG gate (V), gate source Vds - Vdsat (mV)
+     - 0.294, 0.832, 245
+     - 0.295, 0.860, 77
+     - 0.227, 0.834, 153
+     - 0.333, 0.789, 380
+     - 0.273, 0.785, 434
+   * - R8
+     - ``selftest``: DET at the tone-off and tone-on strobes (mV), injector tone (uApp)
+     - 529, 641, 45.2
+     - 399, 504, 41.4
+     - 448, 475, 28.8
+     - 595, 836, 66.3
+     - 666, 777, 47.1
+
+Notes on these figures:
+
+* R1 is not closed. The limiter reaches 21 dB at tt only by running stage 3 with 910 Ohm, and its own
+  bandwidth is 1.5 to 1.7 GHz, so the equalizer's peaking carries the channel's bandwidth. It falls to
+  16.6 dB at ss_cold, where the bias gives 12.8 uA.
+* R2: the IN pole is 1.5 to 2.0 GHz against the plan's 4 GHz, because the cascode reflects part of the
+  load to IN.
+* R3: the DC loop gain is 12.7 to 24.3 against the plan's 30. The residual offset row is still missed
+  at four corners, mostly because it is referred through a transimpedance below 80 dBOhm.
+* R7 holds: IN is at 0.227 V and the gate at 0.834 V at ss_cold, with 153 mV on the gate's source.
+* R8: the injector tone follows the bias, 28.8 uApp at ss_cold to 66.3 uApp at ff_hot.
