@@ -1,64 +1,53 @@
-limiter stage gain and pole, stage 1 loaded by its twin
-
+limiter_stage: limiter stages in the channel, stage 1 loaded by its twin
+.include circuits/rx_analog.sp
+.include benches/lib/photodiode.sp
 .include benches/lib/cml_latch.sp
+.include benches/lib/code.sp
 
-* SUPPLIES
-VDD VDD 0 {vdd}
-VDDL VDDL 0 {vdd}
-VDDA VDDA 0 {vdd}
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
 
-* BIAS
-XBIAS VDD 0 VDD VDD IBLA IBOL IBDET VDD bias
+* LIGHT
+xpd in 0 photodiode
+iin 0 in dc 20u ac 1
 
-* EQUALIZER STAND-IN
-VCM CM 0 {0.8*vdd}
-VINP SRCP CM dc 0 ac 0.5
-VINN SRCN CM dc 0 ac -0.5
-RSP SRCP INP 250
-RSN SRCN INN 250
-CSP SRCP INP 30f
-CSN SRCN INN 30f
+* CODE, held by the logic
+vcode0 code0 0 {vdd*code_bit0}
+vcode1 code1 0 {vdd*code_bit1}
+vcode2 code2 0 {vdd*code_bit2}
 
-* LIMITER AND LOOP
-VIB IBLA IBDUT 0
-XDUT VDDA 0 INP INN OUTP OUTN IBDUT FBP FBN limiter
-XOL VDD 0 OUTP OUTN FBP FBN IBOL offset_loop
-CINP INP 0 8f  $ wire 8 fF
-CINN INN 0 8f  $ wire 8 fF
-CFBP FBP 0 5f  $ wire 5 fF
-CFBN FBN 0 5f  $ wire 5 fF
-COUTP OUTP 0 20f  $ wire 20 fF
-COUTN OUTN 0 20f  $ wire 20 fF
+* CHANNEL
+xrx vdd 0 in outp outn det 0 0 code0 code1 code2 rx_analog
+cdet det 0 0.15p
 
-* OUTPUT LOADS, LATCH TRACKING
-VCLK CLKS 0 {vdd}
-VCLKB CLKBS 0 0
-RCLK CLKS CLK 50
-RCLKB CLKBS CLKB 50
-XLATCH OUTP OUTN VDDL 0 CLK CLKB cml_latch
-XDET VDD 0 OUTP OUTN DET IBDET detector
+* LATCH, clock held in track
+xlatch outp outn vddl 0 clk clkb cml_latch
+rclk clk vddl 50
+rclkb clkb 0 50
 
 .control
-save all @n.xdut.xm1p.nsg13_lv_nmos[gm] @n.xdut.xm1p.nsg13_lv_nmos[ids]
-+ @n.xdut.xm1t.nsg13_lv_nmos[vds] @n.xdut.xm1t.nsg13_lv_nmos[vdss]
-+ @n.xdut.xm2t.nsg13_lv_nmos[vds] @n.xdut.xm2t.nsg13_lv_nmos[vdss]
-+ @n.xdut.xm3t.nsg13_lv_nmos[vds] @n.xdut.xm3t.nsg13_lv_nmos[vdss]
-+ @n.xdut.xm2p.nsg13_lv_nmos[gm] @n.xdut.xm2p.nsg13_lv_nmos[ids]
-+ @n.xdut.xm3p.nsg13_lv_nmos[gm] @n.xdut.xm3p.nsg13_lv_nmos[ids]
+save all @n.xrx.xla.xm1p.nsg13_lv_nmos[gm] @n.xrx.xla.xm1p.nsg13_lv_nmos[ids]
++ @n.xrx.xla.xm1t.nsg13_lv_nmos[vds] @n.xrx.xla.xm1t.nsg13_lv_nmos[vdss]
++ @n.xrx.xla.xm2t.nsg13_lv_nmos[vds] @n.xrx.xla.xm2t.nsg13_lv_nmos[vdss]
++ @n.xrx.xla.xm3t.nsg13_lv_nmos[vds] @n.xrx.xla.xm3t.nsg13_lv_nmos[vdss]
++ @n.xrx.xla.xm2p.nsg13_lv_nmos[gm] @n.xrx.xla.xm2p.nsg13_lv_nmos[ids]
++ @n.xrx.xla.xm3p.nsg13_lv_nmos[gm] @n.xrx.xla.xm3p.nsg13_lv_nmos[ids]
++ @n.xrx.xla.xm1t.nsg13_lv_nmos[ids] @n.xrx.xla.xm2t.nsg13_lv_nmos[ids] @n.xrx.xla.xm3t.nsg13_lv_nmos[ids]
++ @n.xrx.xla.xmb.nsg13_lv_nmos[ids]
 op
-let gm_id = @n.xdut.xm1p.nsg13_lv_nmos[gm] / @n.xdut.xm1p.nsg13_lv_nmos[ids]
-let ua_per_um = @n.xdut.xm1p.nsg13_lv_nmos[ids] * 1e6 / 20
-let vout_cm = (v(fbp) + v(fbn)) / 2
-let gm_id_2 = @n.xdut.xm2p.nsg13_lv_nmos[gm] / @n.xdut.xm2p.nsg13_lv_nmos[ids]
-let gm_id_3 = @n.xdut.xm3p.nsg13_lv_nmos[gm] / @n.xdut.xm3p.nsg13_lv_nmos[ids]
-let vin_cm = (v(inp) + v(inn)) / 2
-let out2_cm = (v(xdut.out2p) + v(xdut.out2n)) / 2
+let gm_id = @n.xrx.xla.xm1p.nsg13_lv_nmos[gm] / @n.xrx.xla.xm1p.nsg13_lv_nmos[ids]
+let ua_per_um = @n.xrx.xla.xm1p.nsg13_lv_nmos[ids] * 1e6 / 20
+let vout_cm = (v(xrx.fb_p) + v(xrx.fb_n)) / 2
+let gm_id_2 = @n.xrx.xla.xm2p.nsg13_lv_nmos[gm] / @n.xrx.xla.xm2p.nsg13_lv_nmos[ids]
+let gm_id_3 = @n.xrx.xla.xm3p.nsg13_lv_nmos[gm] / @n.xrx.xla.xm3p.nsg13_lv_nmos[ids]
+let vin_cm = (v(xrx.eq_p) + v(xrx.eq_n)) / 2
+let out2_cm = (v(xrx.xla.out2p) + v(xrx.xla.out2n)) / 2
 let out3_cm = (v(outp) + v(outn)) / 2
-let tail1_margin = @n.xdut.xm1t.nsg13_lv_nmos[vds] - @n.xdut.xm1t.nsg13_lv_nmos[vdss]
-let tail2_margin = @n.xdut.xm2t.nsg13_lv_nmos[vds] - @n.xdut.xm2t.nsg13_lv_nmos[vdss]
-let tail3_margin = @n.xdut.xm3t.nsg13_lv_nmos[vds] - @n.xdut.xm3t.nsg13_lv_nmos[vdss]
-let ib_ua = i(vib) * 1e6
-let limiter_ma = -i(vdda) * 1000
+let tail1_margin = @n.xrx.xla.xm1t.nsg13_lv_nmos[vds] - @n.xrx.xla.xm1t.nsg13_lv_nmos[vdss]
+let tail2_margin = @n.xrx.xla.xm2t.nsg13_lv_nmos[vds] - @n.xrx.xla.xm2t.nsg13_lv_nmos[vdss]
+let tail3_margin = @n.xrx.xla.xm3t.nsg13_lv_nmos[vds] - @n.xrx.xla.xm3t.nsg13_lv_nmos[vdss]
+let ib_ua = @n.xrx.xla.xmb.nsg13_lv_nmos[ids] * 1e6
+let limiter_ma = (@n.xrx.xla.xm1t.nsg13_lv_nmos[ids] + @n.xrx.xla.xm2t.nsg13_lv_nmos[ids] + @n.xrx.xla.xm3t.nsg13_lv_nmos[ids]) * 1000
 let latch_ma = -i(vddl) * 1000
 print gm_id ua_per_um vout_cm gm_id_2 gm_id_3 vin_cm out2_cm out3_cm tail1_margin tail2_margin tail3_margin ib_ua limiter_ma latch_ma
 compose margins values 0 0 0
@@ -69,10 +58,10 @@ let margin_min_mv = 1e3 * vecmin(margins)
 echo "margin_min_mv = $&margin_min_mv"
 
 ac dec 40 10meg 40g
-let stage1 = (v(fbp) - v(fbn)) / (v(inp) - v(inn))
-let stage2 = (v(xdut.out2p) - v(xdut.out2n)) / (v(fbp) - v(fbn))
-let stage3 = (v(outp) - v(outn)) / (v(xdut.out2p) - v(xdut.out2n))
-let whole = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let stage1 = (v(xrx.fb_p) - v(xrx.fb_n)) / (v(xrx.eq_p) - v(xrx.eq_n))
+let stage2 = (v(xrx.xla.out2p) - v(xrx.xla.out2n)) / (v(xrx.fb_p) - v(xrx.fb_n))
+let stage3 = (v(outp) - v(outn)) / (v(xrx.xla.out2p) - v(xrx.xla.out2n))
+let whole = (v(outp) - v(outn)) / (v(xrx.eq_p) - v(xrx.eq_n))
 let stage1_db = db(stage1)
 let stage2_db = db(stage2)
 let stage3_db = db(stage3)
