@@ -90,8 +90,8 @@ Limiter and offset loop
   latch interface has to be settled with the CDR before this stage is final.
 * **pMOS bleeds in the limiter did not pay.** With 0.22 to 0.25 V of drop the pMOS saturation voltage
   (never below about 0.14 V) left 20 to 60 mV of margin, and the drain capacitance per uA of bleed
-  cancelled the gain of running the pairs denser. No bleed was kept. Three plain stages reach about
-  15 dB at 2.2 GHz at tt (``limiter_stage``).
+  cancelled the gain of running the pairs denser. No bleed was kept. The first cut's three plain stages
+  reached about 15 dB at 2.2 GHz at tt (``limiter_stage``).
 
 Benches and tools
 -----------------

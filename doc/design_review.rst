@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before and during the first circuit. Each finding below was worked as a
-concrete case against the plan, and each row names the bench or run that covers it. Figures quoted in
-the status column come from ``signoff sim signoff/schooner_rx.toml BENCH --corner CORNER`` on the
-schematic at the stated corner, or from the whole ``signoff run`` where that is said.
+Two reviews worked concrete cases against the plan, the first before any design work and the second
+while the first circuit was built. Each row names the bench or run that covers the finding. Figures
+quoted in the second table come from ``signoff sim signoff/schooner_rx.toml BENCH --corner CORNER`` on the
+schematic, and those in the last table from the whole ``signoff run``.
 
 First review of the plan
 ------------------------
@@ -143,19 +143,19 @@ From the whole ``signoff run signoff/schooner_rx.toml`` on the schematic, defaul
      - ff_hot
      - ff_cold
    * - R1
-     - ``limiter_stage``: stage 1 gm/Id (1/V), uA/um, output common mode (V), gain (dB), pole (GHz)
-     - 10.6, 18.1, 0.964, 4.56, 4.55
-     - 10.3, 17.0, 0.837, 4.51, 4.33
-     - 14.3, 9.5, 0.942, 2.68, 4.23
-     - 8.4, 29.8, 0.972, 5.71, 4.96
-     - 11.2, 18.4, 1.103, 4.46, 4.71
+     - ``limiter_stage`` (in the channel): stage 1 gm/Id (1/V), uA/um, output common mode (V), gain (dB), pole (GHz)
+     - 10.6, 18.2, 0.963, 4.58, 4.56
+     - 10.3, 16.7, 0.840, 4.45, 4.31
+     - 14.0, 10.0, 0.936, 2.97, 4.26
+     - 8.5, 29.1, 0.979, 5.66, 4.90
+     - 11.1, 19.0, 1.098, 4.59, 4.74
    * - R1
      - ``limiter_stage``: whole limiter gain (dB) and bandwidth (GHz)
      - 21.1, 1.57
-     - 20.8, 1.50
-     - 16.6, 1.45
-     - 23.6, 1.73
-     - 21.1, 1.60
+     - 20.7, 1.50
+     - 16.9, 1.45
+     - 23.5, 1.72
+     - 21.2, 1.60
    * - R2
      - ``ac``: pole at IN and at the coupled TIA output (GHz)
      - 1.72, 0.83
@@ -203,7 +203,7 @@ Notes on these figures:
 
 * R1 is not closed. The limiter reaches 21 dB at tt only by running stage 3 with 910 Ohm, and its own
   bandwidth is 1.5 to 1.7 GHz, so the equalizer's peaking carries the channel's bandwidth. It falls to
-  16.6 dB at ss_cold, where the bias gives 12.8 uA.
+  16.9 dB at ss_cold, where the bias gives 12.8 uA.
 * R2: the IN pole is 1.5 to 2.0 GHz against the plan's 4 GHz, because the cascode reflects part of the
   load to IN.
 * R3: the DC loop gain is 12.7 to 24.3 against the plan's 30. The residual offset row is still missed

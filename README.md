@@ -48,14 +48,14 @@ misses is listed in `signoff/pending` with its figure and reason. Offset is the 
 | bias_startup |  | 1 | 1 | 1 | 1 | 1 |
 | tia_headroom | mV | 96.16 | 60.73 | 108.3 | 25.29 | 84.7 |
 | equalizer_headroom | mV | 206.6 | 54.74 | 120.1 | 244.5 | 344.1 |
-| limiter_headroom | mV | 205.7 | 55.38 | 140.2 | 208.9 | 352.8 |
+| limiter_headroom | mV | 205.8 | 54.98 | 188.3 | 208 | 371.5 |
 
 - The transimpedance and eye height miss at every corner, noise and offset at four. The attempts so
   far are recorded in `doc/design_notes.rst`.
 - The default boost code is 5, chosen by the worst corner's bandwidth (`benches/lib/code.sp`). Its
   zero (0.35 GHz at tt) lies below the TIA load pole (0.83 GHz), and the channel peaks by 2.7 to 4.0 dB.
   Code 2, whose zero sits nearest the load pole, gives 1.54 GHz at tt and 1.45 GHz at ss_hot.
-- The detector step is a stretch row and misses at ss_cold (26.9 mV), where the limiter gives 16.6 dB.
+- The detector step is a stretch row and misses at ss_cold (26.9 mV), where the limiter gives 16.9 dB.
 - The sequencer's bench and flow, the channel model, the equalizer layout, the planted faults and the
   datasheet are not built yet and stand in `signoff/pending`.
 
@@ -63,7 +63,7 @@ misses is listed in `signoff/pending` with its figure and reason. Offset is the 
 
 The eye above is from `make eye` (the `eye` bench at tt through `signoff sim`, plotted by
 `tools/plot_eye.py`). The eye bench took 2 min 44 s on one thread, the `selftest` bench 30 s and the
-`startup` bench 4 s at tt (each through `signoff sim`, wall clock). The whole `signoff run` took 4 min 40 s on 8 cores.
+`startup` bench 4 s at tt (each through `signoff sim`, wall clock). The whole `signoff run` took 4 min 42 s on 8 cores, and `.ci/run` 4 min 38 s in a fresh clone.
 
 ## Running it
 
