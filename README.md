@@ -63,7 +63,7 @@ misses is listed in `signoff/pending` with its figure and reason. Offset is the 
 
 The eye above is from `make eye` (the `eye` bench at tt through `signoff sim`, plotted by
 `tools/plot_eye.py`). The eye bench took 2 min 44 s on one thread, the `selftest` bench 30 s and the
-`startup` bench 4 s at tt (each through `signoff sim`, wall clock). The whole `signoff run` took 4 min 42 s on 8 cores, and `.ci/run` 4 min 38 s in a fresh clone.
+`startup` bench 4 s at tt (each through `signoff sim`, wall clock). The whole `signoff run` took 4 min 42 s on 8 cores, and `.ci/run` 6 min in a fresh clone, package set-up included.
 
 ## Running it
 
