@@ -1,25 +1,10 @@
 eqboost: equalizer boost between its own input and output nets in the channel, every code
-.include circuits/rx_analog.sp
+.include benches/lib/channel.sp
 .include benches/lib/photodiode.sp
-.include benches/lib/cml_latch.sp
-
-.param code = 0
-vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
 
 * LIGHT
 xpd in 0 photodiode
 iin 0 in dc 20u ac 1
-
-* CODE, held by the logic
-vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code2 0 {vdd*floor(code/4)}
-
-* CHANNEL
-xrx vdd 0 in outp outn det 0 0 code0 code1 code2 rx_analog
-cdet det 0 0.15p
-xlatch outp outn vddl 0 vddl 0 cml_latch
 
 .control
 * BODY AND OUTPUT CONDUCTANCE OF THE PAIR

@@ -1,21 +1,10 @@
 loop: offset-loop gain broken at the sense input, and the channel's low corner from IN
-.include circuits/rx_analog.sp
+.include benches/lib/channel.sp
 .include benches/lib/photodiode.sp
-.include benches/lib/cml_latch.sp
-.include benches/lib/code.sp
-
-vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-vcode0 code0 0 {vdd*code_bit0}
-vcode1 code1 0 {vdd*code_bit1}
-vcode2 code2 0 {vdd*code_bit2}
 
 * CLOSED CHANNEL
 xpd in 0 photodiode
 iin 0 in dc 20u ac 1
-xrx vdd 0 in outp outn det 0 0 code0 code1 code2 rx_analog
-cdet det 0 0.15p
-xlatch outp outn vddl 0 vddl 0 cml_latch
 
 * OPEN CHANNEL
 * The same cells and wire loads as rx_analog, with the loop's sense input fed back through 1 kH and

@@ -1,27 +1,11 @@
 nic: equalizer output admittance and NIC stability in the channel, every code
-.include circuits/rx_analog.sp
+.include benches/lib/channel.sp
 .include benches/lib/photodiode.sp
-.include benches/lib/cml_latch.sp
-.include benches/lib/code.sp
-
-.param code = {default_code}
-vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
+vdefault default 0 {default_code}
 
 * LIGHT AT ITS MEAN
 xpd in 0 photodiode
 iin 0 in dc 20u
-
-* CODE, held by the logic
-vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code2 0 {vdd*floor(code/4)}
-vdefault default 0 {default_code}
-
-* CHANNEL
-xrx vdd 0 in outp outn det 0 0 code0 code1 code2 rx_analog
-cdet det 0 0.15p
-xlatch outp outn vddl 0 vddl 0 cml_latch
 
 * PROBE AT THE EQUALIZER OUTPUT
 * One test current each way, AC for the admittance and a 50 ps pulse to kick the ring.

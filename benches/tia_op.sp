@@ -1,27 +1,14 @@
 tia_op: TIA operating point, transimpedance, poles and noise in the channel
-vsupply vdd 0 dc {vdd}
-vddl vddl 0 {vdd}
+.include benches/lib/channel.sp
+.include benches/lib/photodiode.sp
 
 * PHOTODIODE AT ITS MEAN CURRENT
 xphoto in 0 photodiode
 iphoto 0 in dc 20u ac 1
 
-* CHANNEL AT THE DEFAULT CODE
-vcode0 code0 0 {vdd*code_bit0}
-vcode1 code1 0 {vdd*code_bit1}
-vcode2 code2 0 {vdd*code_bit2}
-xrx vdd 0 in lap lan det 0 0 code0 code1 code2 rx_analog
-cdet det 0 0.15p
-xlatch lap lan vddl 0 vddl 0 cml_latch
-
 * Differential drain probe, driven only in its own .ac
 iprobe_signal 0 xrx.xtia.drain_signal dc 0 ac 0
 iprobe_dummy xrx.xtia.drain_dummy 0 dc 0 ac 0
-
-.include circuits/rx_analog.sp
-.include benches/lib/photodiode.sp
-.include benches/lib/cml_latch.sp
-.include benches/lib/code.sp
 
 .control
 save all @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[ids] @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gm] @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gmb]
@@ -42,7 +29,7 @@ let gm_cg = 1e3*@n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gm]
 let gmb_cg = 1e3*@n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gmb]
 let i_load = 1e3*@n.xrx.xtia.xmcascode_signal.nsg13_lv_nmos[ids]
 let i_bleed = 1e3*abs(@n.xrx.xtia.xmbleed_signal.nsg13_lv_pmos[ids])
-let i_supply = -1e3*i(vsupply)   $ whole channel
+let i_supply = -1e3*i(vdd)   $ whole channel
 print v_in v_gate v_fold v_cascode_gate v_drain v_drain_dummy v_bleed_gate v_drain_reference v_ib v_outcm i_cg gm_cg gmb_cg i_bleed i_load i_supply
 
 * SOURCE MARGINS
