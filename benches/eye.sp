@@ -16,9 +16,9 @@ xlight in 0 prbs7_light
 vtck tck_a 0 0
 vrst rst_a 0 {vdd}
 vtest test_a 0 0
-vcfg0 cfg0_a 0 {vdd*code_bit0}
-vcfg1 cfg1_a 0 {vdd*code_bit1}
-vcfg2 cfg2_a 0 {vdd*code_bit2}
+vcfg0 cfg0_a 0 {vdd*code_bit(default_code, 0)}
+vcfg1 cfg1_a 0 {vdd*code_bit(default_code, 1)}
+vcfg2 cfg2_a 0 {vdd*code_bit(default_code, 2)}
 .include benches/lib/logic.sp
 
 * CHANNEL

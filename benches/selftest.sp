@@ -14,9 +14,9 @@ xpad in 0 sort_pad
 vtck tck_a 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
 vrst rst_a 0 pwl(0 0 45n 0 46n {vdd})
 vtest test_a 0 pwl(0 0 100n 0 101n {vdd})
-vcfg0 cfg0_a 0 {vdd*code_bit0}
-vcfg1 cfg1_a 0 {vdd*code_bit1}
-vcfg2 cfg2_a 0 {vdd*code_bit2}
+vcfg0 cfg0_a 0 {vdd*code_bit(default_code, 0)}
+vcfg1 cfg1_a 0 {vdd*code_bit(default_code, 1)}
+vcfg2 cfg2_a 0 {vdd*code_bit(default_code, 2)}
 
 * LOGIC
 .include benches/lib/logic.sp

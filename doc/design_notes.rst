@@ -48,6 +48,12 @@ TIA
 * **Degenerated bleeds were noisier.** At 0.1 V of degeneration the bleed's noise rose. A smaller bleed
   (96 um at L = 0.5 um) lowered the folding-node capacitance and the noise together.
 
+* **Cascode margin at ff_hot.** With the drain reference at 0.70 VDD the cascode keeps only 25 mV above
+  Vdsat at ff_hot, where the low threshold lifts the folding node toward the drain. Raising the reference
+  to 0.72 and 0.74 VDD gave 41 and 51 mV there, but moved more of the current into the bleeds and cut the
+  ss_hot bandwidth to 1.69 GHz, so the reference stays at 0.70 VDD and ``tia_headroom`` stays open. A
+  cascode gate that tracks the process, instead of a fixed share of VDD, is the fix still to try.
+
 Equalizer
 ---------
 
@@ -99,8 +105,13 @@ Benches and tools
 * **Co-simulated logic ran only once.** A separate ``op`` before ``tran`` used up the Icarus run, and
   the transient saw a logic block with no ports. The eye and selftest benches let the transient take
   its own operating point.
-* **Control-section parameters.** ``{vdd}`` is not visible inside ``.control``, so the benches take
-  the supply from ``v(vdd)``. A one-point ``ac`` result is a scalar and cannot be indexed.
+* **Control-section parameters.** Deck parameters such as ``{vdd}`` and ``default_code`` are not visible
+  inside ``.control``. The benches take the supply from ``v(vdd)``, and ``nic`` reads the default code
+  from a source set to it. A one-point ``ac`` result is a scalar and cannot be indexed, and the
+  operating-point vectors are gone after an ``ac``, so ``offset`` carries them in a string variable.
+* **Start-up window.** A window of 16 to 24 uA on the operating-point current failed the healthy bias at
+  ss_cold (12.8 uA) and ff_hot (30.6 uA), which is the constant-gm spread. The window is 10 to 40 uA, which
+  still rejects a core stuck near zero.
 * **Standard cells included twice.** signoff supplies ``sg13g2_buf_1`` from the kit, and a second
   include only produced a redefinition warning, so it was dropped.
 

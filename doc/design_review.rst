@@ -93,13 +93,14 @@ simulation that shows it, one block at one corner where that serves.
      - The constant-gm current rises about 1.5 times from -40 C to 85 C while rppd hardly moves, so at
        ss_hot the load drops grow and the CG device, the equalizer's NIC tails and the limiter tails lose
        their headroom. The plan checked headroom at ss_cold only. It held for the first equalizer, whose
-       output fell to 0.784 V at ss_hot with its NIC tails 65 mV into triode (``eq_op``).
+       output fell to 0.784 V at ss_hot with its NIC tails 65 mV into triode (from the first equalizer's
+       stand-alone operating-point bench, since replaced by the headroom figure of ``nic``).
      - serious
      - Fixed. The TIA's replica sink is rhigh, whose temperature coefficient offsets the current's rise,
        and a common-mode loop sets the drains. The equalizer's loads carry all its current at a smaller
        resistance, with the NIC's source resistor buying back gain. Every block is checked at ss_hot.
-     - Project rows ``tia_headroom`` and ``limiter_headroom`` (at least 50 mV on every current source,
-       at every corner) and ``eq_op`` at every corner.
+     - Project rows ``tia_headroom``, ``equalizer_headroom`` and ``limiter_headroom`` (at least 50 mV
+       on every current source, at every corner).
    * - C2
      - A 1 us supply ramp drives enough displacement current to start a constant-gm core whose start-up
        device never conducts, and two dead currents can give a ratio near 1.

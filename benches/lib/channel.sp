@@ -8,9 +8,9 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 
 * CODE, held by the logic
-vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code2 0 {vdd*floor(code/4)}
+vcode0 code0 0 {vdd*code_bit(code, 0)}
+vcode1 code1 0 {vdd*code_bit(code, 1)}
+vcode2 code2 0 {vdd*code_bit(code, 2)}
 
 * CHANNEL
 xrx vdd 0 in outp outn det 0 0 code0 code1 code2 rx_analog

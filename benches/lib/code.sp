@@ -2,6 +2,4 @@
 * below the TIA load pole (0.85 GHz), because the peaking it adds is what holds 1.7 GHz at ss_hot against the
 * input and limiter poles. Code 2, the zero nearest the load pole, gives 1.45 GHz at ss_hot.
 .param default_code = 5
-.param code_bit0 = {default_code - 2*floor(default_code/2)}
-.param code_bit1 = {floor(default_code/2) - 2*floor(default_code/4)}
-.param code_bit2 = {floor(default_code/4)}
+.func code_bit(code, bit) {floor(code/pow(2, bit)) - 2*floor(code/pow(2, bit + 1))}
