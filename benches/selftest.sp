@@ -12,7 +12,7 @@ xpad in 0 sort_pad
 
 * TESTER, TCK at 50 MHz with 1 ns edges
 vtck tck_a 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
-vrst rst_a 0 pwl(0 0 45n 0 46n {vdd})
+vrst rst_a 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 45n 0 46n {vdd})
 vtest test_a 0 pwl(0 0 100n 0 101n {vdd})
 vcfg0 cfg0_a 0 {vdd*code_bit(default_code, 0)}
 vcfg1 cfg1_a 0 {vdd*code_bit(default_code, 1)}

@@ -39,23 +39,23 @@ Cb2p b2p VSS 6.1f                                                               
 Cb2n b2n VSS 6.1f                                                                                       ; MIM bottom plate
 
 * LOADS
-* No bleed source. The loads carry all of the pair and NIC current, so they are small and the drop
-* follows the bias current, 0.15 V at ss_cold and 0.24 V at ss_hot. The gain they give away is taken
-* back by the NIC's resistor below.
-xrdp VDD OUTP VSS rppd w=2u l=1.5u                                                                      ; 230 Ohm
-xrdn VDD OUTN VSS rppd w=2u l=1.5u
+* No bleed source. The loads carry all of the pair and NIC current (1.15 mA a side), so they are small.
+* The gain they give away is taken back by the NIC's resistor below.
+xrdp VDD OUTP VSS rppd w=2u l=1.15u                                                                     ; 200 Ohm, 0.23 V drop
+xrdn VDD OUTN VSS rppd w=2u l=1.15u
 
 * NIC
 * Rn beside Cc makes the NIC a negative conductance at low frequency as well as a negative
-* capacitance above about 1 GHz. A shorter Rn buys gain at the cost of the output pole. About 250 Ohm gave
-* -4.5 dB and a 2.6 GHz pole, 380 Ohm gives -5.5 dB and 3.4 GHz at tt.
+* capacitance. A shorter Rn buys gain but cancels less at 1 GHz, and a longer one drives the net
+* capacitance at 100 MHz and code 0 negative at ff_cold. 1 kOhm and 2 x 180 fF cancel 55 % at tt and
+* 51 % at ss_cold at the default code, and leave 22 fF at ff_cold and code 0.
 xmnic1 OUTP OUTN np VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u          ; wide enough to keep its tail clear at ss_hot
 xmnic2 OUTN OUTP nn VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u
-xmntail1 np IB VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 as=12p ad=12p ps=70u pd=70u                      ; 0.35 mA
-xmntail2 nn IB VSS VSS sg13_lv_nmos w=60u l=0.5u ng=15 as=12p ad=12p ps=70u pd=70u
-xrnic np nn VSS rppd w=1u l=1.2u                                                                        ; 380 Ohm, NIC conductance about half the loads
-xcc1 np nn cap_cmim w=10u l=10u                                                                         ; drawn as two halves, plates crossed
-xcc2 nn np cap_cmim w=10u l=10u
+xmntail1 np IB VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u                    ; 0.5 mA, gm holds the negative capacitance up to 1 GHz
+xmntail2 nn IB VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u
+xrnic np nn VSS rppd w=1u l=1.0u                                                                        ; about 330 Ohm
+xcc1 np nn cap_cmim w=11u l=11u                                                                         ; drawn as two halves, plates crossed
+xcc2 nn np cap_cmim w=11u l=11u
 Ccc1 nn VSS 1.5f                                                                                        ; MIM bottom plate
 Ccc2 np VSS 1.5f                                                                                        ; MIM bottom plate
 

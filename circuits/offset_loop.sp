@@ -19,14 +19,17 @@ CBFA FILTN VSS 30f  $ MIM bottom plate 30 fF
 CBFB FILTP VSS 30f  $ MIM bottom plate 30 fF
 
 * GAIN STAGE
-XRGP VDD GAINP VSS rppd w=1u l=135u  $ 35 kohm, 0.4 V drop
-XRGN VDD GAINN VSS rppd w=1u l=135u
-XMGP GAINN FILTP GTAIL VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ weak inversion, area for offset
-XMGN GAINP FILTN GTAIL VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XRGP VDD GAINP VSS rppd w=1u l=162u  $ 42 kohm, 0.42 V drop
+XRGN VDD GAINN VSS rppd w=1u l=162u
+* Pole near 3 MHz, so the gain pair's noise never reaches the correction pair at data rates
+XCG GAINP GAINN cap_cmim w=20.5u l=20.5u
+CBG GAINN VSS 10f  $ MIM bottom plate 10 fF
+XMGP GAINN FILTP GTAIL VSS sg13_lv_nmos w=40u l=1u ng=8 as=10.3p ad=8.8p ps=60.6u pd=50.2u  $ deep weak inversion, area for offset
+XMGN GAINP FILTN GTAIL VSS sg13_lv_nmos w=40u l=1u ng=8 as=10.3p ad=8.8p ps=60.6u pd=50.2u
 XMGT GTAIL IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 20 uA
 
 * CORRECTION PAIR
-XMCP FBP GAINP CTAIL VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ long for a low threshold below the gain stage drop
-XMCN FBN GAINN CTAIL VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XMCT CTAIL IB VSS VSS sg13_lv_nmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u  $ 0.2 mA into the stage 1 loads
+XMCP FBP GAINP CTAIL VSS sg13_lv_nmos w=16u l=0.3u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u  $ one shared drain on stage 1's output
+XMCN FBN GAINN CTAIL VSS sg13_lv_nmos w=16u l=0.3u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
+XMCT CTAIL IB VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6 as=5.4p ad=4.8p ps=33.6u pd=28.8u  $ 120 uA, 4.5 sigma of the limiter input offset
 .ends offset_loop
