@@ -19,8 +19,10 @@ XM2N OUT2P FBN TAIL2 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1
 XM2T TAIL2 IB VSS VSS sg13_lv_nmos w=280u l=0.5u ng=70 as=54.4p ad=53.2p ps=315.2u pd=306.6u  $ 0.7 mA, wide for headroom at ss_hot
 
 * STAGE 3
-XR3P VDD OUTP VSS rppd w=2u l=7u  $ 910 ohm, 0.38 V swing a side into the latch
-XR3N VDD OUTN VSS rppd w=2u l=7u
+* The output rests at VDD - 0.26 V and swings 0.5 V a side, so the CDR latch below keeps its
+* current-source tail and clock switch in saturation at 1.08 V. 700 ohm starved the latch tail by 30 %.
+XR3P VDD OUTP VSS rppd w=2u l=4.7u  $ 640 ohm
+XR3N VDD OUTN VSS rppd w=2u l=4.7u
 XM3P OUTN OUT2P TAIL3 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ kept at 20 um so stage 2 stays fast
 XM3N OUTP OUT2N TAIL3 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XM3T TAIL3 IB VSS VSS sg13_lv_nmos w=320u l=0.5u ng=80 as=62p ad=60.8p ps=359u pd=350.4u  $ 0.8 mA

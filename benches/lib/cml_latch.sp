@@ -16,9 +16,13 @@ XM4 OUTN OUTP HOLD VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 XM5 TRACK CLK TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM6 HOLD CLKB TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* A resistor tail, because a stacked current source has no room under the input pair at ss_cold.
-* The tail current follows the input common mode (0.5 mA at tt, 0.3 mA at ss_cold).
-XRT TAIL VSS VSS rppd w=2u l=3.3u
+* TAIL
+* The CDR's own 50 uA reference, mirrored ten times. The mirror is long and wide so that it keeps
+* its current down to 0.12 V, as a CDR latch under a limiter at VDD - 0.2 V must.
+ibias VDDL BIAS dc 50u
+XMD BIAS BIAS VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMT TAIL BIAS VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.4u pd=88.8u
+CBIAS BIAS VSS 1p  $ decoupling at the CDR's bias line
 
 * WIRES
 COUTP OUTP VSS 5f  $ wire 5 fF
