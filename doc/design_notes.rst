@@ -115,6 +115,106 @@ Benches and tools
 * **Standard cells included twice.** signoff supplies ``sg13g2_buf_1`` from the kit, and a second
   include only produced a redefinition warning, so it was dropped.
 
+Budget of the first channel
+---------------------------
+
+Before any block was changed for the corners, each block was measured in the channel at tt, ss_hot and
+ss_cold with the block benches (``tia_op``, ``eqboost``, ``limiter_stage``, ``nic``, ``ac``) and with
+ngspice's noise summary by device (``noise`` with one point a summary). The circuit was the first
+channel at default code 5 with the constant-gm reference. Gains are at 100 MHz, and the block
+bandwidths are the -3 dB points of each block's own transfer function in the channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - figure
+     - tt
+     - ss_hot
+     - ss_cold
+   * - TIA
+     - transimpedance to the coupled output (dBOhm)
+     - 61.4
+     - 62.1
+     - 62.4
+   * - TIA
+     - IN node G/C at 1 GHz (GHz), IN capacitance (fF)
+     - 2.07, 721
+     - 1.81, 735
+     - 2.06, 687
+   * - TIA
+     - drain pole (GHz), drain capacitance (fF)
+     - 0.90, 112
+     - 0.82, 113
+     - 0.84, 109
+   * - TIA
+     - input noise of the TIA alone (uA rms)
+     - 0.84
+     - 0.88
+     - 0.71
+   * - equalizer
+     - DC gain (dB), boost span (dB), code 5 zero (GHz)
+     - -5.6, 9.7, 0.35
+     - -5.4, 9.7, 0.30
+     - -6.1, 9.7, 0.29
+   * - equalizer
+     - NIC cancellation at 1 GHz (%)
+     - 36
+     - 38
+     - 34
+   * - limiter
+     - stage gains (dB)
+     - 4.6, 6.7, 9.8
+     - 4.4, 6.6, 9.7
+     - 3.0, 5.2, 8.7
+   * - limiter
+     - stage poles (GHz), whole limiter bandwidth (GHz)
+     - 4.6, 3.6, 3.7, 1.57
+     - 4.3, 3.5, 3.5, 1.50
+     - 4.3, 3.5, 3.2, 1.45
+   * - channel
+     - transimpedance (dBOhm), bandwidth (GHz), peaking (dB)
+     - 76.9, 1.88, 3.3
+     - 77.5, 1.71, 3.5
+     - 73.2, 1.73, 3.8
+   * - channel
+     - input noise (uA rms)
+     - 1.02
+     - 1.06
+     - 0.89
+
+Noise power at tt (1.02 uA) splits into the two TIA halves 68 % (each half: bleed pMOS 0.35, sink
+0.31, bleed resistor 0.23, load 0.20, CG 0.18 and cascode 0.12 uA), the equalizer 15 % (loads,
+tails, NIC resistor, pair), the offset loop's gain pair 9 % (0.22 uA a device, unfiltered into the
+correction pair) and the limiter's first pair 2 %. ff_hot is 1.19 uA with the same order.
+
+What the rows need at the worst corner, with the margins that extraction and mismatch will take:
+
+* **Transimpedance, 81.5 dBOhm.** The TIA gives 61 to 62 dBOhm and the equalizer loses 5.5 to 6 dB at
+  DC, so the limiter would have to give 25 dB. A limiter stage loaded by its twin gives 10 to 12 GHz of
+  gain-bandwidth at L = 0.13 um. At the 0.23 V drop that the next stage's input allows, gm/Id of 10.5
+  gives 6.7 dB a stage, and 8.3 dB would need gm/Id near 14, where the stage poles fall to 2.5 to 3 GHz.
+* **Bandwidth, 1.8 GHz.** The IN node carries 721 fF (0.4 pF of photodiode and pad, 0.3 pF of CG,
+  sink and wiring), so its pole stays near 2 GHz. The limiter alone reaches 1.5 to 1.6 GHz. The
+  channel reaches 1.7 GHz at ss_hot only with 3.5 dB of peaking from a code 5 zero well below the TIA
+  load pole.
+* **Gain-bandwidth of the TIA and equalizer.** Together they can give at most
+  0.85 gm RD / (2 pi C_drain), which is 64.9 dBOhm at 2 GHz with gm RD = 2.9 and 112 fF. At DC they
+  give 55.9 dBOhm, because the boost span of 8 dB needs a degeneration ratio near 5 and the default
+  zero sits below the load pole.
+* **Noise, 0.81 uA.** The TIA halves must come down from 0.84 to about 0.65 uA, the offset loop must
+  be filtered out, and the equalizer must stay near 0.35 uA.
+* **Eye, 290 mV.** A linear channel at 40 uApp gives 0.4 V peak to peak per 10 kOhm, so the eye
+  needs about 78 dBOhm at the data rate with little inter-symbol interference, or a limiter that
+  limits.
+* **Offset, 1.7 uA at 3 sigma.** The residual is the uncorrected output offset over 1 + LG plus the
+  gain stage's own offset, referred through the transimpedance of the same corner.
+
+The shortfall is gain-bandwidth, not gain alone. With the latch interface settled (limiter stage 3
+at VDD - 0.26 V, below), the chain gives about 75 to 76 dBOhm at 1.8 GHz at ss_hot for any TIA load
+(copies of the TIA with loads of 1.63 to 3.3 kOhm, each run through the ``codes`` bench at codes
+2 to 7 with ``signoff sim``), which is 5 to 6 dB short of 81.5 dBOhm.
+
 Attempts on the transimpedance row
 ----------------------------------
 
