@@ -14,8 +14,8 @@ XM1T TAIL1 IB VSS VSS sg13_lv_nmos w=280u l=0.5u ng=70 as=54.4p ad=53.2p ps=315.
 * STAGE 2
 XR2P VDD OUT2P VSS rppd w=2u l=4.76u  $ 651 ohm, 0.228 V drop
 XR2N VDD OUT2N VSS rppd w=2u l=4.76u
-XM2P OUT2N FBP TAIL2 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ twin of stage 1
-XM2N OUT2P FBN TAIL2 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM2P OUT2N FBP TAIL2 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u  $ gm/Id 11.9, 1.8 dB more than 20 um
+XM2N OUT2P FBN TAIL2 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u
 XM2T TAIL2 IB VSS VSS sg13_lv_nmos w=280u l=0.5u ng=70 as=54.4p ad=53.2p ps=315.2u pd=306.6u  $ 0.7 mA, wide for headroom at ss_hot
 
 * STAGE 3
@@ -23,8 +23,8 @@ XM2T TAIL2 IB VSS VSS sg13_lv_nmos w=280u l=0.5u ng=70 as=54.4p ad=53.2p ps=315.
 * current-source tail and clock switch in saturation at 1.08 V. 700 ohm starved the latch tail by 30 %.
 XR3P VDD OUTP VSS rppd w=2u l=4.7u  $ 640 ohm
 XR3N VDD OUTN VSS rppd w=2u l=4.7u
-XM3P OUTN OUT2P TAIL3 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ kept at 20 um so stage 2 stays fast
-XM3N OUTP OUT2N TAIL3 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM3P OUTN OUT2P TAIL3 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u
+XM3N OUTP OUT2N TAIL3 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u
 XM3T TAIL3 IB VSS VSS sg13_lv_nmos w=320u l=0.5u ng=80 as=62p ad=60.8p ps=359u pd=350.4u  $ 0.8 mA
 
 * WIRES
