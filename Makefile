@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/schooner_rx.toml
 CORNER ?= tt
 
-.PHONY: setup rtl prbs test eye signoff clean
+.PHONY: setup rtl prbs test eye signoff crossed clean
 
 setup:
 	apt-get update -qq
@@ -31,6 +31,19 @@ eye: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# Every block's shortest bench at the crossed corners, four runs at a time. A bench whose row would miss
+# still prints its figures, so failures are read from the summary, not from the exit status.
+CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_rc_bcs ff_hot_rc_wcs sf_hot_low fs_hot_low
+CROSSED_BENCHES := ac tia_op nic limiter_stage loop startup selftest
+
+crossed: rtl
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim corners/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 > build/crossed/$$0_$$1.log 2>&1; true'
+	grep -h -E '^[a-z_]+ [a-z_]+: ' build/crossed/*.log | sort > build/crossed/summary.txt
+	cat build/crossed/summary.txt
 
 clean:
 	rm -rf build

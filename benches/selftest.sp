@@ -31,7 +31,7 @@ rclk clk vddl 50
 rclkb clkb 0 50
 
 .control
-save v(det) v(strobe_a) v(swa_a) v(swb_a) v(outp) v(outn) v(in)
+save v(vdd) v(xrx.code0_b) v(xrx.code1_b) v(xrx.code2_b) v(det) v(strobe_a) v(swa_a) v(swb_a) v(outp) v(outn) v(in)
 + @n.xrx.xinj.xmout_a.nsg13_lv_pmos[ids] @n.xrx.xinj.xmout_b.nsg13_lv_pmos[ids]
 * The logic's simulation runs once, so the transient takes its own operating point.
 tran 1n 5.4u 0 2n
@@ -45,6 +45,14 @@ let det_step_mv = (det_on - det_off) * 1e3
 echo "det_off_mv = $&det_off_mv"
 echo "det_on_mv = $&det_on_mv"
 echo "det_step_mv = $&det_step_mv"
+
+* code at the equalizer pins during the first step pair, 0 in the sequence
+meas tran code0_level find v(xrx.code0_b) at=t_strobe_on
+meas tran code1_level find v(xrx.code1_b) at=t_strobe_on
+meas tran code2_level find v(xrx.code2_b) at=t_strobe_on
+let half = v(vdd)[0] / 2
+let code_applied = (code0_level gt half) + 2*(code1_level gt half) + 4*(code2_level gt half)
+echo "code_applied = $&code_applied"
 
 * injector tone, peak to peak over the second hold
 let injected = abs(@n.xrx.xinj.xmout_a.nsg13_lv_pmos[ids]) + abs(@n.xrx.xinj.xmout_b.nsg13_lv_pmos[ids])

@@ -77,6 +77,14 @@ Equalizer
 * **Mirror slip in a generated netlist.** 100 um tails on a 2 um diode gave 50 times the reference and put
   the NIC tail 150 mV into triode. The IB diode is now 4 um, and every tail shares its current density.
 
+* **NIC cancelling 34 to 38 %.** The NIC's source resistor that bought back gain also set how much
+  it cancels. The net capacitance is lowest at 100 MHz and code 0, where Rn and Cc act together, while
+  the cancellation is read at 1 GHz and the default code. A larger Cc made code 0 negative before the
+  default code reached 50 %. More NIC current held its negative capacitance up to 1 GHz, which helped
+  most. The NIC tails are 0.5 mA with 2 x 180 fF and a 1 kOhm-long Rn (about 330 Ohm), and the loads
+  are 200 Ohm so that the drop stays at 0.23 V. This cancels 55 % at tt and 51 % at ss_cold, and leaves
+  22 fF at ff_cold and code 0 (``nic``). The equalizer's DC gain fell from -5.6 to -7.1 dB.
+
 Limiter and offset loop
 -----------------------
 
@@ -99,6 +107,29 @@ Limiter and offset loop
   cancelled the gain of running the pairs denser. No bleed was kept. The first cut's three plain stages
   reached about 15 dB at 2.2 GHz at tt (``limiter_stage``).
 
+* **Stage 1 carried the loop's 0.2 mA.** Its loads took the correction pair's current as well, so
+  stage 1 gave 4.6 dB against 6.7 dB for stage 2. A 60 uA correction tail freed it (5.6 dB), but the
+  30-sample offset run at tt then left one sample at -68 mV: the limiter's input-referred offset is
+  7.9 mV at one sigma (worked back from the first channel's run, 4.6 mV at the output over 1 + 18.4),
+  and the range was 18 mV at the input. The tail is 120 uA, 4.5 sigma of the input offset, with 556 Ohm
+  loads. A 40 um correction pair pulled stage 1's pole from 4.6 to 3.6 GHz, so it is 16 um at
+  L = 0.3 um with one shared drain on each output.
+* **Loop gain lost with the smaller correction current.** The DC loop gain fell to 9.8. A gain pair
+  of 40 um at L = 1 um (gm/Id 25) with 42 kOhm loads gives 10.8, and the loop gain is 18.6 at tt.
+* **Gain stage noise at the data rate.** The gain pair's output reached the correction pair
+  unfiltered and added 0.22 uA a device. A 0.63 pF MIM across the gain stage's outputs puts a pole near
+  3 MHz, well above the loop's 0.2 MHz unity gain.
+* **Latch interface.** A CDR latch puts its clock switch and a current-source tail under the input
+  pair, so it needs about 0.83 V of input common mode at ss_hot. With 910 Ohm in stage 3 the output
+  sat at 0.69 V there and the latch's tail fell 50 % (0.25 mA). Stage 3 is 640 Ohm. Its output rests at
+  VDD - 0.26 V (0.94 V at tt) and swings 0.5 V a side when limited, and the latch keeps its tail within
+  30 % of 0.5 mA (``latch_tail``). The bench latch is the CDR's own: a 10:1 mirror from a 50 uA
+  reference, 80 um at L = 0.5 um, so it holds its current down to 0.12 V. Stage 3 lost 3.6 dB of gain
+  at 560 Ohm and 2.4 dB at 640 Ohm, and the limiter's bandwidth rose from 1.69 to 2.0 GHz.
+* **Stages 2 and 3 widened into the spare bandwidth.** At 30 um the pairs run gm/Id 11.9 against
+  10.6, which gave 1.8 dB at tt and still 1.83 GHz at ss_hot (``codes``). Stage 1 stays at 20 um
+  because it loads the equalizer's output.
+
 Benches and tools
 -----------------
 
@@ -112,6 +143,12 @@ Benches and tools
 * **Start-up window.** A window of 16 to 24 uA on the operating-point current failed the healthy bias at
   ss_cold (12.8 uA) and ff_hot (30.6 uA), which is the constant-gm spread. The window is 10 to 40 uA, which
   still rejects a core stuck near zero.
+* **The eye bench never reset the logic.** RST_N was high from t = 0, and a pin held low from t = 0
+  gives Icarus no edge either, so the sequencer stayed unknown and the code pins read 000. Every bench
+  that runs the logic now drives RST_N high, low and high again in its first nanoseconds, and prints
+  the code that the equalizer's buffered pins receive. ``eye_code`` fails when that code differs from
+  the default.
+* **ngspice reads ``>`` in ``let`` as a redirect.** Comparisons in control sections use ``gt``.
 * **Standard cells included twice.** signoff supplies ``sg13g2_buf_1`` from the kit, and a second
   include only produced a redefinition warning, so it was dropped.
 
