@@ -81,7 +81,7 @@ Equalizer
   it cancels. The net capacitance is lowest at 100 MHz and code 0, where Rn and Cc act together, while
   the cancellation is read at 1 GHz and the default code. A larger Cc made code 0 negative before the
   default code reached 50 %. More NIC current held its negative capacitance up to 1 GHz, which helped
-  most. The NIC tails are 0.5 mA with 2 x 180 fF and a 1 kOhm-long Rn (about 330 Ohm), and the loads
+  most. The NIC tails are 0.5 mA with 2 x 180 fF and an Rn of about 330 Ohm, and the loads
   are 200 Ohm so that the drop stays at 0.23 V. This cancels 55 % at tt and 51 % at ss_cold, and leaves
   22 fF at ff_cold and code 0 (``nic``). The equalizer's DC gain fell from -5.6 to -7.1 dB.
 
