@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/schooner_rx.toml
 CORNER ?= tt
 
-.PHONY: setup rtl prbs test eye signoff clean
+.PHONY: setup rtl prbs test eye layout signoff clean
 
 setup:
 	apt-get update -qq
@@ -28,6 +28,17 @@ eye: rtl
 	rm -rf build/signoff/schooner_rx.sim.eye
 	-signoff sim $(CONFIG) eye --corner $(CORNER)
 	$(PYTHON) tools/plot_eye.py build/signoff/schooner_rx.sim.eye/spec/eye/$(CORNER)/eye.txt doc/eye_$(CORNER).png
+
+# Magic runs in build/layout so that nothing it leaves behind lands in the tree.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/equalizer.gds
+
+build/layout/equalizer.gds: layout/equalizer.tcl layout/mark_resistors.py
+	mkdir -p build/layout
+	cd build/layout && LAYOUT_GDS=equalizer_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/equalizer.tcl > magic.log 2>&1 || (tail -20 magic.log; false)
+	klayout -b -r layout/mark_resistors.py -rd input_path=build/layout/equalizer_magic.gds -rd output_path=$@
 
 signoff: rtl
 	signoff run $(CONFIG)
