@@ -30,16 +30,15 @@ set cc_w 10          ;# xcc1 xcc2
 
 # PLACEMENT
 set tail_y 2.0
-set row_y 11.4
 set pair_x 6.0
 set nic_x 44.5
 set unit_gap 0.6
 set array_x 5.0
-set array_y 23.5
+set array_y 26.0
 set array_pitch 12.0
 set rb_x0 58.5
 set rb_pitch 1.5
-set rb_y 25.8
+set rb_y [expr {$array_y + 2.3}]
 set np_x 54.5
 set nn_x 56.0
 
@@ -48,11 +47,14 @@ set nn_x 56.0
 # 3 and 4 from above), joined by the trunks. Metal2 from above and below never interleave that way.
 set vss_y 0.55
 set ib_y 1.35
+set strap_pitch 1.0
 set level1_y 8.45
-set level2_y 9.05
-set level3_y 9.65
-set level4_y 10.25
-set gate_low_y 10.85
+set level2_y [expr {$level1_y + $strap_pitch}]
+set level3_y [expr {$level2_y + $strap_pitch}]
+set level4_y [expr {$level3_y + $strap_pitch}]
+set gate_low_y [expr {$level4_y + 0.6}]
+set row_y [expr {$gate_low_y + 0.55}]
+set drain_pitch 2.0
 
 # HELPERS
 proc fmt {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -225,7 +227,7 @@ set pair_units [expr {$pair_ng / 2}]
 set pair_h [expr {$pair_wf + 0.74}]
 set inp_y [expr {$row_y + $pair_h + 0.45}]
 set outn_y [expr {$inp_y + 0.7}]
-set outp_y [expr {$outn_y + 0.7}]
+set outp_y [expr {$outn_y + $drain_pitch}]
 set unit [mos_width $pair_l 2]
 set x $pair_x
 dummy xpd0 $x $row_y $pair_wf $pair_l 2 left
@@ -393,8 +395,8 @@ via via3 $np_x $level1_y
 via via3 $np_x $level4_y
 rect metal6 $right [expr {$sn_y - 1.0}] [expr {$nn_x + 1.0}] [expr {$sn_y + 1.0}]
 drop $nn_x $sn_y $nn_x
-set cc1_bottom_y 50.5
-set cc2_bottom_y 38.5
+set cc1_bottom_y [expr {[cell_y 2] + 3.0}]
+set cc2_bottom_y [expr {[cell_y 1] + 3.0}]
 vline metal4 $nn_x $level2_y $cc1_bottom_y
 via via3 $nn_x $level2_y
 via via3 $nn_x $level3_y
@@ -408,20 +410,21 @@ via via3 $np_x $cc2_bottom_y
 
 # BANK LINES, PULL-DOWNS AND SWITCHES
 # Each bit's bottom plate leaves the array on a Metal3 line; its rhigh and its switch tap the line.
-set lines {b2p 3 3 65.0 b1p 2 1 52.0 b0p 2 2 53.5 b0n 1 2 41.5 b1n 1 1 40.0 b2n 0 3 29.0}
-set line_end 77.0
+set lines {b2p 3 3 5.5 b1p 2 1 4.5 b0p 2 2 6.0 b0n 1 2 6.0 b1n 1 1 4.5 b2n 0 3 5.5}
 set index 0
-foreach {net r c y} $lines {
+foreach {net r c offset} $lines {
+    set y [expr {[cell_y $r] + $offset}]
     set vx [expr {[cell_x $c] + 9.0}]
     stack $vx $y 3 5
-    hline metal3 $y $vx $line_end
     set line_y($net) $y
+    set line_x($net) $vx
     set rx [expr {$rb_x0 + $index * $rb_pitch}]
     place xrb_$net rhigh $rx $rb_y w $rb_w l $rb_l bar 0 guard 0
     set cx [expr {$rx + $rb_w / 2.0}]
     set top [expr {$rb_y + 0.645 + $rb_l}]
     rect metal2 [expr {$cx - 0.25}] [expr {$top - 0.22}] [expr {$cx + 0.25}] [expr {$top + 0.22}]
     stack $cx $top 2 4
+    hline metal3 $y $vx $cx
     vline metal4 $cx $top $y
     via via3 $cx $y
     rect metal2 [expr {$cx - 0.25}] [expr {$rb_y - 0.005}] [expr {$cx + 0.25}] [expr {$rb_y + 0.435}]
@@ -432,8 +435,9 @@ set rb_bottom [expr {$rb_y + 0.215}]
 hline metal3 $rb_bottom [expr {$rb_x0 + 0.25}] 79.15
 via via3 79.15 $rb_bottom
 
-set bits {0 75.5 44.0 b0p b0n 1 73.0 42.0 b1p b1n 2 70.0 44.0 b2p b2n}
-foreach {bit sx sy pnet nnet} $bits {
+set bits {0 75.5 20.5 b0p b0n 1 73.0 18.5 b1p b1n 2 70.0 20.5 b2p b2n}
+foreach {bit sx offset pnet nnet} $bits {
+    set sy [expr {$array_y + $offset}]
     set ng [lindex $switch_ng $bit]
     set wf [expr {[lindex $switch_w $bit] / $ng}]
     mos xmsw$bit $sx $sy $wf $switch_l $ng
@@ -441,6 +445,7 @@ foreach {bit sx sy pnet nnet} $bits {
         set px [stripe_x $sx $switch_l $k]
         set net [expr {$k % 2 == 0 ? $pnet : $nnet}]
         vline metal2 $px [expr {$sy + 0.37 + $wf / 2.0}] $line_y($net) 0.2
+        hline metal3 $line_y($net) $line_x($net) $px
         via via2 $px $line_y($net)
     }
     set gy [expr {$sy + $wf + 0.59}]
@@ -448,12 +453,13 @@ foreach {bit sx sy pnet nnet} $bits {
     rect metal1 [expr {$sx + 0.15}] [expr {$sy + 0.045}] [expr {$sx + [mos_width $switch_l $ng] - 0.15}] [expr {$sy + 0.255}]
     set code_y($bit) $gy
 }
-tap 77.7 40.0 78.3 46.0
-stack 78.0 43.0 1 4
-hline metal4 43.0 78.0 79.15
+set tap_y [expr {$array_y + 19.5}]
+tap 77.7 [expr {$tap_y - 3.0}] 78.3 [expr {$tap_y + 3.0}]
+stack 78.0 $tap_y 1 4
+hline metal4 $tap_y 78.0 79.15
 
 # VSS TRUNK
-vline metal4 79.15 $vss_y 43.0
+vline metal4 79.15 $vss_y $tap_y
 via via3 79.15 $vss_y
 
 # PORTS
