@@ -34,11 +34,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/equalizer.gds
 
-build/layout/equalizer.gds: layout/equalizer.tcl layout/mark_resistors.py
+build/layout/equalizer.gds: layout/equalizer.tcl layout/mark_resistors.py layout/plot_layout.py
 	mkdir -p build/layout
 	cd build/layout && LAYOUT_GDS=equalizer_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
 		../../layout/equalizer.tcl > magic.log 2>&1 || (tail -20 magic.log; false)
 	klayout -b -r layout/mark_resistors.py -rd input_path=build/layout/equalizer_magic.gds -rd output_path=$@
+	klayout -b -r layout/plot_layout.py -rd input_path=$@ -rd output_path=build/layout/equalizer.png \
+		-rd layer_props=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -170,6 +170,8 @@ proc strap_resistor {name x y w l low_level high_level} {
     via via3 $tx $low_level
 }
 
+# A fixed seed keeps the generated cell names, and so the GDS, the same from run to run.
+random seed 1
 load equalizer
 select top cell
 
