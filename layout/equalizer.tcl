@@ -33,6 +33,7 @@ set tail_y 2.0
 set pair_x 6.0
 set nic_x 44.5
 set unit_gap 0.6
+set via_cover 40
 set array_x 5.0
 set array_y 26.0
 set array_pitch 12.0
@@ -94,28 +95,37 @@ proc place {name device x y args} {
     magic::gencell sg13g2::$device $name {*}$args
 }
 
-proc mos {name x y w l nf} {
-    place $name sg13_lv_nmos $x $y w $w l $l nf $nf guard 0 conn_gates 1 viagate 0
+# Stripes that go up have their vias at the top and stripes that go down at the bottom, so Metal2
+# of two nets never runs side by side. The generator's drains are the even stripes, and the pair
+# units turn them round (outer "source") to keep their output junctions small.
+proc mos {name x y w l nf {outer drain}} {
+    global via_cover
+    if {$outer eq "drain"} {
+        set vias [list viadrn -$via_cover viasrc +$via_cover]
+    } else {
+        set vias [list viadrn +$via_cover viasrc -$via_cover]
+    }
+    place $name sg13_lv_nmos $x $y w $w l $l nf $nf guard 0 conn_gates 1 viagate 0 {*}$vias
 }
 
 proc pitch {l} { return [expr {$l + 0.38}] }
 proc mos_width {l nf} { return [expr {$nf * [pitch $l] + 0.3}] }
 proc stripe_x {x l k} { return [expr {$x + 0.15 + $k * [pitch $l]}] }
 
-# Drains are the even stripes and sources the odd ones. Each stripe is carried on Metal2 to a strap
-# level outside the device, so straps never run over the gates.
-proc drain_to {x y w l nf level} {
-    for {set k 0} {$k <= $nf} {incr k 2} {
+# Every other stripe from the first one given is carried on Metal2 to a strap level above or below
+# the device, so straps never run over the gates.
+proc up_to {x y w l nf first level} {
+    for {set k $first} {$k <= $nf} {incr k 2} {
         set sx [stripe_x $x $l $k]
-        rect metal2 [expr {$sx - 0.1}] [expr {$y + 0.37 + $w / 2.0}] [expr {$sx + 0.1}] [expr {$level + 0.15}]
+        rect metal2 [expr {$sx - 0.1}] [expr {$y + 0.37 + $w - 0.4}] [expr {$sx + 0.1}] [expr {$level + 0.15}]
         via via2 $sx $level
     }
 }
 
-proc source_to {x y w l nf level} {
-    for {set k 1} {$k <= $nf} {incr k 2} {
+proc down_to {x y w l nf first level} {
+    for {set k $first} {$k <= $nf} {incr k 2} {
         set sx [stripe_x $x $l $k]
-        rect metal2 [expr {$sx - 0.1}] [expr {$level - 0.15}] [expr {$sx + 0.1}] [expr {$y + 0.37 + $w / 2.0}]
+        rect metal2 [expr {$sx - 0.1}] [expr {$level - 0.15}] [expr {$sx + 0.1}] [expr {$y + 0.77}]
         via via2 $sx $level
     }
 }
@@ -183,30 +193,30 @@ set diode_wf [expr {$diode_w / $diode_ng}]
 set x 3.5
 set tail1_x $x
 mos xmtail1 $x $tail_y $tail_wf $tail_l $tail_ng
-drain_to $x $tail_y $tail_wf $tail_l $tail_ng $level1_y
-source_to $x $tail_y $tail_wf $tail_l $tail_ng $vss_y
+up_to $x $tail_y $tail_wf $tail_l $tail_ng 0 $level1_y
+down_to $x $tail_y $tail_wf $tail_l $tail_ng 1 $vss_y
 gate_to $x $tail_y $tail_wf $tail_l $tail_ng bottom $ib_y
 set x [expr {$x + [mos_width $tail_l $tail_ng] + 1.0}]
 mos xmtail2 $x $tail_y $tail_wf $tail_l $tail_ng
-drain_to $x $tail_y $tail_wf $tail_l $tail_ng $level2_y
-source_to $x $tail_y $tail_wf $tail_l $tail_ng $vss_y
+up_to $x $tail_y $tail_wf $tail_l $tail_ng 0 $level2_y
+down_to $x $tail_y $tail_wf $tail_l $tail_ng 1 $vss_y
 gate_to $x $tail_y $tail_wf $tail_l $tail_ng bottom $ib_y
 set tail2_end [expr {$x + [mos_width $tail_l $tail_ng]}]
 set x [expr {$tail2_end + 1.0}]
 set ntail1_x $x
 mos xmntail1 $x $tail_y $ntail_wf $ntail_l $ntail_ng
-drain_to $x $tail_y $ntail_wf $ntail_l $ntail_ng $level1_y
-source_to $x $tail_y $ntail_wf $ntail_l $ntail_ng $vss_y
+up_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 0 $level1_y
+down_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 1 $vss_y
 gate_to $x $tail_y $ntail_wf $ntail_l $ntail_ng bottom $ib_y
 set x [expr {$x + [mos_width $ntail_l $ntail_ng] + 1.0}]
 mos xmntail2 $x $tail_y $ntail_wf $ntail_l $ntail_ng
-drain_to $x $tail_y $ntail_wf $ntail_l $ntail_ng $level2_y
-source_to $x $tail_y $ntail_wf $ntail_l $ntail_ng $vss_y
+up_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 0 $level2_y
+down_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 1 $vss_y
 gate_to $x $tail_y $ntail_wf $ntail_l $ntail_ng bottom $ib_y
 set x [expr {$x + [mos_width $ntail_l $ntail_ng] + 1.0}]
 set diode_x $x
 mos xmdiode $x $tail_y $diode_wf $diode_l $diode_ng
-source_to $x $tail_y $diode_wf $diode_l $diode_ng $vss_y
+down_to $x $tail_y $diode_wf $diode_l $diode_ng 1 $vss_y
 gate_to $x $tail_y $diode_wf $diode_l $diode_ng bottom $ib_y
 for {set k 0} {$k <= $diode_ng} {incr k 2} {
     set sx [stripe_x $x $diode_l $k]
@@ -223,7 +233,7 @@ foreach gx [list 1.5 [expr {$tail1_x + [mos_width $tail_l $tail_ng] + 0.5}] [exp
     stack $gx $vss_y 1 3
 }
 
-# INPUT PAIR, interdigitated in two-finger units with a dummy at each end
+# INPUT PAIR, two-finger units in ABBA order with a dummy at each end
 set pair_wf [expr {$pair_w / $pair_ng}]
 set pair_units [expr {$pair_ng / 2}]
 set pair_h [expr {$pair_wf + 0.74}]
@@ -236,15 +246,15 @@ dummy xpd0 $x $row_y $pair_wf $pair_l 2 left
 set pair_first [expr {$x + $unit + $unit_gap}]
 for {set i 0} {$i < 2 * $pair_units} {incr i} {
     set x [expr {$pair_first + $i * ($unit + $unit_gap)}]
-    if {$i % 2 == 0} {
-        mos xm1_$i $x $row_y $pair_wf $pair_l 2
-        drain_to $x $row_y $pair_wf $pair_l 2 $outn_y
-        source_to $x $row_y $pair_wf $pair_l 2 $level4_y
+    if {(($i + 1) / 2) % 2 == 0} {
+        mos xm1_$i $x $row_y $pair_wf $pair_l 2 source
+        up_to $x $row_y $pair_wf $pair_l 2 1 $outn_y
+        down_to $x $row_y $pair_wf $pair_l 2 0 $level4_y
         gate_to $x $row_y $pair_wf $pair_l 2 top [expr {$row_y + $pair_h + 0.45}]
     } else {
-        mos xm2_$i $x $row_y $pair_wf $pair_l 2
-        drain_to $x $row_y $pair_wf $pair_l 2 $outp_y
-        source_to $x $row_y $pair_wf $pair_l 2 $level3_y
+        mos xm2_$i $x $row_y $pair_wf $pair_l 2 source
+        up_to $x $row_y $pair_wf $pair_l 2 1 $outp_y
+        down_to $x $row_y $pair_wf $pair_l 2 0 $level3_y
         gate_to $x $row_y $pair_wf $pair_l 2 bottom $gate_low_y
     }
 }
@@ -264,15 +274,15 @@ dummy xnd0 $x $row_y $nic_wf $nic_l 2 left
 set nic_first [expr {$x + $unit + $unit_gap}]
 for {set i 0} {$i < 2 * $nic_units} {incr i} {
     set x [expr {$nic_first + $i * ($unit + $unit_gap)}]
-    if {$i % 2 == 0} {
-        mos xmnic1_$i $x $row_y $nic_wf $nic_l 2
-        drain_to $x $row_y $nic_wf $nic_l 2 $outp_y
-        source_to $x $row_y $nic_wf $nic_l 2 $level4_y
+    if {(($i + 1) / 2) % 2 == 0} {
+        mos xmnic1_$i $x $row_y $nic_wf $nic_l 2 source
+        up_to $x $row_y $nic_wf $nic_l 2 1 $outp_y
+        down_to $x $row_y $nic_wf $nic_l 2 0 $level4_y
         gate_to $x $row_y $nic_wf $nic_l 2 top [expr {$row_y + $nic_h + 0.45}]
     } else {
-        mos xmnic2_$i $x $row_y $nic_wf $nic_l 2
-        drain_to $x $row_y $nic_wf $nic_l 2 $outn_y
-        source_to $x $row_y $nic_wf $nic_l 2 $level3_y
+        mos xmnic2_$i $x $row_y $nic_wf $nic_l 2 source
+        up_to $x $row_y $nic_wf $nic_l 2 1 $outn_y
+        down_to $x $row_y $nic_wf $nic_l 2 0 $level3_y
         gate_to $x $row_y $nic_wf $nic_l 2 bottom $gate_low_y
     }
 }
@@ -313,8 +323,8 @@ strap_resistor xrnic 76.0 $row_y $rnic_w $rnic_l $level4_y $level3_y
 # SOURCE STRAPS
 hline metal3 $level1_y 1.2 [expr {$tail1_x + [mos_width $tail_l $tail_ng]}]
 hline metal3 $level2_y 2.6 $tail2_end
-hline metal3 $level4_y 1.2 [expr {$pair_last - 0.5}]
-hline metal3 $level3_y 2.6 [expr {$pair_last - 0.5}]
+hline metal3 $level4_y 1.2 [expr {$pair_last - 0.15}]
+hline metal3 $level3_y 2.6 [expr {$pair_last - 0.15}]
 hline metal3 $level1_y $ntail1_x [expr {max($np_x, $ntail1_x + [mos_width $ntail_l $ntail_ng])}]
 hline metal3 $level2_y $nn_x [expr {$ntail1_x + 2 * [mos_width $ntail_l $ntail_ng] + 1.0}]
 hline metal3 $level4_y $nic_first 76.75
@@ -446,7 +456,8 @@ foreach {bit sx offset pnet nnet} $bits {
     for {set k 0} {$k <= $ng} {incr k} {
         set px [stripe_x $sx $switch_l $k]
         set net [expr {$k % 2 == 0 ? $pnet : $nnet}]
-        vline metal2 $px [expr {$sy + 0.37 + $wf / 2.0}] $line_y($net) 0.2
+        set from [expr {$k % 2 == 0 ? $sy + 0.37 + $wf - 0.4 : $sy + 0.77}]
+        vline metal2 $px $from $line_y($net) 0.2
         hline metal3 $line_y($net) $line_x($net) $px
         via via2 $px $line_y($net)
     }
