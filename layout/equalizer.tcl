@@ -35,13 +35,14 @@ set nic_x 44.5
 set unit_gap 0.6
 set via_cover 40
 set array_x 5.0
-set array_y 26.0
-set array_pitch 12.0
-set rb_x0 58.5
+set cell_size [expr {max($unit_w, $cc_w) + 1.2}]
+set array_pitch [expr {$cell_size + 0.75}]
+set array_right [expr {$array_x + 3 * $array_pitch + $cell_size}]
+set np_x [expr {$array_right + 2.25}]
+set nn_x [expr {$array_right + 3.75}]
+set rb_x0 [expr {$array_right + 6.25}]
 set rb_pitch 1.5
-set rb_y [expr {$array_y + 2.3}]
-set np_x 54.5
-set nn_x 56.0
+set switch_x [list [expr {$array_right + 23.25}] [expr {$array_right + 20.75}] [expr {$array_right + 17.75}]]
 
 # STRAP LEVELS
 # The tails and the pairs reach sp, sn, np and nn on straps of their own (levels 1 and 2 from below,
@@ -56,6 +57,10 @@ set level4_y [expr {$level3_y + $strap_pitch}]
 set gate_low_y [expr {$level4_y + 0.6}]
 set row_y [expr {$gate_low_y + 0.55}]
 set drain_pitch 2.0
+
+if {$pair_ng % 2 || $nic_ng % 2} {
+    error "pair and NIC finger counts must be even, they are drawn in two-finger units"
+}
 
 # HELPERS
 proc fmt {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -130,15 +135,20 @@ proc down_to {x y w l nf first level} {
     }
 }
 
-# Gate bars of one device joined on Metal1 to a row bar above (top) or below (bottom).
+# Gate bars of one device joined on Metal1 to a row bar above (top) or below (bottom), by a stub at
+# each end so that no stub lies over the stripes that rise to the outputs.
 proc gate_to {x y w l nf side bar_y} {
     set x1 [expr {$x + 0.15}]
     set x2 [expr {$x + [mos_width $l $nf] - 0.15}]
     if {$side eq "top"} {
-        rect metal1 $x1 [expr {$y + $w + 0.485}] $x2 [expr {$bar_y + 0.15}]
+        set y1 [expr {$y + $w + 0.485}]
+        set y2 [expr {$bar_y + 0.15}]
     } else {
-        rect metal1 $x1 [expr {$bar_y - 0.15}] $x2 [expr {$y + 0.255}]
+        set y1 [expr {$bar_y - 0.15}]
+        set y2 [expr {$y + 0.255}]
     }
+    rect metal1 $x1 $y1 [expr {$x1 + 0.3}] $y2
+    rect metal1 [expr {$x2 - 0.3}] $y1 $x2 $y2
 }
 
 proc tap {x1 y1 x2 y2} {
@@ -225,14 +235,6 @@ for {set k 0} {$k <= $diode_ng} {incr k 2} {
 set tail_end [expr {$x + [mos_width $diode_l $diode_ng]}]
 hline metal1 $ib_y [expr {$tail1_x + 0.15}] [expr {$tail_end - 0.3}]
 
-# SUBSTRATE TAP AND VSS STRAP
-tap 0.5 0.2 79.5 0.9
-hline metal3 $vss_y 0.5 79.3 0.5
-foreach gx [list 1.5 [expr {$tail1_x + [mos_width $tail_l $tail_ng] + 0.5}] [expr {$tail2_end + 0.5}] \
-        [expr {$ntail1_x + [mos_width $ntail_l $ntail_ng] + 0.5}] [expr {$diode_x - 0.5}] [expr {$tail_end + 0.8}]] {
-    stack $gx $vss_y 1 3
-}
-
 # INPUT PAIR, two-finger units in ABBA order with a dummy at each end
 set pair_wf [expr {$pair_w / $pair_ng}]
 set pair_units [expr {$pair_ng / 2}]
@@ -261,6 +263,7 @@ for {set i 0} {$i < 2 * $pair_units} {incr i} {
 set pair_last [expr {$x + $unit}]
 set x [expr {$pair_last + $unit_gap}]
 dummy xpd1 $x $row_y $pair_wf $pair_l 2 right
+set pair_end [expr {$x + $unit}]
 hline metal1 $inp_y [expr {$pair_first + 0.15}] [expr {$pair_last - 0.15}]
 hline metal1 $gate_low_y [expr {$pair_first + 0.15}] [expr {$pair_last - 0.15}]
 
@@ -269,11 +272,13 @@ hline metal1 $gate_low_y [expr {$pair_first + 0.15}] [expr {$pair_last - 0.15}]
 set nic_wf [expr {$nic_w / $nic_ng}]
 set nic_units [expr {$nic_ng / 2}]
 set nic_h [expr {$nic_wf + 0.74}]
+set nic_unit [mos_width $nic_l 2]
+set nic_x [expr {max($nic_x, $pair_end + 2.0)}]
 set x $nic_x
 dummy xnd0 $x $row_y $nic_wf $nic_l 2 left
-set nic_first [expr {$x + $unit + $unit_gap}]
+set nic_first [expr {$x + $nic_unit + $unit_gap}]
 for {set i 0} {$i < 2 * $nic_units} {incr i} {
-    set x [expr {$nic_first + $i * ($unit + $unit_gap)}]
+    set x [expr {$nic_first + $i * ($nic_unit + $unit_gap)}]
     if {(($i + 1) / 2) % 2 == 0} {
         mos xmnic1_$i $x $row_y $nic_wf $nic_l 2 source
         up_to $x $row_y $nic_wf $nic_l 2 1 $outp_y
@@ -286,7 +291,7 @@ for {set i 0} {$i < 2 * $nic_units} {incr i} {
         gate_to $x $row_y $nic_wf $nic_l 2 bottom $gate_low_y
     }
 }
-set nic_last [expr {$x + $unit}]
+set nic_last [expr {$x + $nic_unit}]
 set x [expr {$nic_last + $unit_gap}]
 set nic_dummy1_x $x
 dummy xnd1 $x $row_y $nic_wf $nic_l 2 right
@@ -301,11 +306,23 @@ stack $riser_x $gate_low_y 1 4
 vline metal4 $riser_x $gate_low_y $outp_y
 via via3 $riser_x $outp_y
 
+# SUBSTRATE TAP AND VSS STRAP
+set rnic_x [expr {$nic_x + 2 * ($nic_units + 1) * ($nic_unit + $unit_gap) + 0.8}]
+set right_x [expr {max($tail_end + 2.5, $rnic_x + $rnic_w + 2.15, [lindex $switch_x 0] + 3.65)}]
+tap 0.5 0.2 [expr {$right_x + 0.35}] 0.9
+hline metal3 $vss_y 0.5 [expr {$right_x + 0.15}] 0.5
+foreach gx [list 1.5 [expr {$tail1_x + [mos_width $tail_l $tail_ng] + 0.5}] [expr {$tail2_end + 0.5}] \
+        [expr {$ntail1_x + [mos_width $ntail_l $ntail_ng] + 0.5}] [expr {$diode_x - 0.5}] [expr {$tail_end + 0.8}]] {
+    stack $gx $vss_y 1 3
+}
+
 # DRAIN STRAPS AND LOADS
 hline metal3 $outn_y [expr {$pair_first}] [expr {$nic_dummy1_x + 0.3}]
 hline metal3 $outp_y [expr {$pair_first}] [expr {$nic_last}]
 set rd_y [expr {$outp_y + 0.7}]
 set vdd_y [expr {$rd_y + 0.645 + $rd_l + 0.855}]
+set array_y [expr {$vdd_y + 1.8}]
+set rb_y [expr {$array_y + 2.3}]
 foreach {name rx level} [list xrdn 33.0 $outn_y xrdp 37.0 $outp_y] {
     place $name rppd $rx $rd_y w $rd_w l $rd_l bar 0 guard 0
     set cx [expr {$rx + $rd_w / 2.0}]
@@ -318,7 +335,7 @@ hline metal3 $vdd_y 30.0 42.0 0.6
 
 # DEGENERATION AND NIC RESISTORS
 strap_resistor xrs 3.7 $row_y $rs_w $rs_l $level4_y $level3_y
-strap_resistor xrnic 76.0 $row_y $rnic_w $rnic_l $level4_y $level3_y
+strap_resistor xrnic $rnic_x $row_y $rnic_w $rnic_l $level4_y $level3_y
 
 # SOURCE STRAPS
 hline metal3 $level1_y 1.2 [expr {$tail1_x + [mos_width $tail_l $tail_ng]}]
@@ -327,8 +344,8 @@ hline metal3 $level4_y 1.2 [expr {$pair_last - 0.15}]
 hline metal3 $level3_y 2.6 [expr {$pair_last - 0.15}]
 hline metal3 $level1_y $ntail1_x [expr {max($np_x, $ntail1_x + [mos_width $ntail_l $ntail_ng])}]
 hline metal3 $level2_y $nn_x [expr {$ntail1_x + 2 * [mos_width $ntail_l $ntail_ng] + 1.0}]
-hline metal3 $level4_y $nic_first 76.75
-hline metal3 $level3_y $nic_first 76.25
+hline metal3 $level4_y $nic_first [expr {$rnic_x + $rnic_w - 0.25}]
+hline metal3 $level3_y $nic_first [expr {$rnic_x + 0.25}]
 
 # CAPACITOR ARRAY
 # Rows from the bottom: bit units on sn, two rows; bit units on sp with the NIC capacitor halves,
@@ -361,20 +378,20 @@ foreach r {0 1 2 3} {
     set y [cell_y $r]
     set last [expr {$r == 0 || $r == 3 ? 3 : 2}]
     for {set c 0} {$c < $last} {incr c} {
-        rect metal6 [expr {[cell_x $c] + 10.0}] [expr {$y + 3.0}] [expr {[cell_x [expr {$c + 1}]] + 1.3}] [expr {$y + 8.0}]
+        rect metal6 [expr {[cell_x $c] + $cell_size - 1.25}] [expr {$y + 3.0}] [expr {[cell_x [expr {$c + 1}]] + 1.3}] [expr {$y + 8.0}]
     }
 }
 foreach pair {{0 1} {2 3}} {
     set y1 [cell_y [lindex $pair 0]]
     set y2 [cell_y [lindex $pair 1]]
     foreach c {0 1 2} {
-        rect metal6 [expr {[cell_x $c] + 3.0}] [expr {$y1 + 10.0}] [expr {[cell_x $c] + 8.0}] [expr {$y2 + 1.3}]
+        rect metal6 [expr {[cell_x $c] + 3.0}] [expr {$y1 + $cell_size - 1.25}] [expr {[cell_x $c] + 8.0}] [expr {$y2 + 1.3}]
     }
 }
 foreach {r c1 c2} {0 0 3 1 0 1 2 0 1 3 0 3} {
     set y [cell_y $r]
     for {set c $c1} {$c < $c2} {incr c} {
-        rect metal5 [expr {[cell_x $c] + 11.0}] [expr {$y + 2.0}] [expr {[cell_x [expr {$c + 1}]] + 0.25}] [expr {$y + 9.0}]
+        rect metal5 [expr {[cell_x $c] + $cell_size - 0.25}] [expr {$y + 2.0}] [expr {[cell_x [expr {$c + 1}]] + 0.25}] [expr {$y + 9.0}]
     }
 }
 
@@ -385,8 +402,8 @@ proc drop {x y trunk_x} {
     rect metal5 [expr {min($x, $trunk_x) - 0.5}] [expr {$y - 0.5}] [expr {max($x, $trunk_x) + 0.5}] [expr {$y + 0.5}]
     via via4 $trunk_x $y
 }
-set sp_y [expr {[cell_y 2] + 5.6}]
-set sn_y [expr {[cell_y 1] + 5.6}]
+set sp_y [expr {[cell_y 2] + $cell_size / 2.0}]
+set sn_y [expr {[cell_y 1] + $cell_size / 2.0}]
 rect metal6 0.2 [expr {$sp_y - 1.0}] [expr {[cell_x 0] + 1.3}] [expr {$sp_y + 1.0}]
 drop 1.2 $sp_y 1.2
 vline metal4 1.2 $level1_y $sp_y
@@ -399,7 +416,7 @@ via via3 2.6 $level2_y
 via via3 2.6 $level3_y
 
 # NIC capacitor: cc1 top np and bottom nn at row 2, cc2 the reverse at row 1.
-set right [expr {[cell_x 3] + 10.0}]
+set right [expr {[cell_x 3] + $cc_w - 0.6}]
 rect metal6 $right [expr {$sp_y - 1.0}] [expr {$np_x + 1.0}] [expr {$sp_y + 1.0}]
 drop $np_x $sp_y $np_x
 vline metal4 $np_x $level1_y $sp_y
@@ -412,7 +429,7 @@ set cc2_bottom_y [expr {[cell_y 1] + 3.0}]
 vline metal4 $nn_x $level2_y $cc1_bottom_y
 via via3 $nn_x $level2_y
 via via3 $nn_x $level3_y
-set under_x [expr {[cell_x 3] + 9.0}]
+set under_x [expr {[cell_x 3] + $cc_w - 1.0}]
 stack $under_x $cc1_bottom_y 3 5
 hline metal3 $cc1_bottom_y $under_x $nn_x
 via via3 $nn_x $cc1_bottom_y
@@ -426,7 +443,7 @@ set lines {b2p 3 3 5.5 b1p 2 1 4.5 b0p 2 2 6.0 b0n 1 2 6.0 b1n 1 1 4.5 b2n 0 3 5
 set index 0
 foreach {net r c offset} $lines {
     set y [expr {[cell_y $r] + $offset}]
-    set vx [expr {[cell_x $c] + 9.0}]
+    set vx [expr {[cell_x $c] + $cell_size - 2.25}]
     stack $vx $y 3 5
     set line_y($net) $y
     set line_x($net) $vx
@@ -444,11 +461,12 @@ foreach {net r c offset} $lines {
     incr index
 }
 set rb_bottom [expr {$rb_y + 0.215}]
-hline metal3 $rb_bottom [expr {$rb_x0 + 0.25}] 79.15
-via via3 79.15 $rb_bottom
+hline metal3 $rb_bottom [expr {$rb_x0 + 0.25}] $right_x
+via via3 $right_x $rb_bottom
 
-set bits {0 75.5 20.5 b0p b0n 1 73.0 18.5 b1p b1n 2 70.0 20.5 b2p b2n}
-foreach {bit sx offset pnet nnet} $bits {
+set bits {0 20.5 b0p b0n 1 18.5 b1p b1n 2 20.5 b2p b2n}
+foreach {bit offset pnet nnet} $bits {
+    set sx [lindex $switch_x $bit]
     set sy [expr {$array_y + $offset}]
     set ng [lindex $switch_ng $bit]
     set wf [expr {[lindex $switch_w $bit] / $ng}]
@@ -462,18 +480,18 @@ foreach {bit sx offset pnet nnet} $bits {
         via via2 $px $line_y($net)
     }
     set gy [expr {$sy + $wf + 0.59}]
-    hline metal1 $gy [expr {$sx + 0.3}] 79.6 0.21
+    hline metal1 $gy [expr {$sx + 0.3}] [expr {$right_x + 0.45}] 0.21
     rect metal1 [expr {$sx + 0.15}] [expr {$sy + 0.045}] [expr {$sx + [mos_width $switch_l $ng] - 0.15}] [expr {$sy + 0.255}]
     set code_y($bit) $gy
 }
 set tap_y [expr {$array_y + 19.5}]
-tap 77.7 [expr {$tap_y - 3.0}] 78.3 [expr {$tap_y + 3.0}]
-stack 78.0 $tap_y 1 4
-hline metal4 $tap_y 78.0 79.15
+tap [expr {$right_x - 1.45}] [expr {$tap_y - 3.0}] [expr {$right_x - 0.85}] [expr {$tap_y + 3.0}]
+stack [expr {$right_x - 1.15}] $tap_y 1 4
+hline metal4 $tap_y [expr {$right_x - 1.15}] $right_x
 
 # VSS TRUNK
-vline metal4 79.15 $vss_y $tap_y
-via via3 79.15 $vss_y
+vline metal4 $right_x $vss_y $tap_y
+via via3 $right_x $vss_y
 
 # PORTS
 proc port_label {name layer x y} {
@@ -488,7 +506,7 @@ port_label INN metal1 [expr {$pair_first + 1.0}] $gate_low_y
 port_label OUTP metal3 [expr {$pair_first + 1.0}] $outp_y
 port_label OUTN metal3 [expr {$pair_first + 1.0}] $outn_y
 foreach bit {0 1 2} {
-    port_label CODE$bit metal1 79.4 $code_y($bit)
+    port_label CODE$bit metal1 [expr {$right_x + 0.25}] $code_y($bit)
 }
 
 # OUTPUT
