@@ -373,25 +373,26 @@ foreach cell $cells {
 proc cell_x {c} { global array_x array_pitch; return [expr {$array_x + $c * $array_pitch}] }
 proc cell_y {r} { global array_y array_pitch; return [expr {$array_y + $r * $array_pitch}] }
 
-# Top plates joined on TopMetal1 inside each half, bottom plates of a bit on Metal5.
+# Top plates joined on TopMetal1 inside each half, bottom plates of a bit on Metal5. Vias to a bottom
+# plate sit under its MIM, well inside the edge, because Magic keeps Via4 0.81 um from a MIM edge.
 foreach r {0 1 2 3} {
     set y [cell_y $r]
     set last [expr {$r == 0 || $r == 3 ? 3 : 2}]
     for {set c 0} {$c < $last} {incr c} {
-        rect metal6 [expr {[cell_x $c] + $cell_size - 1.25}] [expr {$y + 3.0}] [expr {[cell_x [expr {$c + 1}]] + 1.3}] [expr {$y + 8.0}]
+        rect metal6 [expr {[cell_x $c] + $unit_w - 0.05}] [expr {$y + 0.3 * $unit_w}] [expr {[cell_x [expr {$c + 1}]] + 1.3}] [expr {$y + 0.8 * $unit_w}]
     }
 }
 foreach pair {{0 1} {2 3}} {
     set y1 [cell_y [lindex $pair 0]]
     set y2 [cell_y [lindex $pair 1]]
     foreach c {0 1 2} {
-        rect metal6 [expr {[cell_x $c] + 3.0}] [expr {$y1 + $cell_size - 1.25}] [expr {[cell_x $c] + 8.0}] [expr {$y2 + 1.3}]
+        rect metal6 [expr {[cell_x $c] + 0.3 * $unit_w}] [expr {$y1 + $unit_w - 0.05}] [expr {[cell_x $c] + 0.8 * $unit_w}] [expr {$y2 + 1.3}]
     }
 }
 foreach {r c1 c2} {0 0 3 1 0 1 2 0 1 3 0 3} {
     set y [cell_y $r]
     for {set c $c1} {$c < $c2} {incr c} {
-        rect metal5 [expr {[cell_x $c] + $cell_size - 0.25}] [expr {$y + 2.0}] [expr {[cell_x [expr {$c + 1}]] + 0.25}] [expr {$y + 9.0}]
+        rect metal5 [expr {[cell_x $c] + $unit_w + 0.95}] [expr {$y + 0.2 * $unit_w}] [expr {[cell_x [expr {$c + 1}]] + 0.25}] [expr {$y + 0.9 * $unit_w}]
     }
 }
 
@@ -402,8 +403,8 @@ proc drop {x y trunk_x} {
     rect metal5 [expr {min($x, $trunk_x) - 0.5}] [expr {$y - 0.5}] [expr {max($x, $trunk_x) + 0.5}] [expr {$y + 0.5}]
     via via4 $trunk_x $y
 }
-set sp_y [expr {[cell_y 2] + $cell_size / 2.0}]
-set sn_y [expr {[cell_y 1] + $cell_size / 2.0}]
+set sp_y [expr {[cell_y 2] + $unit_w / 2.0 + 0.6}]
+set sn_y [expr {[cell_y 1] + $unit_w / 2.0 + 0.6}]
 rect metal6 0.2 [expr {$sp_y - 1.0}] [expr {[cell_x 0] + 1.3}] [expr {$sp_y + 1.0}]
 drop 1.2 $sp_y 1.2
 vline metal4 1.2 $level1_y $sp_y
@@ -443,7 +444,7 @@ set lines {b2p 3 3 5.5 b1p 2 1 4.5 b0p 2 2 6.0 b0n 1 2 6.0 b1n 1 1 4.5 b2n 0 3 5
 set index 0
 foreach {net r c offset} $lines {
     set y [expr {[cell_y $r] + $offset}]
-    set vx [expr {[cell_x $c] + $cell_size - 2.25}]
+    set vx [expr {[cell_x $c] + $unit_w - 1.05}]
     stack $vx $y 3 5
     set line_y($net) $y
     set line_x($net) $vx
