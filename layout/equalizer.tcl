@@ -50,7 +50,7 @@ set switch_x [list [expr {$array_right + 23.25}] [expr {$array_right + 20.75}] [
 set vss_y 0.55
 set ib_y 1.35
 set strap_pitch 1.0
-set level1_y 8.45
+set level1_y [expr {$tail_y + max(double($tail_w) / $tail_ng, double($ntail_w) / $ntail_ng) + 1.45}]
 set level2_y [expr {$level1_y + $strap_pitch}]
 set level3_y [expr {$level2_y + $strap_pitch}]
 set level4_y [expr {$level3_y + $strap_pitch}]
@@ -197,9 +197,9 @@ select top cell
 
 # TAIL ROW
 # Tails share IB on the bottom gate bars. Drains rise to level 1 (sp, np) or level 2 (sn, nn).
-set tail_wf [expr {$tail_w / $tail_ng}]
-set ntail_wf [expr {$ntail_w / $ntail_ng}]
-set diode_wf [expr {$diode_w / $diode_ng}]
+set tail_wf [expr {double($tail_w) / $tail_ng}]
+set ntail_wf [expr {double($ntail_w) / $ntail_ng}]
+set diode_wf [expr {double($diode_w) / $diode_ng}]
 set x 3.5
 set tail1_x $x
 mos xmtail1 $x $tail_y $tail_wf $tail_l $tail_ng
@@ -236,7 +236,7 @@ set tail_end [expr {$x + [mos_width $diode_l $diode_ng]}]
 hline metal1 $ib_y [expr {$tail1_x + 0.15}] [expr {$tail_end - 0.3}]
 
 # INPUT PAIR, two-finger units in ABBA order with a dummy at each end
-set pair_wf [expr {$pair_w / $pair_ng}]
+set pair_wf [expr {double($pair_w) / $pair_ng}]
 set pair_units [expr {$pair_ng / 2}]
 set pair_h [expr {$pair_wf + 0.74}]
 set inp_y [expr {$row_y + $pair_h + 0.45}]
@@ -269,7 +269,7 @@ hline metal1 $gate_low_y [expr {$pair_first + 0.15}] [expr {$pair_last - 0.15}]
 
 # NIC PAIR
 # nic1 (A) drains OUTP with its gate on OUTN, nic2 (B) the reverse.
-set nic_wf [expr {$nic_w / $nic_ng}]
+set nic_wf [expr {double($nic_w) / $nic_ng}]
 set nic_units [expr {$nic_ng / 2}]
 set nic_h [expr {$nic_wf + 0.74}]
 set nic_unit [mos_width $nic_l 2]
@@ -470,7 +470,7 @@ foreach {bit offset pnet nnet} $bits {
     set sx [lindex $switch_x $bit]
     set sy [expr {$array_y + $offset}]
     set ng [lindex $switch_ng $bit]
-    set wf [expr {[lindex $switch_w $bit] / $ng}]
+    set wf [expr {double([lindex $switch_w $bit]) / $ng}]
     mos xmsw$bit $sx $sy $wf $switch_l $ng
     for {set k 0} {$k <= $ng} {incr k} {
         set px [stripe_x $sx $switch_l $k]
