@@ -175,19 +175,19 @@ proc dummy {name x y w l nf side} {
     via via3 $drop_x $vss_y
 }
 
-# Resistor between two strap levels: bottom end on Metal2 to the upper level, top end on Metal4 to
-# the lower level.
-proc strap_resistor {name x y w l low_level high_level} {
+# Resistor above two strap levels: its bottom end drops on Metal2 and its top end on Metal4, so the
+# two drops never meet.
+proc strap_resistor {name x y w l top_level bottom_level} {
     place $name rppd $x $y w $w l $l bar 0 guard 0
     set bottom [expr {$y + 0.215}]
     set top [expr {$y + 0.645 + $l}]
     set bx [expr {$x + 0.25}]
     set tx [expr {$x + $w - 0.25}]
-    vline metal2 $bx $high_level $bottom
-    via via2 $bx $high_level
+    vline metal2 $bx $bottom_level $bottom
+    via via2 $bx $bottom_level
     stack $tx $top 2 4
-    vline metal4 $tx $low_level $top
-    via via3 $tx $low_level
+    vline metal4 $tx $top_level $top
+    via via3 $tx $top_level
 }
 
 # A fixed seed keeps the generated cell names, and so the GDS, the same from run to run.
