@@ -31,7 +31,7 @@ set cc_w 10          ;# xcc1 xcc2
 # PLACEMENT
 set tail_y 2.0
 set pair_x 6.0
-set nic_x 44.5
+set nic_x 0.0
 set unit_gap 0.6
 set via_cover 40
 set array_x 5.0
