@@ -6,10 +6,14 @@ eqboost: equalizer boost between its own input and output nets in the channel, e
 xpd in 0 photodiode
 iin 0 in dc 20u ac 1
 
+* REPLICAS OF THE EQUALIZER'S DEVICES
+.include benches/lib/eq_replica.sp
+xreplica xrx.eq_p xrx.eq_n xrx.tia_p xrx.xeq.sp xrx.xeq.np xrx.xeq.nn xrx.ib_eq 0 eq_replica
+
 .control
 * BODY AND OUTPUT CONDUCTANCE OF THE PAIR
 op
-let feed = 1 + (@n.xrx.xeq.xm1.nsg13_lv_nmos[gmb] + @n.xrx.xeq.xm1.nsg13_lv_nmos[gds])/@n.xrx.xeq.xm1.nsg13_lv_nmos[gm]
+let feed = 1 + (@n.xreplica.xpair.nsg13_lv_nmos[gmb] + @n.xreplica.xpair.nsg13_lv_nmos[gds])/@n.xreplica.xpair.nsg13_lv_nmos[gm]
 set feed = "$&feed"
 
 foreach c 0 1 2 3 4 5 6 7

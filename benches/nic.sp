@@ -12,25 +12,25 @@ iin 0 in dc 20u
 iprobep 0 xrx.eq_p dc 0 ac 1 0 pulse(0 100u 0.5n 20p 20p 50p 1)
 iproben 0 xrx.eq_n dc 0 ac 1 180 pulse(0 -100u 0.5n 20p 20p 50p 1)
 
+* REPLICAS OF THE EQUALIZER'S DEVICES
+.include benches/lib/eq_replica.sp
+xreplica xrx.eq_p xrx.eq_n xrx.tia_p xrx.xeq.sp xrx.xeq.np xrx.xeq.nn xrx.ib_eq 0 eq_replica
+
 .control
-save all @n.xrx.xeq.xmtail1.nsg13_lv_nmos[vds] @n.xrx.xeq.xmtail1.nsg13_lv_nmos[vdss]
-+ @n.xrx.xeq.xmtail2.nsg13_lv_nmos[vds] @n.xrx.xeq.xmtail2.nsg13_lv_nmos[vdss]
-+ @n.xrx.xeq.xmntail1.nsg13_lv_nmos[vds] @n.xrx.xeq.xmntail1.nsg13_lv_nmos[vdss]
-+ @n.xrx.xeq.xmntail2.nsg13_lv_nmos[vds] @n.xrx.xeq.xmntail2.nsg13_lv_nmos[vdss]
-+ @n.xrx.xeq.xm1.nsg13_lv_nmos[vds] @n.xrx.xeq.xm1.nsg13_lv_nmos[vdss]
-+ @n.xrx.xeq.xmnic1.nsg13_lv_nmos[vds] @n.xrx.xeq.xmnic1.nsg13_lv_nmos[vdss]
+save all @n.xreplica.xtail.nsg13_lv_nmos[vds] @n.xreplica.xtail.nsg13_lv_nmos[vdss]
++ @n.xreplica.xntail.nsg13_lv_nmos[vds] @n.xreplica.xntail.nsg13_lv_nmos[vdss]
++ @n.xreplica.xpair.nsg13_lv_nmos[vds] @n.xreplica.xpair.nsg13_lv_nmos[vdss]
++ @n.xreplica.xnic.nsg13_lv_nmos[vds] @n.xreplica.xnic.nsg13_lv_nmos[vdss]
 op
 let default = v(default)
 set default = "$&default"
 
 * EQUALIZER HEADROOM AT THE DEFAULT CODE
-compose margins values 0 0 0 0 0 0
-let margins[0] = @n.xrx.xeq.xmtail1.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmtail1.nsg13_lv_nmos[vdss]
-let margins[1] = @n.xrx.xeq.xmtail2.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmtail2.nsg13_lv_nmos[vdss]
-let margins[2] = @n.xrx.xeq.xmntail1.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmntail1.nsg13_lv_nmos[vdss]
-let margins[3] = @n.xrx.xeq.xmntail2.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmntail2.nsg13_lv_nmos[vdss]
-let margins[4] = @n.xrx.xeq.xm1.nsg13_lv_nmos[vds] - @n.xrx.xeq.xm1.nsg13_lv_nmos[vdss]
-let margins[5] = @n.xrx.xeq.xmnic1.nsg13_lv_nmos[vds] - @n.xrx.xeq.xmnic1.nsg13_lv_nmos[vdss]
+compose margins values 0 0 0 0
+let margins[0] = @n.xreplica.xtail.nsg13_lv_nmos[vds] - @n.xreplica.xtail.nsg13_lv_nmos[vdss]
+let margins[1] = @n.xreplica.xntail.nsg13_lv_nmos[vds] - @n.xreplica.xntail.nsg13_lv_nmos[vdss]
+let margins[2] = @n.xreplica.xpair.nsg13_lv_nmos[vds] - @n.xreplica.xpair.nsg13_lv_nmos[vdss]
+let margins[3] = @n.xreplica.xnic.nsg13_lv_nmos[vds] - @n.xreplica.xnic.nsg13_lv_nmos[vdss]
 let eq_margin_min_mv = 1e3 * vecmin(margins)
 let eq_out_cm = (v(xrx.eq_p) + v(xrx.eq_n)) / 2
 echo "eq_margin_min_mv = $&eq_margin_min_mv"
@@ -66,16 +66,18 @@ echo "net_cap_ff = $&net_cap_ff"
 echo "rhp_poles = $&rhp_poles"
 
 * SHARE CANCELLED AT THE DEFAULT CODE
+* The bare capacitance is the net one less what Cc adds through the NIC, taken from the two replicas.
 alterparam code = $default
 reset
 ac lin 1 1e9 1e9
-let cnet = imag(2/(v(xrx.eq_p) - v(xrx.eq_n)))/(2*pi*real(frequency))
-set cnet = "$&cnet"
-alter c.xrx.xeq.xcc1.c1 w=1e-9 l=1e-9
-alter c.xrx.xeq.xcc2.c1 w=1e-9 l=1e-9
-ac lin 1 1e9 1e9
-let cbare = imag(2/(v(xrx.eq_p) - v(xrx.eq_n)))/(2*pi*real(frequency))
-let cancel_pct = 100*(1 - $cnet/cbare)
+let vdiff = v(xrx.eq_p) - v(xrx.eq_n)
+let cnet = imag(2/vdiff)/(2*pi*real(frequency))
+let inic = i(v.xreplica.vnicp) - i(v.xreplica.vnicn) - i(v.xreplica.vbarep) + i(v.xreplica.vbaren)
+let cnic = imag(inic/vdiff)/(2*pi*real(frequency))
+let cbare = cnet - cnic
+let cancel_pct = 100*(1 - cnet/cbare)
+let nic_ff = 1e15*cnic
+echo "nic_ff = $&nic_ff"
 echo "cancel_pct = $&cancel_pct"
 .endc
 .end
