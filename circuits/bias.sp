@@ -1,22 +1,57 @@
 .subckt bias VDD VSS IB_TIA IB_EQ IB_LA IB_OL IB_DET IB_INJ
 
-* CONSTANT-GM CORE
-xm1 ngate ngate VSS VSS sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u        ; moderate inversion at 20 uA
-xm2 pgate ngate source VSS sg13_lv_nmos w=80u l=2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u   ; 8x m1
-xr1 source VSS VSS rppd w=2u l=47u b=0                                                         ; 6.1k for 20 uA at tt
-xm3 pgate pgate VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u       ; long, 4 % change over the supply range
-xm4 ngate pgate VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* PTAT CORE
+xm1 ngate ngate VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+xm2 low ngate r1top VSS sg13_lv_nmos w=320u l=2u ng=32 as=57.8p ad=54.4p ps=351.6u pd=330.9u
+xm1c ncas ncas ngate VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+xm2c ptat_gate ncas low VSS sg13_lv_nmos w=160u l=1u ng=16 as=30.6p ad=27.2p ps=186.1u pd=165.4u
+xm3 p3 ptat_gate VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xm3c ptat_gate pcas p3 VDD sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xm4 p4 ptat_gate VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xm4c ncas pcas p4 VDD sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xr1_0 r1top VSS VSS rppd w=1u l=50u b=0
+
+* CASCODE BIAS
+xmpb shift shift VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xrb_0 shift rb_1 VSS rppd w=1u l=50u b=0
+xrb_1 rb_1 pcas VSS rppd w=1u l=50u b=0
+xmnb pcas ngate VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+
+* VBE LOOP
+xmq qs ptat_gate VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xmqc collector pcas qs VDD sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+xq1 collector base VSS VSS npn13G2 Nx=1
+xccomp collector VSS cap_cmim w=14.1u l=14.1u
+xmcs fold collector VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfold fold fold VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xmdrive base fold VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xr2_0 base r2_1 VSS rppd w=1u l=50u b=0
+xr2_1 r2_1 r2_2 VSS rppd w=1u l=50u b=0
+xr2_2 r2_2 r2_3 VSS rppd w=1u l=50u b=0
+xr2_3 r2_3 r2_4 VSS rppd w=1u l=50u b=0
+xr2_4 r2_4 r2_5 VSS rppd w=1u l=50u b=0
+xr2_5 r2_5 r2_6 VSS rppd w=1u l=50u b=0
+xr2_6 r2_6 r2_7 VSS rppd w=1u l=50u b=0
+xr2_7 r2_7 r2_8 VSS rppd w=1u l=50u b=0
+xr2_8 r2_8 r2_9 VSS rppd w=1u l=50u b=0
+xr2_9 r2_9 VSS VSS rppd w=1u l=50u b=0
 
 * START-UP
-xmpull kick VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; under 1 uA
-xmsense kick ngate VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; about 4 uA once running
-xmkick pgate kick VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; kick sits below 15 mV once running
+xmsense kick ptat_gate VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xmpull kick VDD VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmkick ncas kick VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUTS
-xmo1 IB_TIA pgate VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u      ; copies of m3, vdsat under 0.2 V
-xmo2 IB_EQ pgate VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmo3 IB_LA pgate VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmo4 IB_OL pgate VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmo5 IB_DET pgate VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmo6 IB_INJ pgate VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmp_tia IB_TIA ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmc_tia IB_TIA fold VDD VDD sg13_lv_pmos w=9.413u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmp_eq IB_EQ ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmc_eq IB_EQ fold VDD VDD sg13_lv_pmos w=9.413u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmp_la IB_LA ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmc_la IB_LA fold VDD VDD sg13_lv_pmos w=9.413u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmp_ol IB_OL ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmc_ol IB_OL fold VDD VDD sg13_lv_pmos w=9.413u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmp_det IB_DET ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmc_det IB_DET fold VDD VDD sg13_lv_pmos w=9.413u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmp_inj IB_INJ ptat_gate VDD VDD sg13_lv_pmos w=11.66u l=4u ng=3 as=2.64p ad=2.64p ps=16.91u pd=16.91u
+xmc_inj IB_INJ fold VDD VDD sg13_lv_pmos w=18.39u l=2u ng=5 as=3.75p ad=3.75p ps=24.11u pd=24.11u
 .ends bias
