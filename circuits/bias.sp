@@ -21,7 +21,8 @@ xmnb pcas ngate VSS VSS sg13_lv_nmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u 
 xmq qs ptat_gate VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xmqc collector pcas qs VDD sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 xq1 collector base VSS VSS npn13G2 Nx=1
-xccomp collector VSS cap_cmim w=14.1u l=14.1u
+xccomp base zero cap_cmim w=36.5u l=36.5u
+xrzero zero collector VSS rppd w=1u l=50u b=0
 xmcs fold collector VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfold fold fold VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xmdrive base fold VDD VDD sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
