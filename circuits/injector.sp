@@ -1,18 +1,29 @@
 .subckt injector VDD VSS OUT IB SWA SWB
 
 * BIAS
-xmdiode IB IB VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; pin near 0.4 V
-xmturn mirror IB VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpdiode mirror mirror VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcmirror mirror VDD cap_cmim w=10u l=10u          ; holds the gate line while a switch dumps charge
+xmdiode IB IB stack_in VSS sg13_lv_nmos w=64u l=1u ng=16 as=12.2p ad=10.9p ps=78.12u pd=69.44u
+xmdiode_base stack_in IB VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xmturn mirror IB stack_out VSS sg13_lv_nmos w=64u l=1u ng=16 as=12.2p ad=10.9p ps=78.12u pd=69.44u
+xmturn_base stack_out IB VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xmpdiode mirror mirror pstack_in VDD sg13_lv_pmos w=64u l=1u ng=16 as=12.2p ad=10.9p ps=78.12u pd=69.44u
+xmpdiode_base pstack_in mirror VDD VDD sg13_lv_pmos w=32u l=4u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u
+xcmirror mirror VDD cap_cmim w=10u l=10u
 
 * OUTPUT A
-xmpass_a gate_a SWA mirror VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; gate line sits near 0.6 V
-xmoff_a gate_a SWA VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; off state parks the gate at VDD
-xmout_a OUT gate_a VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; small drain on IN
+xmsource_a common_a mirror pstack_a VDD sg13_lv_pmos w=61.6u l=1u ng=16 as=11.8p ad=10.5p ps=75.42u pd=67.04u
+xmsource_a_base pstack_a mirror VDD VDD sg13_lv_pmos w=30.8u l=4u ng=8 as=6.55p ad=5.24p ps=41.9u pd=33.52u
+xmout_a OUT VSS common_a VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdump_a common_a swa_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminvp_a swa_bar SWA VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcedge_a swa_bar VSS cap_cmim w=4u l=4u
+xminvn_a swa_bar SWA VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * OUTPUT B
-xmpass_b gate_b SWB mirror VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoff_b gate_b SWB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmout_b OUT gate_b VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsource_b common_b mirror pstack_b VDD sg13_lv_pmos w=61.6u l=1u ng=16 as=11.8p ad=10.5p ps=75.42u pd=67.04u
+xmsource_b_base pstack_b mirror VDD VDD sg13_lv_pmos w=30.8u l=4u ng=8 as=6.55p ad=5.24p ps=41.9u pd=33.52u
+xmout_b OUT VSS common_b VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmdump_b common_b swb_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xminvp_b swb_bar SWB VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcedge_b swb_bar VSS cap_cmim w=4u l=4u
+xminvn_b swb_bar SWB VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends injector
