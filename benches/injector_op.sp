@@ -15,27 +15,30 @@ vswb swb 0 dc 0
 xinj vdd 0 in ib_inj swa swb injector
 
 .control
+
+* BOTH OFF
 op
 let off_ua = 1e6*i(vin)
 let pin_ua = 1e6*abs(@n.xbias.xmp_inj.nsg13_lv_pmos[ids]) + 1e6*abs(@n.xbias.xmc_inj.nsg13_lv_pmos[ids])
 let supply = v(vdd)
+
+* ONE ON
 alter vswa dc = $&supply
 op
 let half_ua = 1e6*i(vin)
+
+* BOTH ON
 alter vswb dc = $&op1.supply
 op
 let on_ua = 1e6*i(vin)
-let margin_source = @n.xinj.xmsource_a_base.nsg13_lv_pmos[vds] - @n.xinj.xmsource_a_base.nsg13_lv_pmos[vdss]
+let margin_source_mv = 1e3*(@n.xinj.xmsource_a.nsg13_lv_pmos[vds] - @n.xinj.xmsource_a.nsg13_lv_pmos[vdss])
 let v_common = v(xinj.common_a)
+let v_mirror = v(xinj.mirror)
+let v_pin = v(ib_inj)
 let injector_dc_app_ua = on_ua - op1.off_ua
 let pin_ua = op1.pin_ua
 let off_ua = op1.off_ua
 let half_ua = op2.half_ua
-let v_mirror = v(xinj.mirror)
-let v_ib = v(ib_inj)
-let i_turn = 1e6*abs(@n.xinj.xmturn_base.nsg13_lv_nmos[ids])
-let i_diode = 1e6*abs(@n.xinj.xmdiode_base.nsg13_lv_nmos[ids])
-print i_turn i_diode
-print pin_ua off_ua half_ua on_ua v_common v_mirror v_ib margin_source injector_dc_app_ua
+print pin_ua v_pin off_ua half_ua on_ua v_common v_mirror margin_source_mv injector_dc_app_ua
 .endc
 .end
