@@ -52,8 +52,8 @@ print v_r1_mv vds_m1_mv vds_m2_mv vsd_m3_mv vsd_m4_mv v_base v_collector vbc_mv 
 
 * HEADROOM
 * Both halves of the output held at the highest block pin; the smaller margin is printed
-let margin_ptat = @n.xbias.xmp_inj.nsg13_lv_pmos[vds] - @n.xbias.xmp_inj.nsg13_lv_pmos[vdss]
-let margin_ctat = @n.xbias.xmc_inj.nsg13_lv_pmos[vds] - @n.xbias.xmc_inj.nsg13_lv_pmos[vdss]
+let margin_ptat = @n.xbias.xmo6.nsg13_lv_pmos[vds] - @n.xbias.xmo6.nsg13_lv_pmos[vdss]
+let margin_ctat = @n.xbias.xmo6_vbe.nsg13_lv_pmos[vds] - @n.xbias.xmo6_vbe.nsg13_lv_pmos[vdss]
 let margin_out_mv = 1e3*margin_ptat
 if margin_ctat < margin_ptat
   let margin_out_mv = 1e3*margin_ctat

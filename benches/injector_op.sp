@@ -19,7 +19,7 @@ xinj vdd 0 in ib_inj swa swb injector
 * BOTH OFF
 op
 let off_ua = 1e6*i(vin)
-let pin_ua = 1e6*abs(@n.xbias.xmp_inj.nsg13_lv_pmos[ids]) + 1e6*abs(@n.xbias.xmc_inj.nsg13_lv_pmos[ids])
+let pin_ua = 1e6*abs(@n.xbias.xmo6.nsg13_lv_pmos[ids]) + 1e6*abs(@n.xbias.xmo6_vbe.nsg13_lv_pmos[ids])
 let supply = v(vdd)
 
 * ONE ON

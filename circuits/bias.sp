@@ -50,16 +50,16 @@ xmkick ncas kick VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68
 * OUTPUTS
 * Each output sums a copy of I1 and a copy of I2, weighted so that I x R_rppd rises about half as fast
 * as PTAT. IB_INJ is weighted for a current flat with temperature instead.
-xmp_tia IB_TIA ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u    ; 2.67 I1, PTAT share 0.68 of 20 uA at tt
-xmc_tia IB_TIA fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u    ; 1.18 I2
-xmp_eq IB_EQ ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
-xmc_eq IB_EQ fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
-xmp_la IB_LA ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
-xmc_la IB_LA fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
-xmp_ol IB_OL ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
-xmc_ol IB_OL fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
-xmp_det IB_DET ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
-xmc_det IB_DET fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
-xmp_inj IB_INJ ptat_gate VDD VDD sg13_lv_pmos w=11.66u l=4u ng=3 as=2.64p ad=2.64p ps=16.91u pd=16.91u    ; 1.46 I1, share 0.37 so the current is flat with temperature
-xmc_inj IB_INJ fold VDD VDD sg13_lv_pmos w=18.39u l=2u ng=5 as=3.75p ad=3.75p ps=24.11u pd=24.11u    ; 2.30 I2
+xmo1 IB_TIA ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u    ; 2.67 I1, PTAT share 0.68 of 20 uA at tt
+xmo1_vbe IB_TIA fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u    ; 1.18 I2
+xmo2 IB_EQ ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo2_vbe IB_EQ fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmo3 IB_LA ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo3_vbe IB_LA fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmo4 IB_OL ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo4_vbe IB_OL fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmo5 IB_DET ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo5_vbe IB_DET fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmo6 IB_INJ ptat_gate VDD VDD sg13_lv_pmos w=11.66u l=4u ng=3 as=2.64p ad=2.64p ps=16.91u pd=16.91u    ; 1.46 I1, share 0.37 so the current is flat with temperature
+xmo6_vbe IB_INJ fold VDD VDD sg13_lv_pmos w=18.39u l=2u ng=5 as=3.75p ad=3.75p ps=24.11u pd=24.11u    ; 2.30 I2
 .ends bias
