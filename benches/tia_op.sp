@@ -7,41 +7,41 @@ xphoto in 0 photodiode
 iphoto 0 in dc 20u ac 1
 
 * Differential drain probe, driven only in its own .ac
-iprobe_signal 0 xrx.xtia.drain_signal dc 0 ac 0
-iprobe_dummy xrx.xtia.drain_dummy 0 dc 0 ac 0
+iprobe_signal 0 xrx.xtia.xcore.drain_signal dc 0 ac 0
+iprobe_dummy xrx.xtia.xcore.drain_dummy 0 dc 0 ac 0
 
 .control
-save all @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[ids] @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gm] @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gmb]
+save all @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[ids] @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[gm] @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[gmb]
 
 op
 let v_in = v(in)
-let v_gate = v(xrx.xtia.gate)
-let v_drain = v(xrx.xtia.drain_signal)
-let v_drain_dummy = v(xrx.xtia.drain_dummy)
-let v_fold = v(xrx.xtia.fold_signal)
-let v_cascode_gate = v(xrx.xtia.cascode_gate)
-let v_bleed_gate = v(xrx.xtia.bleed_gate)
-let v_drain_reference = v(xrx.xtia.drain_reference)
+let v_gate = v(xrx.xtia.xcore.gate)
+let v_drain = v(xrx.xtia.xcore.drain_signal)
+let v_drain_dummy = v(xrx.xtia.xcore.drain_dummy)
+let v_fold = v(xrx.xtia.xcore.fold_signal)
+let v_cascode_gate = v(xrx.xtia.xcore.cascode_gate)
+let v_bleed_gate = v(xrx.xtia.xcore.bleed_gate)
+let v_drain_reference = v(xrx.xtia.xcore.drain_reference)
 let v_ib = v(xrx.ib_tia)
 let v_outcm = v(xrx.tia_p)
-let i_cg = 1e3*@n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[ids]
-let gm_cg = 1e3*@n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gm]
-let gmb_cg = 1e3*@n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[gmb]
-let i_load = 1e3*@n.xrx.xtia.xmcascode_signal.nsg13_lv_nmos[ids]
-let i_bleed = 1e3*abs(@n.xrx.xtia.xmbleed_signal.nsg13_lv_pmos[ids])
+let i_cg = 1e3*@n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[ids]
+let gm_cg = 1e3*@n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[gm]
+let gmb_cg = 1e3*@n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[gmb]
+let i_load = 1e3*@n.xrx.xtia.xcore.xmcascode_signal.nsg13_lv_nmos[ids]
+let i_bleed = 1e3*abs(@n.xrx.xtia.xcore.xmbleed_signal.nsg13_lv_pmos[ids])
 let i_supply = -1e3*i(vdd)   $ whole channel
 print v_in v_gate v_fold v_cascode_gate v_drain v_drain_dummy v_bleed_gate v_drain_reference v_ib v_outcm i_cg gm_cg gmb_cg i_bleed i_load i_supply
 
 * SOURCE MARGINS
-let margin_bleed = @n.xrx.xtia.xmbleed_signal.nsg13_lv_pmos[vds] - @n.xrx.xtia.xmbleed_signal.nsg13_lv_pmos[vdss]
-let margin_bleed_dummy = @n.xrx.xtia.xmbleed_dummy.nsg13_lv_pmos[vds] - @n.xrx.xtia.xmbleed_dummy.nsg13_lv_pmos[vdss]
-let margin_cg = @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmcg_signal.nsg13_lv_nmos[vdss]
-let margin_cascode = @n.xrx.xtia.xmcascode_signal.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmcascode_signal.nsg13_lv_nmos[vdss]
-let margin_gate_source = @n.xrx.xtia.xmpsource.nsg13_lv_pmos[vds] - @n.xrx.xtia.xmpsource.nsg13_lv_pmos[vdss]
-let margin_tail = @n.xrx.xtia.xmtail.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmtail.nsg13_lv_nmos[vdss]
-let margin_turn = @n.xrx.xtia.xmturn.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmturn.nsg13_lv_nmos[vdss]
-let margin_steer = @n.xrx.xtia.xmsteer_mirror.nsg13_lv_pmos[vds] - @n.xrx.xtia.xmsteer_mirror.nsg13_lv_pmos[vdss]
-let margin_return = @n.xrx.xtia.xmreturn_sink.nsg13_lv_nmos[vds] - @n.xrx.xtia.xmreturn_sink.nsg13_lv_nmos[vdss]
+let margin_bleed = @n.xrx.xtia.xcore.xmbleed_signal.nsg13_lv_pmos[vds] - @n.xrx.xtia.xcore.xmbleed_signal.nsg13_lv_pmos[vdss]
+let margin_bleed_dummy = @n.xrx.xtia.xcore.xmbleed_dummy.nsg13_lv_pmos[vds] - @n.xrx.xtia.xcore.xmbleed_dummy.nsg13_lv_pmos[vdss]
+let margin_cg = @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[vds] - @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[vdss]
+let margin_cascode = @n.xrx.xtia.xcore.xmcascode_signal.nsg13_lv_nmos[vds] - @n.xrx.xtia.xcore.xmcascode_signal.nsg13_lv_nmos[vdss]
+let margin_gate_source = @n.xrx.xtia.xcore.xmpsource.nsg13_lv_pmos[vds] - @n.xrx.xtia.xcore.xmpsource.nsg13_lv_pmos[vdss]
+let margin_tail = @n.xrx.xtia.xcore.xmtail.nsg13_lv_nmos[vds] - @n.xrx.xtia.xcore.xmtail.nsg13_lv_nmos[vdss]
+let margin_turn = @n.xrx.xtia.xcore.xmturn.nsg13_lv_nmos[vds] - @n.xrx.xtia.xcore.xmturn.nsg13_lv_nmos[vdss]
+let margin_steer = @n.xrx.xtia.xcore.xmsteer_mirror.nsg13_lv_pmos[vds] - @n.xrx.xtia.xcore.xmsteer_mirror.nsg13_lv_pmos[vdss]
+let margin_return = @n.xrx.xtia.xcore.xmreturn_sink.nsg13_lv_nmos[vds] - @n.xrx.xtia.xcore.xmreturn_sink.nsg13_lv_nmos[vdss]
 let margin_bias_output = @n.xrx.xbias.xmo1.nsg13_lv_pmos[vds] - @n.xrx.xbias.xmo1.nsg13_lv_pmos[vdss]
 print margin_bleed margin_bleed_dummy margin_cg margin_cascode margin_gate_source margin_tail margin_turn margin_steer margin_return margin_bias_output
 compose margins values 0 0 0 0 0 0 0 0 0 0
@@ -60,7 +60,7 @@ echo "margin_min_mv = $&margin_min_mv"
 
 * TRANSIMPEDANCE AND POLES
 * The input pole is the node's own G/C taken at 1 GHz, where the drain no longer lifts the cg input resistance.
-ac dec 40 1e5 2e10
+ac dec 40 1e3 2e10
 let zt = abs(v(xrx.tia_p) - v(xrx.tia_n))
 let zt_dbohm_curve = db(zt)
 meas ac zt_dbohm find zt_dbohm_curve at=100e6
@@ -86,7 +86,7 @@ alter iphoto ac=0
 alter iprobe_signal ac=0.5
 alter iprobe_dummy ac=0.5
 ac dec 40 1e6 2e10
-let zd = abs(v(xrx.xtia.drain_signal) - v(xrx.xtia.drain_dummy))
+let zd = abs(v(xrx.xtia.xcore.drain_signal) - v(xrx.xtia.xcore.drain_dummy))
 meas ac zd_ref find zd at=10e6
 meas ac f_drain find frequency when zd=zd_ref/sqrt(2)
 let f_drain_pole_ghz = f_drain/1e9

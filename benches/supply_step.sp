@@ -1,0 +1,51 @@
+supply_step: differential disturbance from a 20 mV supply step
+.include benches/lib/code.sp
+.include benches/lib/cml_latch.sp
+.include benches/lib/photodiode.sp
+.include circuits/rx_analog.sp
+
+.param code = {default_code}
+
+* SUPPLY
+* 20 mV step with a 100 ps edge behind 1 ohm and 1 nH of package and board.
+vsupply supply 0 pwl(0 {vdd} 5n {vdd} 5.1n {vdd + 0.02})
+rsupply supply supply_pin 1
+lsupply supply_pin vdd 1n
+vddl vddl 0 {vdd}
+
+* CODE, held by the logic
+vcode0 code0 0 {vdd*code_bit(code, 0)}
+vcode1 code1 0 {vdd*code_bit(code, 1)}
+vcode2 code2 0 {vdd*code_bit(code, 2)}
+
+* CHANNEL
+xrx vdd 0 in outp outn det 0 0 code0 code1 code2 rx_analog
+cdet det 0 0.15p
+
+* LIGHT AT ITS MEAN
+xpd in 0 photodiode
+iin 0 in dc 20u
+
+* LATCH, clock held in track
+xlatch outp outn vddl 0 clk clkb cml_latch
+rclk clk vddl 50
+rclkb clkb 0 50
+
+.control
+save v(vdd) v(outp) v(outn) v(xrx.tia_p) v(xrx.tia_n)
+tran 5p 25n
+let tia_diff = 1e3 * (v(xrx.tia_p) - v(xrx.tia_n))
+let out_diff = 1e3 * (v(outp) - v(outn))
+meas tran tia_before avg tia_diff from=3n to=5n
+meas tran out_before avg out_diff from=3n to=5n
+meas tran tia_max max tia_diff from=5n to=25n
+meas tran tia_min min tia_diff from=5n to=25n
+meas tran out_max max out_diff from=5n to=25n
+meas tran out_min min out_diff from=5n to=25n
+meas tran supply_after avg v(vdd) from=20n to=25n
+let tia_disturbance_mv = max(abs(tia_max - tia_before), abs(tia_min - tia_before))
+let out_disturbance_mv = max(abs(out_max - out_before), abs(out_min - out_before))
+echo "tia_disturbance_mv = $&tia_disturbance_mv"
+echo "out_disturbance_mv = $&out_disturbance_mv"
+.endc
+.end
