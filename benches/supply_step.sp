@@ -33,16 +33,16 @@ rclkb clkb 0 50
 
 .control
 save v(vdd) v(outp) v(outn) v(xrx.tia_p) v(xrx.tia_n)
-tran 5p 25n
+tran 5p 100n
 let tia_diff = 1e3 * (v(xrx.tia_p) - v(xrx.tia_n))
 let out_diff = 1e3 * (v(outp) - v(outn))
 meas tran tia_before avg tia_diff from=3n to=5n
 meas tran out_before avg out_diff from=3n to=5n
-meas tran tia_max max tia_diff from=5n to=25n
-meas tran tia_min min tia_diff from=5n to=25n
-meas tran out_max max out_diff from=5n to=25n
-meas tran out_min min out_diff from=5n to=25n
-meas tran supply_after avg v(vdd) from=20n to=25n
+meas tran tia_max max tia_diff from=5n to=100n
+meas tran tia_min min tia_diff from=5n to=100n
+meas tran out_max max out_diff from=5n to=100n
+meas tran out_min min out_diff from=5n to=100n
+meas tran supply_after avg v(vdd) from=90n to=100n
 let tia_disturbance_mv = max(abs(tia_max - tia_before), abs(tia_min - tia_before))
 let out_disturbance_mv = max(abs(out_max - out_before), abs(out_min - out_before))
 echo "tia_disturbance_mv = $&tia_disturbance_mv"

@@ -22,6 +22,8 @@ let v_fold = v(xrx.xtia.xcore.fold_signal)
 let v_cascode_gate = v(xrx.xtia.xcore.cascode_gate)
 let v_bleed_gate = v(xrx.xtia.xcore.bleed_gate)
 let v_drain_reference = v(xrx.xtia.xcore.drain_reference)
+let v_degeneration = v(vdd) - v(xrx.xtia.xcore.bleed_source_signal)
+let r_load = (v(vdd) - v(xrx.xtia.xcore.drain_signal)) / @n.xrx.xtia.xcore.xmcascode_signal.nsg13_lv_nmos[ids]
 let v_ib = v(xrx.ib_tia)
 let v_outcm = v(xrx.tia_p)
 let i_cg = 1e3*@n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[ids]
@@ -30,7 +32,7 @@ let gmb_cg = 1e3*@n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[gmb]
 let i_load = 1e3*@n.xrx.xtia.xcore.xmcascode_signal.nsg13_lv_nmos[ids]
 let i_bleed = 1e3*abs(@n.xrx.xtia.xcore.xmbleed_signal.nsg13_lv_pmos[ids])
 let i_supply = -1e3*i(vdd)   $ whole channel
-print v_in v_gate v_fold v_cascode_gate v_drain v_drain_dummy v_bleed_gate v_drain_reference v_ib v_outcm i_cg gm_cg gmb_cg i_bleed i_load i_supply
+print v_in v_gate v_fold v_cascode_gate v_drain v_drain_dummy v_bleed_gate v_drain_reference v_degeneration r_load v_ib v_outcm i_cg gm_cg gmb_cg i_bleed i_load i_supply
 
 * SOURCE MARGINS
 let margin_bleed = @n.xrx.xtia.xcore.xmbleed_signal.nsg13_lv_pmos[vds] - @n.xrx.xtia.xcore.xmbleed_signal.nsg13_lv_pmos[vdss]

@@ -17,8 +17,9 @@ xmpsource gate_replica turn VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=
 * constant-gm rise, so IN stays within 0.23 to 0.33 V over the corners instead of 0.2 to 0.45 V.
 xmcg_replica gate_replica gate_replica source_replica VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 1/40 of a cg
 xrsink_replica source_replica VSS VSS rhigh w=1u l=8.5u b=0
-xrgate gate_replica gate VSS rhigh w=0.5u l=67u b=0
-xcgate gate VSS cap_cmim w=52u l=52u
+* The cg gate is filtered to about 0.2 MHz because the filtered dummy no longer cancels its noise.
+xrgate gate_replica gate VSS rhigh w=0.5u l=67u b=0                                  ; 100k
+xcgate gate VSS cap_cmim w=52u l=52u                                          ; 4 pF
 
 * DRAIN COMMON-MODE LOOP
 * The drain level is the small difference of the cg and bleed currents, so a few percent of mirror
@@ -32,55 +33,61 @@ xmsteer_diode steer steer VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36
 xmsteer_mirror return steer VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmreturn_diode return return VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmreturn_sink bleed_drive return VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrbleed_replica VDD bleed_source_replica VSS rppd w=1u l=36u b=0                ; 40x a bleed resistor
-xmbleed_replica bleed_drive bleed_drive bleed_source_replica VDD sg13_lv_pmos w=3u l=0.35u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 1/40 of a bleed
-xcdrive bleed_drive VDD cap_cmim w=10u l=10u
+xrbleed_replica VDD bleed_source_replica VSS rppd w=1u l=30u b=0                ; 40x a bleed resistor
+xmbleed_replica bleed_drive bleed_drive bleed_source_replica VDD sg13_lv_pmos w=2.25u l=0.35u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u   ; 1/40 of a bleed
+xcdrive bleed_drive VDD cap_cmim w=10u l=10u                                ; second pole well above the loop's unity gain
 
 * BLEED GATE FILTER
-* The loop only has to hold the drain level, so its pole is set near 50 kHz. Mirror and sense noise then
+* The loop only has to hold the drain level, so its pole is set near 80 kHz. Mirror and sense noise then
 * stays below the band, where the dummy half no longer cancels it.
-xrfilter bleed_drive bleed_gate VSS rhigh w=0.5u l=168u b=0
-xcfilter bleed_gate VDD cap_cmim w=52u l=52u
+xrfilter bleed_drive bleed_gate VSS rhigh w=0.5u l=168u b=0                          ; 500k
+xcfilter bleed_gate VDD cap_cmim w=52u l=52u                                ; 4 pF to VDD, so the bleeds hold their current on a supply step
 
 * SIGNAL HALF
 xmcg_signal fold_signal gate IN VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u   ; gm 10.6 mS at 0.58 mA, ss_cold
 xrsink_signal IN VSS VSS rppd w=10u l=13u b=0                                                 ; 345 ohm
-xrbleed_signal VDD bleed_source_signal VSS rppd w=10u l=9u b=0
-xmbleed_signal fold_signal bleed_gate bleed_source_signal VDD sg13_lv_pmos w=120u l=0.35u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u
+xrbleed_signal VDD bleed_source_signal VSS rppd w=10u l=7.5u b=0                             ; 0.14 V of degeneration at tt, as much as the return sink allows at ss_hot
+xmbleed_signal fold_signal bleed_gate bleed_source_signal VDD sg13_lv_pmos w=90u l=0.35u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u   ; narrow, fold capacitance costs more than its channel noise
 xmcascode_signal drain_signal cascode_gate fold_signal VSS sg13_lv_nmos w=24u l=0.16u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u   ; narrow for drain capacitance
-xrload_signal VDD drain_signal VSS rppd w=4u l=25u b=0
+xrload_signal VDD drain_signal VSS rppd w=2u l=13.55u b=0                                        ; 1.8k, narrow for drain capacitance
 xccouple_signal OUTP drain_signal cap_cmim w=36.5u l=36.5u                                    ; 2 pF, corner 165 kHz
 cbottom_signal drain_signal VSS 16f        ; MIM bottom plate
 cwire_signal drain_signal VSS 10f          ; wire
 
 * DUMMY HALF
 * The dummy drain is held to VDD by a large capacitor, so the dummy's own noise stays below about
-* 20 MHz. The signal drain also follows VDD through its load, which keeps the supply rejection.
+* 20 MHz. The capacitor returns through about the 1.8k x 110 fF lag, the signal drain's own, so a supply
+* edge reaches both drains alike.
 xcdummy input_dummy VSS cap_cmim w=16.3u l=16.3u                                              ; photodiode and pad, 0.4 pF
 cwire_input input_dummy VSS 10f            ; wire
 xmcg_dummy fold_dummy gate input_dummy VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
 xrsink_dummy input_dummy VSS VSS rppd w=10u l=13u b=0
-xrbleed_dummy VDD bleed_source_dummy VSS rppd w=10u l=9u b=0
-xmbleed_dummy fold_dummy bleed_gate bleed_source_dummy VDD sg13_lv_pmos w=120u l=0.35u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u
+xrbleed_dummy VDD bleed_source_dummy VSS rppd w=10u l=7.5u b=0
+xmbleed_dummy fold_dummy bleed_gate bleed_source_dummy VDD sg13_lv_pmos w=90u l=0.35u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
 xmcascode_dummy drain_dummy cascode_gate fold_dummy VSS sg13_lv_nmos w=24u l=0.16u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xrload_dummy VDD drain_dummy VSS rppd w=4u l=25u b=0
+xrload_dummy VDD drain_dummy VSS rppd w=2u l=13.55u b=0
 xccouple_dummy OUTN drain_dummy cap_cmim w=36.5u l=36.5u
-xcquiet drain_dummy VDD cap_cmim w=58u l=58u
+xcquiet drain_dummy quiet_return cap_cmim w=58u l=58u                          ; 5 pF
+xrquiet VDD quiet_return VSS rppd w=10u l=0.5u b=0
+xclag quiet_return VSS cap_cmim w=36.5u l=36.5u                                    ; 2 pF
 cbottom_dummy drain_dummy VSS 16f          ; MIM bottom plate
 cwire_dummy drain_dummy VSS 10f            ; wire
 
 * REFERENCE DIVIDER
 xrdivider_top VDD divider_top VSS rhigh w=1u l=0.86u b=0
 xrdivider_common divider_top common_mode VSS rhigh w=1u l=15.25u b=0                         ; 0.81 VDD
-xrdivider_drain common_mode drain_reference VSS rhigh w=1u l=5.31u b=0
+xrdivider_drain common_mode drain_reference VSS rhigh w=1u l=5.31u b=0                         ; 0.75 VDD
 xrdivider_bottom drain_reference VSS VSS rhigh w=1u l=64.25u b=0
-
-* CASCODE GATE
-xrcascode VDD cascode_gate VSS rppd w=0.5u l=38u b=0
-xmclamp VSS source_replica cascode_gate cascode_gate sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xccascode cascode_gate VSS cap_cmim w=20u l=20u
 xccommon common_mode VSS cap_cmim w=20u l=20u
 xcreference drain_reference VSS cap_cmim w=10u l=10u
+
+* CASCODE GATE
+* The gate is pulled up to VDD and clamped a pMOS Vgs above the replica input. At ss the clamp is off
+* and the gate sits near VDD, which the cg needs on 1.08 V. At ff the clamp holds the fold nodes down,
+* so the cascodes and the bleeds keep their Vds as the thresholds fall.
+xrcascode VDD cascode_gate VSS rppd w=0.5u l=38u b=0                                    ; 20k
+xmclamp VSS source_replica cascode_gate cascode_gate sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; long, soft knee between ss and tt
+xccascode cascode_gate VSS cap_cmim w=20u l=20u
 
 * OUTPUT BIAS
 xrbias_p common_mode OUTP VSS rhigh w=0.5u l=140u b=0                                         ; 410k
