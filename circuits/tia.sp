@@ -18,7 +18,7 @@ xmpsource gate_replica turn VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=
 xmcg_replica gate_replica gate_replica source_replica VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 1/40 of a cg
 xrsink_replica source_replica VSS VSS rhigh w=1u l=8.5u b=0
 * The cg gate is filtered to about 0.2 MHz because the filtered dummy no longer cancels its noise.
-xrgate gate_replica gate VSS rhigh w=0.5u l=67u b=0                                  ; 100k
+xrgate gate_replica gate VSS rhigh w=0.5u l=67u b=0                                  ; 200k
 xcgate gate VSS cap_cmim w=52u l=52u                                          ; 4 pF
 
 * DRAIN COMMON-MODE LOOP
@@ -56,8 +56,8 @@ cwire_signal drain_signal VSS 10f          ; wire
 
 * DUMMY HALF
 * The dummy drain is held to VDD by a large capacitor, so the dummy's own noise stays below about
-* 20 MHz. The capacitor returns through about the 1.8k x 110 fF lag, the signal drain's own, so a supply
-* edge reaches both drains alike.
+* 20 MHz. The capacitor returns to VDD through a small RC with the signal drain's own lag, so a
+* supply edge reaches both drains alike.
 xcdummy input_dummy VSS cap_cmim w=16.3u l=16.3u                                              ; photodiode and pad, 0.4 pF
 cwire_input input_dummy VSS 10f            ; wire
 xmcg_dummy fold_dummy gate input_dummy VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
