@@ -6,9 +6,8 @@ tia_op: TIA operating point, transimpedance, poles and noise in the channel
 xphoto in 0 photodiode
 iphoto 0 in dc 20u ac 1
 
-* Differential drain probe, driven only in its own .ac
+* Drain probe, driven only in its own .ac
 iprobe_signal 0 xrx.xtia.xcore.drain_signal dc 0 ac 0
-iprobe_dummy xrx.xtia.xcore.drain_dummy 0 dc 0 ac 0
 
 .control
 save all @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[ids] @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[gm] @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[gmb]
@@ -84,12 +83,12 @@ let g_in_ms = 1e3*g_in
 print zt_dbohm f_in_pole_ghz c_in_ff g_in_ms f_tia_ghz f_low_khz
 
 * DRAIN POLE
+* Probed at the signal drain alone, because the dummy drain is held by its filter capacitor above 20 MHz.
 alter iphoto ac=0
-alter iprobe_signal ac=0.5
-alter iprobe_dummy ac=0.5
+alter iprobe_signal ac=1
 ac dec 40 1e6 2e10
-let zd = abs(v(xrx.xtia.xcore.drain_signal) - v(xrx.xtia.xcore.drain_dummy))
-meas ac zd_ref find zd at=10e6
+let zd = abs(v(xrx.xtia.xcore.drain_signal))
+meas ac zd_ref find zd at=100e6
 meas ac f_drain find frequency when zd=zd_ref/sqrt(2)
 let f_drain_pole_ghz = f_drain/1e9
 let c_drain_ff = 1e15/(2*3.14159265*zd_ref*f_drain)
@@ -104,7 +103,6 @@ let f_rest_ghz = f_rest/1e9
 print f_rest_ghz
 setplot ac2
 alter iprobe_signal ac=0
-alter iprobe_dummy ac=0
 alter iphoto ac=1
 
 * NOISE
