@@ -50,13 +50,13 @@ xrdn VDD OUTN VSS rppd w=2u l=1.15u
 * NIC
 * Rn beside Cc makes the NIC a negative conductance at low frequency as well as a negative
 * capacitance. A shorter Rn buys gain but cancels less at 1 GHz, and a longer one drives the net
-* capacitance at 100 MHz and code 0 negative at ff_cold. 1 kOhm and 2 x 180 fF cancel 55 % at tt and
-* 51 % at ss_cold at the default code, and leave 22 fF at ff_cold and code 0.
-xmnic1 OUTP OUTN np VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u          ; wide enough to keep its tail clear at ss_hot
-xmnic2 OUTN OUTP nn VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u
+* capacitance at 100 MHz and code 0 negative at ff_cold. With the drawn core's wiring these sizes
+* cancel 53 % at ff_hot and leave 18 fF at ff_cold and code 0.
+xmnic1 OUTP OUTN np VSS sg13_lv_nmos w=36u l=0.13u ng=18 as=7.6p ad=7.6p ps=45u pd=45u                ; low Vgs keeps its tail 60 mV clear at ss_hot
+xmnic2 OUTN OUTP nn VSS sg13_lv_nmos w=36u l=0.13u ng=18 as=7.6p ad=7.6p ps=45u pd=45u
 xmntail1 np IB VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u                    ; 0.5 mA, gm holds the negative capacitance up to 1 GHz
 xmntail2 nn IB VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u
-xrnic np nn VSS rppd w=1u l=1.0u                                                                        ; about 330 Ohm
+xrnic np nn VSS rppd w=1u l=1.1u                                                                        ; about 355 Ohm
 xcc1 np nn cap_cmim w=11u l=11u                                                                         ; drawn as two halves, plates crossed
 xcc2 nn np cap_cmim w=11u l=11u
 .ends equalizer

@@ -5,9 +5,9 @@ set pair_ng 10
 set tail_w 110       ;# xmtail1 xmtail2
 set tail_l 0.5
 set tail_ng 22
-set nic_w 28         ;# xmnic1 xmnic2
+set nic_w 36         ;# xmnic1 xmnic2
 set nic_l 0.13
-set nic_ng 14
+set nic_ng 18
 set ntail_w 100      ;# xmntail1 xmntail2
 set ntail_l 0.5
 set ntail_ng 25
@@ -20,7 +20,7 @@ set switch_ng {1 1 2}
 set rs_w 1           ;# xrs, rppd
 set rs_l 5.25
 set rnic_w 1         ;# xrnic, rppd
-set rnic_l 1.0
+set rnic_l 1.1
 set rd_w 2           ;# xrdp xrdn, rppd
 set rd_l 1.15
 set rb_w 0.5         ;# xrb*, rhigh

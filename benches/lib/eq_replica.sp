@@ -20,28 +20,28 @@ vntail np_copy ntail_drain 0
 xpair pair_drain inp_copy pair_source VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u
 vpair_drain outn_copy pair_drain 0
 vpair_source pair_source sp_copy 0
-xnic nic_drain outn_copy nic_source VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u
+xnic nic_drain outn_copy nic_source VSS sg13_lv_nmos w=36u l=0.13u ng=18 as=7.6p ad=7.6p ps=45u pd=45u
 vnic_drain outp_copy nic_drain 0
 vnic_source nic_source np_copy 0
 
 * NIC REPLICAS
 * The whole NIC on copies of the outputs, and the same NIC without Cc. The difference of their output
 * currents is what Cc cancels; the NIC devices' own capacitance stays part of the node.
-xmnic1 rep_p rep_n rep_np VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u
-xmnic2 rep_n rep_p rep_nn VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u
+xmnic1 rep_p rep_n rep_np VSS sg13_lv_nmos w=36u l=0.13u ng=18 as=7.6p ad=7.6p ps=45u pd=45u
+xmnic2 rep_n rep_p rep_nn VSS sg13_lv_nmos w=36u l=0.13u ng=18 as=7.6p ad=7.6p ps=45u pd=45u
 xmntail1 rep_np ib_copy VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u
 xmntail2 rep_nn ib_copy VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u
-xrnic rep_np rep_nn VSS rppd w=1u l=1.0u
+xrnic rep_np rep_nn VSS rppd w=1u l=1.1u
 xcc1 rep_np rep_nn cap_cmim w=11u l=11u
 xcc2 rep_nn rep_np cap_cmim w=11u l=11u
 vnicp outp_copy rep_p 0
 vnicn outn_copy rep_n 0
 
-xbare1 bare_p bare_n bare_np VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u
-xbare2 bare_n bare_p bare_nn VSS sg13_lv_nmos w=28u l=0.13u ng=14 as=5.62p ad=5.62p ps=35.62u pd=35.62u
+xbare1 bare_p bare_n bare_np VSS sg13_lv_nmos w=36u l=0.13u ng=18 as=7.6p ad=7.6p ps=45u pd=45u
+xbare2 bare_n bare_p bare_nn VSS sg13_lv_nmos w=36u l=0.13u ng=18 as=7.6p ad=7.6p ps=45u pd=45u
 xbaretail1 bare_np ib_copy VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u
 xbaretail2 bare_nn ib_copy VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u
-xbarernic bare_np bare_nn VSS rppd w=1u l=1.0u
+xbarernic bare_np bare_nn VSS rppd w=1u l=1.1u
 vbarep outp_copy bare_p 0
 vbaren outn_copy bare_n 0
 .ends eq_replica
