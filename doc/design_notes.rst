@@ -18,6 +18,34 @@ Bias
   the two ramps and prints no ratio when the operating-point current is outside 10 to 40 uA, so a core
   stuck at zero in ``.op`` cannot pass by a ratio of two dead currents.
 
+* **Constant-gm reference spread 2.4 times.** The drops I x R_rppd set every stage's gain, and a
+  constant-gm current gave 12.8 uA at ss_cold and 30.6 uA at ff_hot. What-ifs with ideal currents showed
+  that the drops must be flat over process and rise with temperature by about half of PTAT. The
+  reference is now a weak-inversion beta multiplier (I1, PTAT over one rppd unit) and a folded Vbe loop
+  on an npn13G2 (I2 = Vbe over ten rppd units). Each block output sums 2.67 I1 and 1.18 I2, so I x R
+  rises about 1700 ppm/K and stays within 1 % over process at one temperature (``bias_op``: 29.1 mV at
+  ss_cold, 32.8 at tt, 35.9 at ss_hot and 36.6 at ff_hot on a 4u/25u rppd). The pin currents are 16.3 uA
+  (ss_cold) to 24.5 uA (ff_hot).
+* **One-transistor Vbe loop out of headroom.** A follower above the npn needed Vbe, a pMOS diode and its
+  own Vds, about 1.3 V at ss_cold on 1.08 V, and I2 came out 25 % low in a hand trial. The loop is
+  folded: the collector drives a common-source nMOS whose pMOS diode sources R2 and the base.
+* **Vbe loop unstable with a collector capacitor.** 2 pF from the collector to ground left -13 to -49
+  degrees of phase margin, because the loop crossed near 420 MHz against a base pole near 3.5 MHz. A
+  2 pF Miller capacitor from base to collector, with one R1 unit in series for the zero, gives 77 to 87
+  degrees (``bias_loop``, the fold node's impedance with the loop closed and with the collector held for
+  AC only).
+* **Gate-voltage start-up sense in a weak-inversion core.** With ngate at 0.12 to 0.26 V the old sense
+  never turned the kick off, and the outputs read 43 to 108 uA while the ramp ratio still read 1.0. The
+  sense is now a pMOS copy of I1 against a weak pull-down, and ``startup`` prints no ratio unless the
+  kick carries under 1 % of I1. With the kick device removed the fast ramp ends at a ratio of 0.025.
+* **PTAT branch not given by n VT ln K.** V(R1) runs 1.18 to 1.24 VT ln 8 over the corners, so R1 was
+  sized from simulation, and a cascode on m2 gives m1 and m2 the same Vds (+0.4 % from 1.08 to 1.32 V
+  at ss_hot).
+* **Injector following the bias.** The tone spread 28.8 to 66 uApp. IB_INJ is a separate mix of I1 and
+  I2 weighted for a current flat with temperature, and the injector steers two self-cascoded sources
+  between IN and a dump. The tone is 35.5 to 44.6 uApp at the five corners (``selftest``), within the
+  rppd spread. The injector draws about 60 uA to its dump while the tone is off.
+
 TIA
 ---
 
@@ -54,6 +82,32 @@ TIA
   ss_hot bandwidth to 1.69 GHz, so the reference stays at 0.70 VDD and ``tia_headroom`` stays open. A
   cascode gate that tracks the process, instead of a fixed share of VDD, is the fix still to try.
 
+* **The dummy half doubled the bias-leg noise.** Each half's bleed pMOS, sink, bleed resistor, load
+  and CG reached the output, so the dummy gave as much noise as the signal half (1.02 uA at tt). A
+  large capacitor on the dummy drain alone made it worse (1.22 uA), because the CG gate's noise no
+  longer cancelled. The dummy drain now has 5 pF to VDD through a small RC with the signal drain's lag,
+  the CG gate is filtered to about 0.2 MHz (200 kOhm, 4 pF) and the bleed gate to about 80 kHz (500 kOhm,
+  4 pF), and the bleeds carry 0.14 V of resistor degeneration at L = 0.35 um. The TIA's own noise fell
+  from 0.83 to 0.58 uA at tt. A wider bleed was worse, because its fold capacitance cost more than its
+  channel noise saved.
+* **Supply rejection given up.** The filtered dummy no longer tracks the signal half, so a 20 mV supply
+  step with a 100 ps edge now moves the channel output by 8 to 41 mV against 2 to 7 mV before
+  (``supply_step``). The fast spike was cut by the dummy capacitor's lagged return. A slower error of
+  about 20 ns remains, and its cause is not found.
+* **Common-mode loop without an AC check.** ``cmloop`` now opens the loop at the sense pair's gate in a
+  copy of the channel. The first loop crossed at 15 to 30 MHz and let mirror and sense noise into the
+  band once the dummy stopped cancelling it. With the bleed gate filter it crosses at 0.2 to 0.6 MHz
+  with at least 91 degrees. A 1 kH break inductor shorted the 62.5 kOhm sense midpoint at 1 Hz and read
+  a DC gain of 1.1, so the bench uses 1 MH.
+* **Cascode margin at ff_hot.** The cascode gate is pulled to VDD through 20 kOhm and clamped one pMOS
+  Vgs above the replica's input, so at ff the fold nodes are held down as the thresholds fall. The
+  cascode keeps 132 mV at ff_hot against 25 mV, with the drain reference at 0.75 VDD. A replica-fed
+  cascode gate did not fit, because at ss the gate must sit within about 50 mV of VDD.
+* **Replica sink in rhigh under the new reference.** Its -2300 ppm/K had offset the constant-gm rise.
+  With a reference that holds I x R_rppd, the rhigh replica left the CG 46 mV of margin at ss_cold. The
+  replica sink is rppd at 40 times a CG sink, so IN follows the reference (0.24 V at ss_cold to 0.37 V
+  at ff_hot).
+
 Equalizer
 ---------
 
@@ -84,6 +138,21 @@ Equalizer
   most. The NIC tails are 0.5 mA with 2 x 180 fF and an Rn of about 330 Ohm, and the loads
   are 200 Ohm so that the drop stays at 0.23 V. This cancels 55 % at tt and 51 % at ss_cold, and leaves
   22 fF at ff_cold and code 0 (``nic``). The equalizer's DC gain fell from -5.6 to -7.1 dB.
+
+* **Extraction cost the NIC its cancellation.** On the drawn core the output node carries about 40 fF
+  more than the schematic's estimate (drain straps, drain to source stripes and OUTP to OUTN), so the
+  cancellation fell from 57 to 47 % at tt, and the ss_hot bandwidth to 1.70 GHz. The NIC tail kept only
+  41 mV at ss_hot. A 36 um NIC pair (lower Vgs) with Rn at 355 Ohm gives 53 to 64 % and at least 18 fF of
+  net capacitance over the corners on the extracted core, with 60 mV on the NIC tail at ss_hot. A 40 um
+  or 44 um pair cancelled less, because its own capacitance counts in the node, and Cc at 12 um left
+  -2 fF at ff_cold.
+* **Device probes lost in the extracted netlist.** Magic names the devices one a finger, so ``nic`` and
+  ``eqboost`` read the pair, tails and NIC through replicas in the bench (``benches/lib/eq_replica.sp``)
+  whose terminals copy the drawn core's nets through unity controlled sources. The cancellation is the
+  difference of two replica NICs, with and without Cc, so the NIC devices' own capacitance stays part of
+  the node. The replicas' sizes must follow the schematic.
+* **Inner labels lost at one Cc size.** With Cc at 11.5 um the extracted netlist named np and nn by
+  position, and the replicas were left floating (a singular matrix at xrx.xeq.nn). Cc stays at 11 um.
 
 Limiter and offset loop
 -----------------------
