@@ -15,12 +15,12 @@ xcib_eq ib_eq 0 cap_cmim w=3.6u l=3.6u          $ bias line, about 20 fF
 xcib_la ib_la 0 cap_cmim w=3.6u l=3.6u
 
 * DRIVER
-* Each side stands in for a TIA drain: its signal current into an rppd load of 1.63 kOhm with
+* Each side stands in for a TIA drain: its signal current into an rppd load of 1.8 kOhm with
 * about 100 fF on the node.
-idrive_p drain_p 0 dc 0.35m ac 0.5
-idrive_n drain_n 0 dc 0.35m ac 0.5 180
-xrload_p vdd drain_p 0 rppd w=4u l=25u b=0
-xrload_n vdd drain_n 0 rppd w=4u l=25u b=0
+idrive_p drain_p 0 dc 0.17m ac 0.5
+idrive_n drain_n 0 dc 0.17m ac 0.5 180
+xrload_p vdd drain_p 0 rppd w=2u l=13.55u b=0
+xrload_n vdd drain_n 0 rppd w=2u l=13.55u b=0
 xcdrain_p drain_p 0 cap_cmim w=8u l=8u
 xcdrain_n drain_n 0 cap_cmim w=8u l=8u
 
