@@ -48,9 +48,9 @@ signoff: rtl
 # Every block's shortest bench at the crossed corners, four runs at a time. A bench whose row would miss
 # still prints its figures, so failures are read from the summary, not from the exit status.
 CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_rc_bcs ff_hot_rc_wcs sf_hot_low fs_hot_low
-CROSSED_BENCHES := ac tia_op nic limiter_stage loop startup selftest
+CROSSED_BENCHES := ac tia_op nic limiter_stage loop cmloop bias_loop startup selftest
 
-crossed: rtl
+crossed: rtl layout
 	rm -rf build/crossed
 	mkdir -p build/crossed
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done | \

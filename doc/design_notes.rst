@@ -344,9 +344,44 @@ at ss_hot and ss_cold.
    that its peaking holds 1.7 GHz at ss_hot. The channel reached 76.9 dBOhm at tt, 77.5 at ss_hot and
    73.2 at ss_cold. A 1.93 kOhm load gave 77.5 dBOhm at tt but 1.63 GHz at ss_hot.
 
-What still limits the row: the TIA stack (IN, CG, cascode and load drop) fills the 1.08 V supply at
-ss_hot, the cascode's low intrinsic gain lets a larger load lower the IN pole, the limiter sits at its
-gain-bandwidth limit, and the constant-gm reference gives 12.8 uA at ss_cold against 20.4 uA at tt,
-which costs the limiter about 4.5 dB there. The row stays in ``signoff/pending`` with its best figures.
-Levers not yet tried are a flatter reference over corners, a lower drain capacitance at the coupling
-(the equalizer input is 48 fF of the 120 fF), and an offset loop with less current in stage 1's loads.
+The first channel's own summary of what limited the row (the TIA stack at ss_hot, the limiter's
+gain-bandwidth and the constant-gm spread) led to the second round below.
+
+Second round on the corner rows
+-------------------------------
+
+Figures are from the whole ``signoff run signoff/schooner_rx.toml`` with the extracted equalizer
+unless a bench is named. Every attempt was run at tt and at the row's worst corner with ``signoff
+sim`` first.
+
+4. **Flatter reference.** The reference that holds I x R_rppd flat over process narrowed the
+   transimpedance from 73.2 to 78.2 dBOhm down to a 2.6 dB spread. The worst corner moved to ff_hot,
+   where gm/Id falls with temperature in every stage (``codes``: 74.3 at ff_hot to 76.9 at ss_cold on
+   the schematic equalizer).
+5. **Stage 1 freed from the loop's current, stages 2 and 3 widened.** Stage 1 went from 4.6 to 5.4 dB and
+   the wider stages gave 1.8 dB, both paid in limiter bandwidth (``limiter_stage``, ``codes``).
+6. **TIA load against code.** Copies of the TIA with 1.63 to 3.3 kOhm loads, each at codes 2 to 7
+   (``codes``), never gave more than about 76 dBOhm at 1.8 GHz at ss_hot. Each dB of load costs about
+   0.12 GHz there, and the bandwidth row then needs a code with more peaking.
+
+Against these the latch interface cost 2.4 dB (limiter stage 3 at 640 Ohm), and extraction of the
+equalizer cost about 0.1 GHz at ss_hot, which the NIC's resizing won back. The channel now gives
+74.2 dBOhm (ff_hot) to 76.9 dBOhm (ss_cold) at 1.78 to 2.26 GHz. The budget above shows why. At
+1.8 GHz the three stages, the TIA and the equalizer as specified are about 5 to 7 dB short of 81.5 dBOhm at
+the worst corner, and the eye height, the input noise at ff_hot and the offset follow the
+transimpedance.
+
+* **Eye height.** 198 mV at ff_hot, 225 at ss_hot and 234 at tt, against 262 mV at the cold corners.
+  The limiter does not limit 40 uApp at 74 to 76 dBOhm. The attempts are those on the transimpedance.
+* **Input noise.** 0.92 uA at ff_hot, 0.81 at ss_hot, 0.76 at tt. The attempts were the TIA's filtered
+  dummy and gate filters (0.96 to 0.81 uA at tt), the filtered offset-loop gain stage (0.22 uA a device
+  to below 0.03), and the TIA replica sink in rppd (0.935 to 0.922 uA at ff_hot). At ff_hot the signal
+  half's sink, bleed and bleed resistor (0.35, 0.33 and 0.29 uA) and the equalizer's loads (0.24 uA
+  each) are left, and the noise referred through 74 dBOhm.
+* **Offset.** 3 sigma of 30 samples is 2.1 uA at ss_cold and ff_cold, 3.2 at tt and 4.6 at ff_hot.
+  The output offset has a sigma of 6.6 mV at tt with a loop gain of 16. The attempts were a correction
+  range sized to 4.5 sigma of the limiter input (one sample saturated a smaller one at -68 mV), a wider
+  gain pair for loop gain (9.8 to 18.6 at tt on the first TIA), and equalizer and stage 1 loads of four
+  times the area at the same resistance. The last was run on the schematic only (sigma 4.8 to 3.9 mV at
+  tt, 6.2 to 4.6 mV at ff_hot), because the layout script shorts the outputs with 4 um loads. None
+  reaches 2 uA at ff_hot, where the residual is referred through 74 dBOhm.
