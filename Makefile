@@ -42,7 +42,7 @@ build/layout/equalizer.gds: layout/equalizer.tcl layout/mark_resistors.py layout
 	klayout -b -r layout/plot_layout.py -rd input_path=$@ -rd output_path=build/layout/equalizer.png \
 		-rd layer_props=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # Every block's shortest bench at the crossed corners, four runs at a time. A bench whose row would miss

@@ -211,3 +211,220 @@ Notes on these figures:
   at four corners, mostly because it is referred through a transimpedance below 80 dBOhm.
 * R7 holds: IN is at 0.227 V and the gate at 0.834 V at ss_cold, with 153 mV on the gate's source.
 * R8: the injector tone follows the bias, 28.8 uApp at ss_cold to 66.3 uApp at ff_hot.
+
+Third review: the first channel at the corners
+----------------------------------------------
+
+The third review read the landed channel against the corner rows and ran what-ifs on scratch copies.
+Each finding below was then fixed in the circuit or is still open, and each has a covering run. The
+figures that close or bound each finding are in the last table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - D1
+     - The eye bench held RST_N high from t = 0, so Icarus saw no edge, the sequencer stayed unknown
+       and the code pins read 000. Every eye, jitter, power and function figure was taken at code 0.
+     - serious
+     - Fixed. Every bench that runs the logic drives RST_N high, low and high in its first
+       nanoseconds (a pin held low from t = 0 gives no edge either), and prints the code that the
+       equalizer's buffered pins receive.
+     - ``eye_code`` (``eye.code_error``, 0 at every corner); ``selftest`` prints ``code_applied``.
+   * - D2
+     - The constant-gm reference gave 12.8 uA at ss_cold and 30.6 uA at ff_hot, which set most of the
+       corner spread, the injector at 28.8 to 66 uApp and the detector step at 27 mV at ss_cold.
+     - serious
+     - Fixed. A reference whose I x R_rppd is flat over process and rises about 1700 ppm/K (a
+       weak-inversion PTAT core and a folded Vbe loop, summed per output), reviewed before it was
+       built (B1 to B7). The injector takes a mix that is flat with temperature.
+     - ``bias_op``, ``startup``, ``bias_loop_margin``, ``bias_headroom``, ``injector_amplitude``.
+   * - D3
+     - Limiter stage 1's loads carried the loop's 0.2 mA, so it gave 4.6 dB against 6.7 and 9.8 dB.
+     - serious
+     - Fixed. The correction tail is 120 uA, sized to 4.5 sigma of the limiter input offset (a 60 uA
+       range let one of 30 samples saturate at -68 mV). The gain pair is 40 um for loop gain, and a
+       MIM across its outputs filters its noise. The offset row stays open (see the pending list).
+     - ``limiter_stage`` stage gains; ``loop`` DC loop gain and low corner; ``offset``.
+   * - D4
+     - The dummy half gave as much noise as the signal half, and the offset loop's gain pair 0.22 uA
+       a device, unfiltered.
+     - serious
+     - Fixed in part. The dummy drain, the CG gate and the bleed gate are filtered, the bleeds are
+       degenerated, and the loop's gain stage is filtered near 3 MHz. Noise is 0.63 to 0.82 uA except
+       ff_hot (0.92 uA), which stays open. The filtered dummy gives up supply rejection.
+     - ``noise`` at every corner; ``supply_step`` (no row) at every corner.
+   * - D5
+     - The TIA's drain common-mode loop had no stability analysis.
+     - serious
+     - Fixed. ``cmloop`` opens the loop at the sense pair's gate in a copy of the channel.
+     - ``tia_cm_loop_margin`` at every corner.
+   * - D6
+     - The NIC cancelled only 34 to 38 % of the equalizer's output capacitance.
+     - serious
+     - Fixed. More NIC current, a 36 um pair, Cc of 2 x 180 fF and Rn of 355 Ohm, sized on the
+       extracted core. The cancellation is read through bench replicas, because the extraction renames
+       the devices.
+     - ``nic_cancellation``, ``nic_net_capacitance``, ``nic_rhp_poles``, ``equalizer_headroom``.
+   * - D7
+     - The limiter's output sat at 0.82 V at tt and 0.69 V at ss_hot, and the bench latch's resistor
+       tail fell to 0.15 to 0.30 mA.
+     - minor
+     - Fixed. The bench latch is a CDR latch with a current-source tail under its clock switch. Stage 3
+       is 640 Ohm, so the output rests at VDD - 0.26 V and swings 0.5 V a side when limited. This cost
+       2.4 dB of transimpedance.
+     - ``latch_tail`` (0.35 to 0.65 mA) at every corner.
+   * - D8
+     - The TIA cascode kept only 25 mV at ff_hot.
+     - minor
+     - Fixed. The cascode gate is clamped one pMOS Vgs above the replica input, so it follows the
+       process.
+     - ``tia_headroom`` at every corner.
+   * - D9
+     - The chain is short of gain-bandwidth, not only of gain: about 4 to 5 dB at the worst corner.
+     - serious
+     - Open. The budget and six attempts are in the design notes. The transimpedance, eye height,
+       noise at ff_hot and offset rows stay in ``signoff/pending``.
+     - ``ac``, ``codes``, ``eye``, ``noise``, ``offset`` at every corner.
+
+Review of the new reference
+---------------------------
+
+Before the reference was built, its plan was reviewed against the specification by a reviewer who had
+no part in it, with small simulations of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - A one-transistor Vbe loop needs Vbe (0.81 V), a pMOS diode (0.47 V) and its own Vds at ss_cold
+       on 1.08 V, and I2 came out 25 % low.
+     - serious
+     - The loop is folded through a common-source nMOS and a pMOS that sources R2 and the base.
+     - ``bias_op`` (I x R at every corner), ``bias_loop_margin``.
+   * - B2
+     - The gate-voltage start-up sense never turns the kick off in a weak-inversion core, so the
+       outputs read 43 to 108 uA while the ramp ratio still reads 1.0.
+     - serious
+     - The sense is a copy of I1 against a weak pull-down, and ``startup`` prints no ratio unless the
+       kick carries under 1 % of I1.
+     - ``bias_startup`` at every corner.
+   * - B3
+     - An injector current of PTAT over rsil spreads +17 % at ff_hot, because rsil alone is 0.862 at
+       bcs.
+     - serious
+     - IB_INJ is a mix of I1 and I2 that is flat with temperature, and the injector's own mirrors are
+       self-cascoded.
+     - ``injector_amplitude`` at every corner.
+   * - B4
+     - V(R1) is not n VT ln K and spreads about 6.7 % over process.
+     - minor
+     - R1 sized from simulation, m1's Vds kept at 125 mV or more. I x R is within 1 % over process.
+     - ``bias_op``.
+   * - B5
+     - V(R1) rose 6.3 % from 1.08 to 1.32 V at ss_hot.
+     - minor
+     - Cascoded mirror and m2 cascode, +0.4 % over the supply range.
+     - ``bias_op`` with ``signoff sim --at vdd=1.08,1.32``.
+   * - B6
+     - The plan's Vbe slope of -2300 ppm/K was wrong (-1770 ppm/K at 5 uA).
+     - minor
+     - Output weights taken from temperature sweeps (PTAT share 0.68, injector 0.37).
+     - ``bias_op`` at the five corners.
+   * - B7
+     - Short rppd loads are flat with temperature and spread 1.085/0.915, while a long R1 spreads
+       1.099/0.901 at +150 ppm/K.
+     - minor
+     - Not changed. The reference uses one long unit, and the equalizer's short loads carry the
+       difference (about 2 % at ss_hot and ff_cold).
+     - ``equalizer_headroom`` at ss_hot.
+
+Figures of the covering runs, second round
+------------------------------------------
+
+From the whole ``signoff run signoff/schooner_rx.toml`` with the extracted equalizer, default code 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - D1
+     - ``eye``: code applied, eye height (mV), jitter (ps)
+     - 5, 234, 53
+     - 5, 225, 69
+     - 5, 261, 68
+     - 5, 198, 40
+     - 5, 262, 48
+   * - D2
+     - ``bias_op``: I x R on a 4u/25u rppd (mV); ``selftest``: injector tone (uApp)
+     - 32.8, 39.6
+     - 35.9, 35.5
+     - 29.1, 35.7
+     - 36.5, 44.4
+     - 29.3, 44.6
+   * - D3
+     - ``limiter_stage``: stage gains (dB); ``loop``: DC loop gain, low corner (kHz)
+     - 5.3, 7.5, 8.1; 15.9, 263
+     - 4.9, 7.3, 7.8; 11.5, 198
+     - 4.9, 7.4, 8.0; 19.2, 188
+     - 5.5, 7.6, 8.2; 13.9, 402
+     - 5.7, 7.9, 8.5; 24.7, 348
+   * - D4
+     - ``noise``: input noise (uA rms)
+     - 0.76
+     - 0.82
+     - 0.63
+     - 0.92
+     - 0.67
+   * - D5
+     - ``cmloop``: phase margin (deg)
+     - 95.0
+     - 102.3
+     - 94.0
+     - 96.2
+     - 91.0
+   * - D6
+     - ``nic``: cancellation (%), least net capacitance (fF)
+     - 57.1, 41.3
+     - 56.9, 30.2
+     - 60.6, 20.2
+     - 53.4, 61.1
+     - 64.5, 18.3
+   * - D7
+     - ``limiter_stage``: output common mode (V), latch tail (mA)
+     - 0.934, 0.478
+     - 0.821, 0.367
+     - 0.880, 0.396
+     - 0.990, 0.533
+     - 1.055, 0.524
+   * - D8
+     - ``tia_op``: smallest margin (mV)
+     - 153
+     - 51
+     - 87
+     - 58
+     - 200
+   * - D9
+     - ``ac``: transimpedance (dBOhm), bandwidth (GHz)
+     - 75.7, 1.97
+     - 75.5, 1.78
+     - 76.9, 1.84
+     - 74.2, 2.10
+     - 76.8, 2.26
