@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-Two reviews worked concrete cases against the plan, the first before any design work and the second
-while the first circuit was built. Each row names the bench or run that covers the finding. Figures
-quoted in the second table come from ``signoff sim signoff/schooner_rx.toml BENCH --corner CORNER`` on the
-schematic, and those in the last table from the whole ``signoff run``.
+Reviews worked concrete cases against the plan before any design work, while the first circuit was
+built, and on the first channel at the corners, and the new bias reference was reviewed before it was
+built. Each row names the bench or run that covers the finding. Figures quoted in the second table come
+from ``signoff sim signoff/schooner_rx.toml BENCH --corner CORNER`` on the schematic, and those in the
+figure tables from the whole ``signoff run`` named above each.
 
 First review of the plan
 ------------------------
