@@ -24,7 +24,7 @@ test:
 
 # A row still short of its limit makes signoff sim exit 1, so the plot decides: it fails when the
 # run left no waveform.
-eye: rtl
+eye: rtl layout
 	rm -rf build/signoff/schooner_rx.sim.eye
 	-signoff sim $(CONFIG) eye --corner $(CORNER)
 	$(PYTHON) tools/plot_eye.py build/signoff/schooner_rx.sim.eye/spec/eye/$(CORNER)/eye.txt doc/eye_$(CORNER).png

@@ -17,60 +17,95 @@ light.
      |                                                                                  +---- offset_loop <-------+
      |                                                                                            detector <------+--> DET
  rx_ctrl (TCK/16, code mux, sequencer) --> injector SWA/SWB, equalizer CODE[2:0], STROBE, DONE
- bias (constant-gm, start-up) --> 20 uA reference to every analog block
+ bias (PTAT core + Vbe loop, start-up) --> 20 uA reference to every analog block
 ```
+
+The bias reference holds each block's load drop (I x R_rppd) flat over process and lets it rise about
+1700 ppm/K, half of PTAT. The equalizer core is drawn in Magic (`layout/equalizer.tcl`), clean in DRC and
+LVS, and the channel simulates its extracted netlist. The other blocks are simulated from their
+schematics with estimated wire loads. RST_N must be asserted at power-up, because the sequencer's
+registers and the code multiplexer are otherwise unknown. The limiter output rests at VDD - 0.26 V
+(0.93 V at tt, 0.82 V at ss_hot) and swings 0.5 V a side when limited, into a CML latch with a
+current-source tail.
 
 ## Results
 
 The table below is the spec check of `signoff run signoff/schooner_rx.toml` (ngspice 45, every analog
-block as transistors on the schematic with estimated wire loads, no layout yet), written by
-`tools/results_table.py` from that run's `spec/values.csv`. Its verdict is SIGNOFF OPEN: every row that
-misses is listed in `signoff/pending` with its figure and reason. Offset is the mean plus and minus
-3 sigma of 30 fixed-seed mismatch samples. The last three rows are the project's own headroom rows.
+block as transistors, the equalizer extracted from its layout and the rest on the schematic with
+estimated wire loads), written by `tools/results_table.py` from that run's `spec/values.csv`. The run
+ends SIGNOFF OPEN: every row that misses is listed in `signoff/pending` with its figure and reason.
+Offset is the mean plus and minus 3 sigma of 30 fixed-seed mismatch samples. The rows after
+`bias_startup` are the project's own.
 
 | row | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| transimpedance | dBOhm | 76.91 | 77.53 | 73.24 | 78.24 | 76.27 |
-| bandwidth | GHz | 1.875 | 1.705 | 1.726 | 1.973 | 2.099 |
-| input_noise | uA rms | 1.005 | 1.039 | 0.8742 | 1.173 | 0.9369 |
-| eye_height | mV | 149.8 | 148.6 | 92.5 | 187.4 | 165.6 |
-| boost_span | dB | 9.672 | 9.741 | 9.735 | 9.213 | 9.879 |
-| offset | uA | -1.98 to 2 | -2.24 to 2.29 | -2.53 to 2.35 | -2.05 to 2.25 | -1.7 to 1.68 |
-| power | mW | 7.914 |  |  |  |  |
-| detector_step | mV | 112.1 | 104.9 | 26.9 | 240.1 | 110.4 |
-| eye_jitter | ps pp | 35.77 | 42.1 | 36.39 | 35.97 | 28.76 |
+| transimpedance | dBOhm | 75.7 | 75.51 | 76.88 | 74.22 | 76.77 |
+| bandwidth | GHz | 1.972 | 1.78 | 1.839 | 2.098 | 2.259 |
+| input_noise | uA rms | 0.7648 | 0.8153 | 0.6325 | 0.9244 | 0.6742 |
+| eye_height | mV | 233.7 | 225.4 | 261.4 | 198.1 | 262.2 |
+| boost_span | dB | 8.964 | 8.818 | 9.07 | 8.658 | 9.371 |
+| offset | uA | -3.24 to 3.13 | -3.98 to 3.87 | -2.2 to 2.08 | -4.64 to 4.57 | -2.28 to 2.19 |
+| power | mW | 8.438 |  |  |  |  |
+| detector_step | mV | 80.66 | 60.91 | 99.48 | 70.59 | 125.9 |
+| eye_jitter | ps pp | 53.16 | 69.34 | 67.83 | 40.45 | 47.56 |
 | function_typical | bits | 0 |  |  |  |  |
 | function | bits | 0 | 0 | 0 | 0 | 0 |
-| nic_net_capacitance | fF | 82.5 | 71.3 | 83.27 | 84.76 | 78.26 |
+| nic_net_capacitance | fF | 41.33 | 30.25 | 20.23 | 61.1 | 18.32 |
 | nic_rhp_poles | poles | 0 | 0 | 0 | 0 | 0 |
-| offset_loop_margin | deg | 92.83 | 93.83 | 94.36 | 92.16 | 92.01 |
-| offset_loop_corner | kHz | 291.9 | 219.5 | 156 | 535.5 | 358 |
-| bias_startup |  | 1 | 1 | 1 | 1 | 1 |
-| tia_headroom | mV | 96.16 | 60.73 | 108.3 | 25.29 | 84.7 |
-| equalizer_headroom | mV | 206.6 | 54.74 | 120.1 | 244.5 | 344.1 |
-| limiter_headroom | mV | 205.8 | 54.98 | 188.3 | 208 | 371.5 |
+| offset_loop_margin | deg | 91.31 | 93.32 | 90.74 | 91.51 | 88.66 |
+| offset_loop_corner | kHz | 263 | 197.7 | 187.6 | 401.5 | 347.6 |
+| bias_startup |  | 0.9999 | 0.9996 | 0.9998 | 1 | 1 |
+| tia_headroom | mV | 153.4 | 50.96 | 87.07 | 57.74 | 199.8 |
+| equalizer_headroom | mV | 204.5 | 59.72 | 97.98 | 300.6 | 337.6 |
+| nic_cancellation | % | 57.08 | 56.9 | 60.57 | 53.43 | 64.46 |
+| latch_tail | mA | 0.4779 | 0.3675 | 0.3956 | 0.533 | 0.5237 |
+| eye_code |  | 0 | 0 | 0 | 0 | 0 |
+| limiter_headroom | mV | 235.5 | 96.62 | 145.9 | 320.6 | 379.2 |
+| bias_headroom | mV | 223.1 | 67.37 | 158 | 291.7 | 386.1 |
+| bias_loop_margin | deg | 81.57 | 83.17 | 87.28 | 77.28 | 84.41 |
+| injector_amplitude | uApp | 39.62 | 35.46 | 35.67 | 44.43 | 44.6 |
+| tia_cm_loop_margin | deg | 95.02 | 102.3 | 94.01 | 96.19 | 90.96 |
 
-- The transimpedance and eye height miss at every corner, noise and offset at four. The attempts so
-  far are recorded in `doc/design_notes.rst`.
-- The default boost code is 5, chosen by the worst corner's bandwidth (`benches/lib/code.sp`). Its
-  zero (0.35 GHz at tt) lies below the TIA load pole (0.83 GHz), and the channel peaks by 2.7 to 4.0 dB.
-  Code 2, whose zero sits nearest the load pole, gives 1.54 GHz at tt and 1.45 GHz at ss_hot.
-- The detector step is a stretch row and misses at ss_cold (26.9 mV), where the limiter gives 16.9 dB.
-- The sequencer's bench and flow, the channel model, the equalizer layout, the planted faults and the
-  datasheet are not built yet and stand in `signoff/pending`.
+- Bandwidth, boost span, power, function, the NIC's stability and cancellation, both loops, start-up,
+  every headroom row, the latch tail and the injector amplitude are met at every corner.
+- The transimpedance misses at every corner (74.2 dBOhm at ff_hot to 76.9 at ss_cold), and the eye
+  height at tt, ss_hot and ff_hot, which follows it. Noise misses at ff_hot only (0.924 uA). The offset
+  misses at every corner. The budget and six recorded attempts are in `doc/design_notes.rst`: at
+  1.8 GHz, three plain CML stages with the specified TIA and equalizer fall about 5 to 7 dB short.
+- The default boost code is 5, chosen by the worst corner's bandwidth (`benches/lib/code.sp`). It gives
+  1.78 GHz at ss_hot, and code 4 gives 1.75 GHz (`codes`).
+- The detector step is a stretch row and misses at every corner but ff_cold (61 to 99 mV), because
+  the limiter is not driven into limiting at this transimpedance.
+- `signoff run signoff/equalizer.toml` ends SIGNOFF PASS: DRC clean, LVS matched, and the extracted
+  core alone spans 8.50 dB at ff_hot (`boost`, the worst corner).
+- Crossed corners (process against supply, temperature and passives) were run once outside CI by
+  `make crossed`, and the results are in `doc/design_notes.rst`.
+- The sequencer's bench and flow, the channel model, the planted faults and the datasheet are not
+  built yet and stand in `signoff/pending`.
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
 The eye above is from `make eye` (the `eye` bench at tt through `signoff sim`, plotted by
-`tools/plot_eye.py`). The eye bench took 2 min 44 s on one thread, the `selftest` bench 30 s and the
-`startup` bench 4 s at tt (each through `signoff sim`, wall clock). The whole `signoff run` took 4 min 42 s on 8 cores, and `.ci/run` 6 min in a fresh clone, package set-up included.
+`tools/plot_eye.py`). Long runs settle at about +-117 mV while isolated bits reach +-215 mV, so the
+low-frequency transimpedance sets the opening. The eye bench took 5 min 22 s at tt on one thread while
+four other simulations shared the machine. The whole `signoff run signoff/schooner_rx.toml` took
+8 min 25 s on 8 cores, and `.ci/run` CI_TIME in a fresh clone, package set-up included.
+
+## Equalizer layout
+
+![Equalizer core](doc/equalizer_layout.png)
+
+The core is 96.4 x 75.6 um (7283 um2, `signoff run signoff/equalizer.toml`), wider than the 80 um
+planned, because the NIC tails grew to 100 um. The input pair and the NIC pair are two-finger units in
+ABBA order with dummies, and the bank is 14 unit MIMs of 10.05 um with the two Cc halves in a 4 x 4
+array. The picture is rendered by `make layout` from the GDS that it writes under `build/`.
 
 ## Running it
 
 The project needs the `signoff` command (installed on the design machines), ngspice with XSPICE and
-Icarus Verilog co-simulation, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with
-numpy, scipy, pytest and matplotlib. `make setup` installs the Debian and Python packages and builds the
-logic for co-simulation.
+Icarus Verilog co-simulation, Icarus Verilog, Magic and KLayout with its Python module, the IHP SG13G2
+kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and matplotlib. `make setup` installs the
+Debian and Python packages and builds the logic for co-simulation.
 
 ```
 make setup && make eye      # set up, then the PRBS7 eye at tt and doc/eye_tt.png
@@ -79,7 +114,8 @@ make test                   # unit tests of the eye measurement
 
 `signoff run signoff/schooner_rx.toml` runs every bench at every corner and holds each figure to the
 specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on
-the list in `signoff/pending`, which CI prints. `make signoff` runs it.
+the list in `signoff/pending`, which CI prints. `make signoff` runs it, and `make layout` draws the
+equalizer core first. `make crossed` runs each block's shortest bench at the crossed corners.
 
 ## Layout of the repository
 
@@ -89,6 +125,8 @@ the list in `signoff/pending`, which CI prints. `make signoff` runs it.
 | `rtl/rx_ctrl.sv` | tone divider, code multiplexer and test sequencer |
 | `benches/` | ngspice decks, one a figure group, and bench parts in `benches/lib/` |
 | `rxmodel/` | PRBS7 pattern and the eye measurement (later the channel model) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | Magic Tcl script of the equalizer core and the GDS post-processing |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `corners/` | crossed-corner configuration run by `make crossed` |
 | `doc/` | design notes, design review table and plots |
 | `tools/` | generators of committed files (`benches/lib/prbs7.sp`) and the eye plot |
