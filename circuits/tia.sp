@@ -13,10 +13,11 @@ xmpdiode turn turn VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps
 xmpsource gate_replica turn VDD VDD sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u   ; low vdsat, gate at 0.86 V on 1.08 V
 
 * GATE REPLICA
-* The replica sink is rhigh while the cg sinks are rppd. Its negative tempco cancels most of the
-* constant-gm rise, so IN stays within 0.23 to 0.33 V over the corners instead of 0.2 to 0.45 V.
 xmcg_replica gate_replica gate_replica source_replica VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 1/40 of a cg
-xrsink_replica source_replica VSS VSS rppd w=1u l=53.4u b=0                                 ; 40x a cg sink, so IN follows the reference
+* The replica sink is 40 times a cg sink, two thirds rppd so that IN follows the reference and one
+* third rhigh, whose negative tempco keeps the stack inside 1.08 V at ff and 85 C.
+xrsink_replica source_replica replica_mid VSS rppd w=1u l=35.5u b=0
+xrsink_replica_cold replica_mid VSS VSS rhigh w=1u l=2.8u b=0
 * The cg gate is filtered to about 0.2 MHz because the filtered dummy no longer cancels its noise.
 xrgate gate_replica gate VSS rhigh w=0.5u l=67u b=0                                  ; 200k
 xcgate gate VSS cap_cmim w=52u l=52u                                          ; 4 pF

@@ -104,9 +104,11 @@ TIA
   cascode keeps 132 mV at ff_hot against 25 mV, with the drain reference at 0.75 VDD. A replica-fed
   cascode gate did not fit, because at ss the gate must sit within about 50 mV of VDD.
 * **Replica sink in rhigh under the new reference.** Its -2300 ppm/K had offset the constant-gm rise.
-  With a reference that holds I x R_rppd, the rhigh replica left the CG 46 mV of margin at ss_cold. The
-  replica sink is rppd at 40 times a CG sink, so IN follows the reference (0.24 V at ss_cold to 0.37 V
-  at ff_hot).
+  With a reference that holds I x R_rppd, the rhigh replica left the CG 46 mV of margin at ss_cold, and
+  an all-rppd replica left the bleed 36 mV at ff, 85 C and 1.08 V (a crossed corner), because IN rose
+  to 0.33 V. The replica sink is 40 times a CG sink, two thirds rppd and one third rhigh, which keeps at
+  least 53 mV at both and does not move the noise. ``tia_headroom`` now runs at 1.08 and 1.32 V at
+  every corner, so the crossed supply cases stay in CI.
 
 Equalizer
 ---------
