@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix that went
-into the schematic. Figures are from ``signoff sim`` of the named bench at the named corner.
+Each entry is a failure met while the circuit was built and taken across the corners, with its cause
+and the fix that went into the schematic or the layout. Figures are from ``signoff sim`` of the named
+bench at the named corner unless a whole run is named.
 
 Bias
 ----
