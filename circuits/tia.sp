@@ -34,7 +34,7 @@ xmsteer_diode steer steer VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36
 xmsteer_mirror return steer VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmreturn_diode return return VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmreturn_sink bleed_drive return VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xrbleed_replica VDD bleed_source_replica VSS rppd w=1u l=30u b=0                ; 40x a bleed resistor
+xrbleed_replica VDD bleed_source_replica VSS rppd w=1u l=26u b=0                ; 40x a bleed resistor
 xmbleed_replica bleed_drive bleed_drive bleed_source_replica VDD sg13_lv_pmos w=2.25u l=0.35u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u   ; 1/40 of a bleed
 xcdrive bleed_drive VDD cap_cmim w=10u l=10u                                ; second pole well above the loop's unity gain
 
@@ -47,7 +47,7 @@ xcfilter bleed_gate VDD cap_cmim w=52u l=52u                                ; 4 
 * SIGNAL HALF
 xmcg_signal fold_signal gate IN VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u   ; gm 10.6 mS at 0.58 mA, ss_cold
 xrsink_signal IN VSS VSS rppd w=10u l=13u b=0                                                 ; 345 ohm
-xrbleed_signal VDD bleed_source_signal VSS rppd w=10u l=7.5u b=0                             ; 0.14 V of degeneration at tt, as much as the return sink allows at ss_hot
+xrbleed_signal VDD bleed_source_signal VSS rppd w=10u l=6.5u b=0                             ; 0.12 V of degeneration at tt, leaving the bleed 60 mV at ff, 85 C and 1.08 V with rppd at wcs
 xmbleed_signal fold_signal bleed_gate bleed_source_signal VDD sg13_lv_pmos w=90u l=0.35u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u   ; narrow, fold capacitance costs more than its channel noise
 xmcascode_signal drain_signal cascode_gate fold_signal VSS sg13_lv_nmos w=24u l=0.16u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u   ; narrow for drain capacitance
 xrload_signal VDD drain_signal VSS rppd w=2u l=13.55u b=0                                        ; 1.8k, narrow for drain capacitance
@@ -63,7 +63,7 @@ xcdummy input_dummy VSS cap_cmim w=16.3u l=16.3u                                
 cwire_input input_dummy VSS 10f            ; wire
 xmcg_dummy fold_dummy gate input_dummy VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
 xrsink_dummy input_dummy VSS VSS rppd w=10u l=13u b=0
-xrbleed_dummy VDD bleed_source_dummy VSS rppd w=10u l=7.5u b=0
+xrbleed_dummy VDD bleed_source_dummy VSS rppd w=10u l=6.5u b=0
 xmbleed_dummy fold_dummy bleed_gate bleed_source_dummy VDD sg13_lv_pmos w=90u l=0.35u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
 xmcascode_dummy drain_dummy cascode_gate fold_dummy VSS sg13_lv_nmos w=24u l=0.16u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xrload_dummy VDD drain_dummy VSS rppd w=2u l=13.55u b=0

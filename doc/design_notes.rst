@@ -88,7 +88,7 @@ TIA
   large capacitor on the dummy drain alone made it worse (1.22 uA), because the CG gate's noise no
   longer cancelled. The dummy drain now has 5 pF to VDD through a small RC with the signal drain's lag,
   the CG gate is filtered to about 0.2 MHz (200 kOhm, 4 pF) and the bleed gate to about 80 kHz (500 kOhm,
-  4 pF), and the bleeds carry 0.14 V of resistor degeneration at L = 0.35 um. The TIA's own noise fell
+  4 pF), and the bleeds carry 0.12 V of resistor degeneration at L = 0.35 um. The TIA's own noise fell
   from 0.83 to 0.58 uA at tt. A wider bleed was worse, because its fold capacitance cost more than its
   channel noise saved.
 * **Supply rejection given up.** The filtered dummy no longer tracks the signal half, so a 20 mV supply
