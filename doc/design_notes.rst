@@ -154,6 +154,11 @@ Equalizer
   whose terminals copy the drawn core's nets through unity controlled sources. The cancellation is the
   difference of two replica NICs, with and without Cc, so the NIC devices' own capacitance stays part of
   the node. The replicas' sizes must follow the schematic.
+* **NIC tail at ss, 85 C, 1.08 V with rppd at bcs.** At this crossed corner the reference gives 10 %
+  more current into the same drops, so the NIC tail keeps 28 mV and the pair tail 52 mV (``nic`` through
+  ``make crossed``). Every tail at a 1.5 times lower density (a 6 um diode, 168 um and 152 um tails) was
+  tried, but the layout script's tail row misconnects at those widths (LVS: one device short and the
+  tail nets open), so the case is listed in ``signoff/pending``.
 * **Inner labels lost at one Cc size.** With Cc at 11.5 um the extracted netlist named np and nn by
   position, and the replicas were left floating (a singular matrix at xrx.xeq.nn). Cc stays at 11 um.
 
