@@ -374,20 +374,22 @@ sim`` first.
 
 Against these the latch interface cost 2.4 dB (limiter stage 3 at 640 Ohm), and extraction of the
 equalizer cost about 0.1 GHz at ss_hot, which the NIC's resizing won back. The channel now gives
-74.2 dBOhm (ff_hot) to 76.9 dBOhm (ss_cold) at 1.78 to 2.26 GHz. The budget above shows why. At
+74.3 dBOhm (ff_hot) to 76.9 dBOhm (ss_cold) at 1.78 to 2.26 GHz. The budget above shows why. At
 1.8 GHz the three stages, the TIA and the equalizer as specified are about 5 to 7 dB short of 81.5 dBOhm at
 the worst corner, and the eye height, the input noise at ff_hot and the offset follow the
 transimpedance.
 
-* **Eye height.** 198 mV at ff_hot, 225 at ss_hot and 234 at tt, against 262 mV at the cold corners.
+* **Eye height.** 200 mV at ff_hot, 225 at ss_hot and 233 at tt, against 262 mV at the cold corners.
   The limiter does not limit 40 uApp at 74 to 76 dBOhm. The attempts are those on the transimpedance.
-* **Input noise.** 0.92 uA at ff_hot, 0.81 at ss_hot, 0.76 at tt. The attempts were the TIA's filtered
+* **Input noise.** 0.93 uA at ff_hot, 0.82 at ss_hot, 0.77 at tt. The attempts were the TIA's filtered
   dummy and gate filters (0.96 to 0.81 uA at tt), the filtered offset-loop gain stage (0.22 uA a device
-  to below 0.03), and the TIA replica sink in rppd (0.935 to 0.922 uA at ff_hot). At ff_hot the signal
+  to below 0.03), and the TIA replica sink in rppd (0.935 to 0.922 uA at ff_hot). The headroom fixes
+  since then cost 0.007 uA at ff_hot. At ff_hot the signal
   half's sink, bleed and bleed resistor (0.35, 0.33 and 0.29 uA) and the equalizer's loads (0.24 uA
   each) are left, and the noise referred through 74 dBOhm.
-* **Offset.** 3 sigma of 30 samples is 2.1 uA at ss_cold and ff_cold, 3.2 at tt and 4.6 at ff_hot.
-  The output offset has a sigma of 6.6 mV at tt with a loop gain of 16. The attempts were a correction
+* **Offset.** 3 sigma of 30 samples is 2.2 uA at ss_cold, 3.4 at tt and 5.0 at ff_hot. The output
+  offset had a sigma of 6.6 mV at tt with a loop gain of 16 in the run before the last TIA change, and
+  the fixed-seed draws land differently whenever a device is added or resized. The attempts were a correction
   range sized to 4.5 sigma of the limiter input (one sample saturated a smaller one at -68 mV), a wider
   gain pair for loop gain (9.8 to 18.6 at tt on the first TIA), and equalizer and stage 1 loads of four
   times the area at the same resistance. The last was run on the schematic only (sigma 4.8 to 3.9 mV at

@@ -257,8 +257,8 @@ figures that close or bound each finding are in the last table.
        a device, unfiltered.
      - serious
      - Fixed in part. The dummy drain, the CG gate and the bleed gate are filtered, the bleeds are
-       degenerated, and the loop's gain stage is filtered near 3 MHz. Noise is 0.63 to 0.82 uA except
-       ff_hot (0.92 uA), which stays open. The filtered dummy gives up supply rejection.
+       degenerated, and the loop's gain stage is filtered near 3 MHz. Noise is 0.64 to 0.82 uA except
+       ff_hot (0.93 uA), which stays open. The filtered dummy gives up supply rejection.
      - ``noise`` at every corner; ``supply_step`` (no row) at every corner.
    * - D5
      - The TIA's drain common-mode loop had no stability analysis.
@@ -368,10 +368,10 @@ From the whole ``signoff run signoff/schooner_rx.toml`` with the extracted equal
      - ff_cold
    * - D1
      - ``eye``: code applied, eye height (mV), jitter (ps)
-     - 5, 234, 53
-     - 5, 225, 69
-     - 5, 261, 68
-     - 5, 198, 40
+     - 5, 233, 53
+     - 5, 225, 70
+     - 5, 262, 68
+     - 5, 200, 41
      - 5, 262, 48
    * - D2
      - ``bias_op``: I x R on a 4u/25u rppd (mV); ``selftest``: injector tone (uApp)
@@ -389,24 +389,24 @@ From the whole ``signoff run signoff/schooner_rx.toml`` with the extracted equal
      - 5.7, 7.9, 8.5; 24.7, 348
    * - D4
      - ``noise``: input noise (uA rms)
-     - 0.76
+     - 0.77
      - 0.82
-     - 0.63
-     - 0.92
-     - 0.67
+     - 0.64
+     - 0.93
+     - 0.68
    * - D5
      - ``cmloop``: phase margin (deg)
-     - 95.0
-     - 102.3
+     - 94.6
+     - 101.5
      - 94.0
-     - 96.2
-     - 91.0
+     - 94.9
+     - 90.8
    * - D6
      - ``nic``: cancellation (%), least net capacitance (fF)
      - 57.1, 41.3
-     - 56.9, 30.2
+     - 56.9, 30.3
      - 60.6, 20.2
-     - 53.4, 61.1
+     - 53.4, 61.3
      - 64.5, 18.3
    * - D7
      - ``limiter_stage``: output common mode (V), latch tail (mA)
@@ -416,16 +416,16 @@ From the whole ``signoff run signoff/schooner_rx.toml`` with the extracted equal
      - 0.990, 0.533
      - 1.055, 0.524
    * - D8
-     - ``tia_op``: smallest margin (mV)
-     - 153
-     - 51
-     - 87
-     - 58
-     - 200
+     - ``tia_op``: smallest margin at 1.08 and 1.32 V (mV)
+     - 89, 183
+     - 60, 176
+     - 73, 201
+     - 72, 100
+     - 119, 205
    * - D9
      - ``ac``: transimpedance (dBOhm), bandwidth (GHz)
      - 75.7, 1.97
      - 75.5, 1.78
-     - 76.9, 1.84
-     - 74.2, 2.10
+     - 76.9, 1.85
+     - 74.3, 2.08
      - 76.8, 2.26

@@ -39,42 +39,42 @@ Offset is the mean plus and minus 3 sigma of 30 fixed-seed mismatch samples. The
 
 | row | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| transimpedance | dBOhm | 75.7 | 75.51 | 76.88 | 74.22 | 76.77 |
-| bandwidth | GHz | 1.972 | 1.78 | 1.839 | 2.098 | 2.259 |
-| input_noise | uA rms | 0.7648 | 0.8153 | 0.6325 | 0.9244 | 0.6742 |
-| eye_height | mV | 233.7 | 225.4 | 261.4 | 198.1 | 262.2 |
+| transimpedance | dBOhm | 75.68 | 75.5 | 76.91 | 74.3 | 76.75 |
+| bandwidth | GHz | 1.97 | 1.776 | 1.847 | 2.083 | 2.258 |
+| input_noise | uA rms | 0.7735 | 0.8244 | 0.6358 | 0.9295 | 0.6829 |
+| eye_height | mV | 233.2 | 225 | 262 | 200.1 | 261.5 |
 | boost_span | dB | 8.964 | 8.818 | 9.07 | 8.658 | 9.371 |
-| offset | uA | -3.24 to 3.13 | -3.98 to 3.87 | -2.2 to 2.08 | -4.64 to 4.57 | -2.28 to 2.19 |
-| power | mW | 8.438 |  |  |  |  |
-| detector_step | mV | 80.66 | 60.91 | 99.48 | 70.59 | 125.9 |
-| eye_jitter | ps pp | 53.16 | 69.34 | 67.83 | 40.45 | 47.56 |
+| offset | uA | -3.44 to 3.31 | -4.24 to 4.06 | -2.23 to 2.14 | -5.02 to 4.8 | -2.39 to 2.3 |
+| power | mW | 8.403 |  |  |  |  |
+| detector_step | mV | 80.34 | 60.7 | 99.94 | 70 | 125.4 |
+| eye_jitter | ps pp | 53.25 | 69.6 | 67.5 | 40.95 | 47.64 |
 | function_typical | bits | 0 |  |  |  |  |
 | function | bits | 0 | 0 | 0 | 0 | 0 |
-| nic_net_capacitance | fF | 41.33 | 30.25 | 20.23 | 61.1 | 18.32 |
+| nic_net_capacitance | fF | 41.33 | 30.27 | 20.2 | 61.29 | 18.33 |
 | nic_rhp_poles | poles | 0 | 0 | 0 | 0 | 0 |
 | offset_loop_margin | deg | 91.31 | 93.32 | 90.74 | 91.51 | 88.66 |
-| offset_loop_corner | kHz | 263 | 197.7 | 187.6 | 401.5 | 347.6 |
+| offset_loop_corner | kHz | 262.7 | 197.5 | 187.4 | 402.7 | 347.4 |
 | bias_startup |  | 0.9999 | 0.9996 | 0.9998 | 1 | 1 |
-| tia_headroom | mV | 153.4 | 50.96 | 87.07 | 57.74 | 199.8 |
+| tia_headroom | mV | 88.9 to 183 | 59.6 to 176 | 73 to 201 | 72 to 99.5 | 119 to 205 |
 | equalizer_headroom | mV | 204.5 | 59.72 | 97.98 | 300.6 | 337.6 |
-| nic_cancellation | % | 57.08 | 56.9 | 60.57 | 53.43 | 64.46 |
+| nic_cancellation | % | 57.07 | 56.88 | 60.58 | 53.35 | 64.45 |
 | latch_tail | mA | 0.4779 | 0.3675 | 0.3956 | 0.533 | 0.5237 |
 | eye_code |  | 0 | 0 | 0 | 0 | 0 |
 | limiter_headroom | mV | 235.5 | 96.62 | 145.9 | 320.6 | 379.2 |
 | bias_headroom | mV | 223.1 | 67.37 | 158 | 291.7 | 386.1 |
 | bias_loop_margin | deg | 81.57 | 83.17 | 87.28 | 77.28 | 84.41 |
-| injector_amplitude | uApp | 39.62 | 35.46 | 35.67 | 44.43 | 44.6 |
-| tia_cm_loop_margin | deg | 95.02 | 102.3 | 94.01 | 96.19 | 90.96 |
+| injector_amplitude | uApp | 39.62 | 35.46 | 35.67 | 44.48 | 44.6 |
+| tia_cm_loop_margin | deg | 94.59 | 101.5 | 94.02 | 94.91 | 90.79 |
 
 - Bandwidth, boost span, power, function, the NIC's stability and cancellation, both loops, start-up,
   every headroom row, the latch tail and the injector amplitude are met at every corner.
-- The transimpedance misses at every corner (74.2 dBOhm at ff_hot to 76.9 at ss_cold), and the eye
-  height at tt, ss_hot and ff_hot, which follows it. Noise misses at ff_hot only (0.924 uA). The offset
+- The transimpedance misses at every corner (74.3 dBOhm at ff_hot to 76.9 at ss_cold), and the eye
+  height at tt, ss_hot and ff_hot, which follows it. Noise misses at ff_hot only (0.930 uA). The offset
   misses at every corner. The budget and six recorded attempts are in `doc/design_notes.rst`: at
   1.8 GHz, three plain CML stages with the specified TIA and equalizer fall about 5 to 7 dB short.
 - The default boost code is 5, chosen by the worst corner's bandwidth (`benches/lib/code.sp`). It gives
-  1.78 GHz at ss_hot, and code 4 gives 1.75 GHz (`codes`).
-- The detector step is a stretch row and misses at every corner but ff_cold (61 to 99 mV), because
+  1.78 GHz at ss_hot, and code 4 gives 1.75 GHz (`codes` at ss_hot).
+- The detector step is a stretch row and misses at every corner but ff_cold (61 to 100 mV), because
   the limiter is not driven into limiting at this transimpedance.
 - `signoff run signoff/equalizer.toml` ends SIGNOFF PASS: DRC clean, LVS matched, and the extracted
   core alone spans 8.50 dB at ff_hot (`boost`, the worst corner).
@@ -85,11 +85,11 @@ Offset is the mean plus and minus 3 sigma of 30 fixed-seed mismatch samples. The
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
-The eye above is from `make eye` (the `eye` bench at tt through `signoff sim`, plotted by
-`tools/plot_eye.py`). Long runs settle at about +-117 mV while isolated bits reach +-215 mV, so the
+The eye above is the tt eye of that run, plotted by `tools/plot_eye.py` (`make eye` makes the same from
+a `signoff sim` of the `eye` bench). Long runs settle at about +-117 mV while isolated bits reach +-215 mV, so the
 low-frequency transimpedance sets the opening. The eye bench took 5 min 22 s at tt on one thread while
 four other simulations shared the machine. The whole `signoff run signoff/schooner_rx.toml` took
-8 min 25 s on 8 cores, and `.ci/run` CI_TIME in a fresh clone, package set-up included.
+7 min 56 s on 8 cores, `signoff run signoff/equalizer.toml` 9 s, and `.ci/run` CI_TIME in a fresh clone, package set-up included.
 
 ## Equalizer layout
 
