@@ -395,3 +395,63 @@ transimpedance.
   times the area at the same resistance. The last was run on the schematic only (sigma 4.8 to 3.9 mV at
   tt, 6.2 to 4.6 mV at ff_hot), because the layout script shorts the outputs with 4 um loads. None
   reaches 2 uA at ff_hot, where the residual is referred through 74 dBOhm.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at six crossed corners with ``make crossed``
+(``corners/crossed.toml``, the channel's own configuration and rows at other corners, outside CI). The
+passives are typical at sf and fs. Every figure below is from that run on the final circuit, with the
+equalizer extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transimpedance (dBOhm), bandwidth (GHz)
+     - TIA, equalizer, limiter headroom (mV)
+     - NIC cancellation (%), least net capacitance (fF)
+     - latch tail (mA), injector (uApp)
+   * - ss, -40 C, 1.32 V, passives wcs
+     - 79.7, 1.99
+     - 73, 269, 331
+     - 65.8, 3.4
+     - 0.480, 36.3
+   * - ff, 85 C, 1.08 V, passives bcs
+     - 72.5, 1.96
+     - 72, 111, 139
+     - 50.5, 70.6
+     - 0.449, 43.9
+   * - ss, 85 C, 1.08 V, passives bcs
+     - 72.4, 1.95
+     - 64, **28**, 68
+     - 50.9, 67.6
+     - 0.366, 43.8
+   * - ff, 85 C, 1.32 V, passives wcs
+     - 77.6, 1.88
+     - 66, 331, 341
+     - 59.3, 22.4
+     - 0.532, 36.0
+   * - sf, 85 C, 1.08 V
+     - 73.6, 1.85
+     - 66, 66, 102
+     - 53.7, 51.0
+     - 0.389, 39.3
+   * - fs, 85 C, 1.08 V
+     - 74.0, 1.88
+     - 61, 106, 136
+     - 53.5, 52.3
+     - 0.429, 39.2
+
+* The offset loop (80 to 94 degrees), the TIA's common-mode loop (91 to 104 degrees), the bias loop
+  (77 to 87 degrees) and start-up (ratio 0.9998 to 0.9999) hold at every crossed corner, and the NIC
+  has no right-half-plane pole at any code.
+* Two cases failed on the first pass and were mended: the TIA's bleed kept 36 mV at ff, 85 C and
+  1.08 V (replica sink part rhigh, now 72 mV), and 46 mV there with the passives at wcs (bleed
+  degeneration 0.12 V, now 66 mV). ``tia_headroom`` runs at both supply ends in CI since then.
+* The equalizer's NIC tail keeps 28 mV at ss, 85 C, 1.08 V with the passives at bcs, and is listed in
+  ``signoff/pending``.
+* At ss, -40 C and 1.32 V the net capacitance at code 0 is 3.4 fF, positive but below the 15 fF that
+  the plan wanted, and at ff, 85 C and 1.08 V the cancellation is 50.5 %, just above its row.
+* The transimpedance misses at every crossed corner, like the locked ones, and the detector step
+  (a stretch row) is 45 to 91 mV at the five hot crossed corners.

@@ -292,6 +292,15 @@ figures that close or bound each finding are in the last table.
      - Open. The budget and six attempts are in the design notes. The transimpedance, eye height,
        noise at ff_hot and offset rows stay in ``signoff/pending``.
      - ``ac``, ``codes``, ``eye``, ``noise``, ``offset`` at every corner.
+   * - X1
+     - Crossed corners (ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, passives at bcs with ss and at wcs
+       with ff, sf and fs at 85 C and 1.08 V) were never run, and the TIA's bleed kept 36 mV at ff,
+       85 C and 1.08 V.
+     - serious
+     - Fixed for the TIA (replica sink part rhigh, bleed degeneration 0.12 V), and its headroom row now
+       runs at both supply ends. The equalizer's NIC tail keeps 28 mV at ss, 85 C, 1.08 V with the
+       passives at bcs, which stays listed.
+     - ``make crossed`` (results in the design notes); ``tia_headroom`` at 1.08 and 1.32 V.
 
 Review of the new reference
 ---------------------------
