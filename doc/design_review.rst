@@ -305,8 +305,8 @@ figures that close or bound each finding are in the last table.
 Review of the new reference
 ---------------------------
 
-Before the reference was built, its plan was reviewed against the specification by a reviewer who had
-no part in it, with small simulations of the kit's devices.
+Before the reference was built, its plan was reviewed against the specification apart from its design,
+with small simulations of the kit's devices.
 
 .. list-table::
    :header-rows: 1
