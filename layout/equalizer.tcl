@@ -177,6 +177,34 @@ proc dummy {name x y w l nf side} {
 
 # Resistor above two strap levels: its bottom end drops on Metal2 and its top end on Metal4, so the
 # two drops never meet.
+# Two-finger units in ABBA order between two dummies, A units draining to a_y and B units to b_y.
+# Returns the first unit's left edge, the last unit's right edge and the right dummy's x.
+proc abba_row {x0 wf l units a b a_y b_y dummy_name} {
+    global row_y unit_gap level3_y level4_y gate_low_y
+    set unit [mos_width $l 2]
+    set top_y [expr {$row_y + $wf + 0.74 + 0.45}]
+    dummy ${dummy_name}0 $x0 $row_y $wf $l 2 left
+    set first [expr {$x0 + $unit + $unit_gap}]
+    for {set i 0} {$i < 2 * $units} {incr i} {
+        set x [expr {$first + $i * ($unit + $unit_gap)}]
+        if {(($i + 1) / 2) % 2 == 0} {
+            mos ${a}_$i $x $row_y $wf $l 2 source
+            up_to $x $row_y $wf $l 2 1 $a_y
+            down_to $x $row_y $wf $l 2 0 $level4_y
+            gate_to $x $row_y $wf $l 2 top $top_y
+        } else {
+            mos ${b}_$i $x $row_y $wf $l 2 source
+            up_to $x $row_y $wf $l 2 1 $b_y
+            down_to $x $row_y $wf $l 2 0 $level3_y
+            gate_to $x $row_y $wf $l 2 bottom $gate_low_y
+        }
+    }
+    set last [expr {$x + $unit}]
+    set right [expr {$last + $unit_gap}]
+    dummy ${dummy_name}1 $right $row_y $wf $l 2 right
+    return [list $first $last $right]
+}
+
 proc strap_resistor {name x y w l top_level bottom_level} {
     place $name rppd $x $y w $w l $l bar 0 guard 0
     set bottom [expr {$y + 0.215}]
@@ -243,27 +271,8 @@ set inp_y [expr {$row_y + $pair_h + 0.45}]
 set outn_y [expr {$inp_y + 0.7}]
 set outp_y [expr {$outn_y + $drain_pitch}]
 set unit [mos_width $pair_l 2]
-set x $pair_x
-dummy xpd0 $x $row_y $pair_wf $pair_l 2 left
-set pair_first [expr {$x + $unit + $unit_gap}]
-for {set i 0} {$i < 2 * $pair_units} {incr i} {
-    set x [expr {$pair_first + $i * ($unit + $unit_gap)}]
-    if {(($i + 1) / 2) % 2 == 0} {
-        mos xm1_$i $x $row_y $pair_wf $pair_l 2 source
-        up_to $x $row_y $pair_wf $pair_l 2 1 $outn_y
-        down_to $x $row_y $pair_wf $pair_l 2 0 $level4_y
-        gate_to $x $row_y $pair_wf $pair_l 2 top [expr {$row_y + $pair_h + 0.45}]
-    } else {
-        mos xm2_$i $x $row_y $pair_wf $pair_l 2 source
-        up_to $x $row_y $pair_wf $pair_l 2 1 $outp_y
-        down_to $x $row_y $pair_wf $pair_l 2 0 $level3_y
-        gate_to $x $row_y $pair_wf $pair_l 2 bottom $gate_low_y
-    }
-}
-set pair_last [expr {$x + $unit}]
-set x [expr {$pair_last + $unit_gap}]
-dummy xpd1 $x $row_y $pair_wf $pair_l 2 right
-set pair_end [expr {$x + $unit}]
+lassign [abba_row $pair_x $pair_wf $pair_l $pair_units xm1 xm2 $outn_y $outp_y xpd] pair_first pair_last pair_dummy1_x
+set pair_end [expr {$pair_dummy1_x + $unit}]
 hline metal1 $inp_y [expr {$pair_first + 0.15}] [expr {$pair_last - 0.15}]
 hline metal1 $gate_low_y [expr {$pair_first + 0.15}] [expr {$pair_last - 0.15}]
 
@@ -274,27 +283,7 @@ set nic_units [expr {$nic_ng / 2}]
 set nic_h [expr {$nic_wf + 0.74}]
 set nic_unit [mos_width $nic_l 2]
 set nic_x [expr {max($nic_x, $pair_end + 2.0)}]
-set x $nic_x
-dummy xnd0 $x $row_y $nic_wf $nic_l 2 left
-set nic_first [expr {$x + $nic_unit + $unit_gap}]
-for {set i 0} {$i < 2 * $nic_units} {incr i} {
-    set x [expr {$nic_first + $i * ($nic_unit + $unit_gap)}]
-    if {(($i + 1) / 2) % 2 == 0} {
-        mos xmnic1_$i $x $row_y $nic_wf $nic_l 2 source
-        up_to $x $row_y $nic_wf $nic_l 2 1 $outp_y
-        down_to $x $row_y $nic_wf $nic_l 2 0 $level4_y
-        gate_to $x $row_y $nic_wf $nic_l 2 top [expr {$row_y + $nic_h + 0.45}]
-    } else {
-        mos xmnic2_$i $x $row_y $nic_wf $nic_l 2 source
-        up_to $x $row_y $nic_wf $nic_l 2 1 $outn_y
-        down_to $x $row_y $nic_wf $nic_l 2 0 $level3_y
-        gate_to $x $row_y $nic_wf $nic_l 2 bottom $gate_low_y
-    }
-}
-set nic_last [expr {$x + $nic_unit}]
-set x [expr {$nic_last + $unit_gap}]
-set nic_dummy1_x $x
-dummy xnd1 $x $row_y $nic_wf $nic_l 2 right
+lassign [abba_row $nic_x $nic_wf $nic_l $nic_units xmnic1 xmnic2 $outp_y $outn_y xnd] nic_first nic_last nic_dummy1_x
 set nic_top_y [expr {$row_y + $nic_h + 0.45}]
 hline metal1 $nic_top_y [expr {$nic_first + 0.15}] [expr {$nic_dummy1_x + 0.3}]
 stack [expr {$nic_dummy1_x + 0.3}] $nic_top_y 1 2
