@@ -7,8 +7,15 @@ xpd in 0 photodiode
 iin 0 in dc 20u ac 1
 
 .control
-save v(outp) v(outn) v(in) v(xrx.tia_p) v(xrx.tia_n)
+save v(outp) v(outn) v(in) v(xrx.tia_p) v(xrx.tia_n) v(vdd) v(xrx.code0_b) v(xrx.code1_b) v(xrx.code2_b)
 op
+* CODE AND SUPPLY AT THE CHANNEL'S PINS
+let half = v(vdd) / 2
+let code_applied = (v(xrx.code0_b) gt half) + 2*(v(xrx.code1_b) gt half) + 4*(v(xrx.code2_b) gt half)
+let supply_v = v(vdd)
+echo "code_applied = $&code_applied"
+echo "supply_v = $&supply_v"
+
 ac dec 100 10meg 20g
 let zt = db(v(outp) - v(outn))
 meas ac zt_dbohm find zt at=100e6

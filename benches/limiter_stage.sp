@@ -16,6 +16,13 @@ save all @n.xrx.xla.xm1p.nsg13_lv_nmos[gm] @n.xrx.xla.xm1p.nsg13_lv_nmos[ids]
 + @n.xrx.xla.xm1t.nsg13_lv_nmos[ids] @n.xrx.xla.xm2t.nsg13_lv_nmos[ids] @n.xrx.xla.xm3t.nsg13_lv_nmos[ids]
 + @n.xrx.xla.xmb.nsg13_lv_nmos[ids]
 op
+* CODE AND SUPPLY AT THE CHANNEL'S PINS
+let half = v(vdd) / 2
+let code_applied = (v(xrx.code0_b) gt half) + 2*(v(xrx.code1_b) gt half) + 4*(v(xrx.code2_b) gt half)
+let supply_v = v(vdd)
+echo "code_applied = $&code_applied"
+echo "supply_v = $&supply_v"
+
 let gm_id = @n.xrx.xla.xm1p.nsg13_lv_nmos[gm] / @n.xrx.xla.xm1p.nsg13_lv_nmos[ids]
 let ua_per_um = @n.xrx.xla.xm1p.nsg13_lv_nmos[ids] * 1e6 / 20
 let vout_cm = (v(xrx.fb_p) + v(xrx.fb_n)) / 2

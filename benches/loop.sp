@@ -50,6 +50,13 @@ ctest_n test_n sense_n 1
 
 .control
 op
+* CODE AND SUPPLY AT THE CHANNEL'S PINS
+let half = v(vdd) / 2
+let code_applied = (v(xrx.code0_b) gt half) + 2*(v(xrx.code1_b) gt half) + 4*(v(xrx.code2_b) gt half)
+let supply_v = v(vdd)
+echo "code_applied = $&code_applied"
+echo "supply_v = $&supply_v"
+
 ac dec 20 1 10g
 let loop = -(v(outp_open) - v(outn_open)) / (v(sense_p) - v(sense_n))
 let loop_db = db(loop)

@@ -22,6 +22,13 @@ save all @n.xreplica.xtail.nsg13_lv_nmos[vds] @n.xreplica.xtail.nsg13_lv_nmos[vd
 + @n.xreplica.xpair.nsg13_lv_nmos[vds] @n.xreplica.xpair.nsg13_lv_nmos[vdss]
 + @n.xreplica.xnic.nsg13_lv_nmos[vds] @n.xreplica.xnic.nsg13_lv_nmos[vdss]
 op
+* CODE AND SUPPLY AT THE CHANNEL'S PINS
+let half = v(vdd) / 2
+let code_applied = (v(xrx.code0_b) gt half) + 2*(v(xrx.code1_b) gt half) + 4*(v(xrx.code2_b) gt half)
+let supply_v = v(vdd)
+echo "code_applied = $&code_applied"
+echo "supply_v = $&supply_v"
+
 let default = v(default)
 set default = "$&default"
 

@@ -13,6 +13,13 @@ iprobe_signal 0 xrx.xtia.xcore.drain_signal dc 0 ac 0
 save all @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[ids] @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[gm] @n.xrx.xtia.xcore.xmcg_signal.nsg13_lv_nmos[gmb]
 
 op
+* CODE AND SUPPLY AT THE CHANNEL'S PINS
+let half = v(vdd) / 2
+let code_applied = (v(xrx.code0_b) gt half) + 2*(v(xrx.code1_b) gt half) + 4*(v(xrx.code2_b) gt half)
+let supply_v = v(vdd)
+echo "code_applied = $&code_applied"
+echo "supply_v = $&supply_v"
+
 let v_in = v(in)
 let v_gate = v(xrx.xtia.xcore.gate)
 let v_drain = v(xrx.xtia.xcore.drain_signal)

@@ -3,7 +3,8 @@ Design notes
 
 Each entry is a failure met while the circuit was built and taken across the corners, with its cause
 and the fix that went into the schematic or the layout. Figures are from ``signoff sim`` of the named
-bench at the named corner unless a whole run is named.
+bench at the named corner unless a whole run is named. Sizes that were tried and dropped ran as scratch
+copies of the circuits through the named benches, and the copies are not kept.
 
 Bias
 ----
@@ -153,7 +154,7 @@ Equalizer
   ``eqboost`` read the pair, tails and NIC through replicas in the bench (``benches/lib/eq_replica.sp``)
   whose terminals copy the drawn core's nets through unity controlled sources. The cancellation is the
   difference of two replica NICs, with and without Cc, so the NIC devices' own capacitance stays part of
-  the node. The replicas' sizes must follow the schematic.
+  the node. ``tests/test_replica.py`` fails when a replica's size no longer equals the schematic's.
 * **NIC tail at ss, 85 C, 1.08 V with rppd at bcs.** At this crossed corner the reference gives 10 %
   more current into the same drops, so the NIC tail keeps 28 mV and the pair tail 52 mV (``nic`` through
   ``make crossed``). Every tail at a 1.5 times lower density (a 6 um diode, 168 um and 152 um tails) was
@@ -234,7 +235,8 @@ Budget of the first channel
 
 Before any block was changed for the corners, each block was measured in the channel at tt, ss_hot and
 ss_cold with the block benches (``tia_op``, ``eqboost``, ``limiter_stage``, ``nic``, ``ac``) and with
-ngspice's noise summary by device (``noise`` with one point a summary). The circuit was the first
+ngspice's noise summary by device, from a scratch copy of ``noise`` with one point a summary run through
+``signoff sim`` (not kept in the tree). The circuit was the first
 channel at default code 5 with the constant-gm reference. Gains are at 100 MHz, and the block
 bandwidths are the -3 dB points of each block's own transfer function in the channel.
 
