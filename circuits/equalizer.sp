@@ -6,7 +6,7 @@ xmdiode IB IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.06p ad=1.06p ps=7.06u p
 * INPUT PAIR
 xm1 OUTN INP sp VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u                  ; gm/Id near 11, input under 50 fF
 xm2 OUTP INN sn VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u
-xmtail1 sp IB VSS VSS sg13_lv_nmos w=110u l=0.5u ng=22 as=21.6p ad=21.6p ps=123.7u pd=123.7u            ; 0.65 mA, 65 mV above Vdsat at ss_hot
+xmtail1 sp IB VSS VSS sg13_lv_nmos w=110u l=0.5u ng=22 as=21.6p ad=21.6p ps=123.7u pd=123.7u            ; 27.5 times IB, 80 mV above Vdsat at ss_hot
 xmtail2 sn IB VSS VSS sg13_lv_nmos w=110u l=0.5u ng=22 as=21.6p ad=21.6p ps=123.7u pd=123.7u
 xrs sp sn VSS rppd w=1u l=5.25u                                                                         ; 1.44 kOhm, degeneration near 5
 

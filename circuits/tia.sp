@@ -45,7 +45,7 @@ xrfilter bleed_drive bleed_gate VSS rhigh w=0.5u l=168u b=0                     
 xcfilter bleed_gate VDD cap_cmim w=52u l=52u                                ; 4 pF to VDD, so the bleeds hold their current on a supply step
 
 * SIGNAL HALF
-xmcg_signal fold_signal gate IN VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u   ; gm 10.6 mS at 0.58 mA, ss_cold
+xmcg_signal fold_signal gate IN VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u   ; gm 11.4 mS at 0.65 mA, ss_cold
 xrsink_signal IN VSS VSS rppd w=10u l=13u b=0                                                 ; 345 ohm
 xrbleed_signal VDD bleed_source_signal VSS rppd w=10u l=6.5u b=0                             ; 0.12 V of degeneration at tt, leaving the bleed 66 mV at ff, 85 C and 1.08 V with rppd at wcs
 xmbleed_signal fold_signal bleed_gate bleed_source_signal VDD sg13_lv_pmos w=90u l=0.35u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u   ; narrow, fold capacitance costs more than its channel noise

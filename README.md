@@ -110,7 +110,7 @@ Debian and Python packages and builds the logic for co-simulation.
 
 ```
 make setup && make eye      # set up, then the PRBS7 eye at tt and doc/eye_tt.png
-make test                   # unit tests of the eye measurement
+make test                   # unit tests of the eye measurement and the equalizer replicas
 ```
 
 `signoff run signoff/schooner_rx.toml` runs every bench at every corner and holds each figure to the
