@@ -89,7 +89,7 @@ The eye above is the tt eye of that run, plotted by `tools/plot_eye.py` (`make e
 a `signoff sim` of the `eye` bench). Long runs settle at about +-117 mV while isolated bits reach +-215 mV, so the
 low-frequency transimpedance sets the opening. The eye bench took 5 min 22 s at tt on one thread while
 four other simulations shared the machine. The whole `signoff run signoff/schooner_rx.toml` took
-7 min 56 s on 8 cores, `signoff run signoff/equalizer.toml` 9 s, and `.ci/run` 7 min 27 s in a fresh clone with an empty HOME,
+7 min 56 s on 8 cores, `signoff run signoff/equalizer.toml` 9 s, and `.ci/run` 6 min 39 s to 7 min 31 s in three fresh clones with an empty HOME,
 package set-up and layout included, where both configurations gave the figures above.
 
 ## Equalizer layout
