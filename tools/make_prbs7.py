@@ -5,23 +5,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from rxmodel.prbs import prbs7  # noqa: E402
+from rxmodel.prbs import light_points, prbs7  # noqa: E402
 
 BIT = 400e-12
 EDGE = 80e-12
 LOW, HIGH = 0.0, 40e-6
-MEAN = (LOW + HIGH) / 2
-
-
-def points(bits):
-    level = [HIGH if bit else LOW for bit in bits]
-    yield 0.0, MEAN
-    yield EDGE / 2, level[0]
-    for index in range(1, len(bits)):
-        if level[index] != level[index - 1]:
-            yield index * BIT, level[index - 1]
-            yield index * BIT + EDGE, level[index]
-    yield len(bits) * BIT, level[-1]
 
 
 def main():
@@ -32,7 +20,7 @@ def main():
         ".subckt prbs7_light IN VSS",
         "Ilight VSS IN PWL(",
     ]
-    lines += [f"+ {time * 1e12:.1f}p {current * 1e6:.1f}u" for time, current in points(bits)]
+    lines += [f"+ {time * 1e12:.1f}p {current * 1e6:.1f}u" for time, current in light_points(bits, BIT, EDGE, LOW, HIGH)]
     lines += ["+ )", ".ends prbs7_light", ""]
     out = Path(__file__).resolve().parent.parent / "benches" / "lib" / "prbs7.sp"
     out.write_text("\n".join(lines))

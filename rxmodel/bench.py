@@ -1,0 +1,126 @@
+"""Command bench `model`: block benches at signoff's corner, the fitted channel, and its PRBS7 eye
+against the transistors' eye from the same corner, bits and code."""
+
+import os
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from rxmodel import blocks, channel, eye, spice
+from rxmodel.prbs import prbs7
+
+CODES = range(8)
+NODES = ["in_out", "tia_out", "eq_out", "stage1_out", "stage2_out", "stage3_out"]
+CURVE_NODES = ["eq_out", "stage1_out", "stage2_out", "stage3_out"]
+EYE_BITS = 254
+FIT_LIMIT_DB = 1.0
+
+
+class ModelError(Exception):
+    """The model could not be built or compared."""
+
+
+def simulate_blocks(folder):
+    """Run the block benches and fit the channel; returns it, the fit errors and the codes applied."""
+    figures = spice.run("blocks_ac", folder / "blocks_ac")
+    responses = {}
+    for code in CODES:
+        applied = figures.get(f"code{code}_applied")
+        if applied is None or int(float(applied)) != code:
+            raise ModelError(f"blocks_ac applied code {applied} where {code} was set")
+        responses[code] = spice.read_table(folder / "blocks_ac" / f"ac_code{code}.txt", NODES)
+
+    spice.run("curves", folder / "curves")
+    _, sweep = spice.read_table(folder / "curves" / "curves.txt", CURVE_NODES)
+
+    spice.run("noise", folder / "noise")
+    frequency, density = spice.read_table(folder / "noise" / "noise.txt", ["inoise_spectrum"])
+
+    return channel.build(responses, sweep, (frequency, density["inoise_spectrum"]))
+
+
+def model_eye(model, code, bits=EYE_BITS):
+    bits = prbs7(bits)
+    time, current, step = channel.light(bits)
+    output = model.run(current, step, code)
+    return eye.measure(time, output, bits, channel.BIT_TIME)
+
+
+def transistor_eye(folder, result):
+    try:
+        figures = spice.run(spice.ROOT / "benches" / "eye.sp", folder, minutes=25)
+        time, value = eye.read_waveform(folder / "eye.txt")
+        result["eye"] = eye.measure(time, value, prbs7(EYE_BITS), channel.BIT_TIME)
+        result["code"] = int(float(figures["code_applied"]))
+    except (spice.SpiceError, eye.EyeError, KeyError, ValueError) as error:
+        result["error"] = error
+
+
+def report(model, errors):
+    print(f"fit_error_db = {max(errors.values()):.3f}")
+    worst = max(errors, key=errors.get)
+    print(f"# worst fit: {worst}, {errors[worst]:.2f} dB between 1 MHz and 5 GHz")
+    for label, value in (("in_pole_ghz", model.input), ("tia_pole_ghz", model.tia)):
+        print(f"{label} = {value.corners('pole')[0][0] / 1e9:.3f}")
+    print(f"coupling_khz = {model.tia.corners('highpass')[0][0] / 1e3:.2f}")
+    for code in sorted(model.equalizers):
+        print(f"eq_zero{code}_ghz = {model.equalizers[code].corners('zero')[0][0] / 1e9:.3f}")
+    for index, stage in enumerate(model.stages, 1):
+        print(f"stage{index}_gain = {stage.gain:.3f}")
+        print(f"stage{index}_limit_mv = {stage.curve.limit * 1e3:.1f}")
+        print(f"stage{index}_pole_ghz = {stage.poles.corners('pole')[0][0] / 1e9:.3f}")
+    loop = model.stages[0].poles.corners("loop")[0]
+    print(f"loop_corner_khz = {loop[1] / 1e3:.1f}")
+
+
+def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        print("model: SIGNOFF_DIR is not set; the model runs as a signoff command bench", file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+
+    # TRANSISTOR EYE, alongside the block benches
+    result = {}
+    worker = threading.Thread(target=transistor_eye, args=(folder / "eye", result))
+    worker.start()
+    try:
+        model, errors = simulate_blocks(folder)
+    except (spice.SpiceError, blocks.FitError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        worker.join()
+        return 1
+    report(model, errors)
+    if max(errors.values()) > FIT_LIMIT_DB:
+        print(f"model: a block's fit misses its response by more than {FIT_LIMIT_DB} dB", file=sys.stderr)
+        worker.join()
+        return 1
+
+    worker.join()
+    if "error" in result:
+        print(f"model: transistor eye: {result['error']}", file=sys.stderr)
+        return 1
+    code = result["code"]
+    if code not in model.equalizers:
+        print(f"model: the eye ran at code {code}, which the block benches did not reach", file=sys.stderr)
+        return 1
+
+    # MODEL AGAINST TRANSISTORS
+    mine = model_eye(model, code)
+    theirs = result["eye"]
+    if theirs.height <= 0:
+        print(f"model: the transistors' eye is closed ({theirs.height * 1e3:.1f} mV)", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"zt_dbohm = {20 * np.log10(abs(model.linear_response(np.array([1e8]), code)[0])):.3f}")
+    print(f"in_rms_ua = {model.input_noise_rms() * 1e6:.4f}")
+    print(f"eye_height_mv = {mine.height * 1e3:.2f}")
+    print(f"transistor_eye_height_mv = {theirs.height * 1e3:.2f}")
+    print(f"eye_error_pct = {100 * abs(mine.height - theirs.height) / theirs.height:.2f}")
+    print(f"bit_errors = {mine.errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
