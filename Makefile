@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/schooner_rx.toml
 CORNER ?= tt
 
-.PHONY: setup rtl prbs test eye layout signoff crossed clean
+.PHONY: setup rtl prbs test eye layout flow signoff crossed clean
 
 setup:
 	apt-get update -qq
@@ -41,6 +41,10 @@ build/layout/equalizer.gds: layout/equalizer.tcl layout/mark_resistors.py layout
 	klayout -b -r layout/mark_resistors.py -rd input_path=build/layout/equalizer_magic.gds -rd output_path=$@
 	klayout -b -r layout/plot_layout.py -rd input_path=$@ -rd output_path=build/layout/equalizer.png \
 		-rd layer_props=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# The sequencer through the stock OpenROAD flow, timed at the slow and fast corners.
+flow:
+	$(PYTHON) flow/run_flow.py --out build/flow --image doc/sequencer_layout.png
 
 signoff: rtl layout
 	signoff run $(CONFIG)
