@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/schooner_rx.toml
 CORNER ?= tt
 
-.PHONY: setup rtl prbs test eye layout flow signoff crossed clean
+.PHONY: setup rtl prbs test eye layout flow signoff crossed model-long clean
 
 setup:
 	apt-get update -qq
@@ -61,6 +61,17 @@ crossed: rtl layout
 	  xargs -P 4 -n 2 sh -c 'signoff sim corners/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 > build/crossed/$$0_$$1.log 2>&1; true'
 	grep -h -E '^[a-z_]+ [a-z_]+: ' build/crossed/*.log | sort > build/crossed/summary.txt
 	cat build/crossed/summary.txt
+
+# The channel model's long runs at every corner, outside CI: eyes over 10^4 bits and more with noise
+# drawn from .noise, bathtubs and the sensitivity at 1e-12. The table and the plots land in doc/.
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+
+model-long: rtl layout
+	rm -rf build/model_long
+	mkdir -p build/model_long
+	for corner in $(MODEL_CORNERS); do echo $$corner; done | \
+	  xargs -P 5 -n 1 sh -c 'signoff sim $(CONFIG) model_long --corner $$0 --out build/model_long/$$0 > build/model_long/$$0.log 2>&1'
+	$(PYTHON) tools/model_long_report.py build/model_long doc
 
 clean:
 	rm -rf build

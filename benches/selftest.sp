@@ -47,9 +47,11 @@ echo "det_on_mv = $&det_on_mv"
 echo "det_step_mv = $&det_step_mv"
 
 * code at the equalizer pins during the first step pair, 0 in the sequence
-meas tran code0_level find v(xrx.code0_b) at=t_strobe_on
-meas tran code1_level find v(xrx.code1_b) at=t_strobe_on
-meas tran code2_level find v(xrx.code2_b) at=t_strobe_on
+* Read one TCK before the strobe, because the code steps on the strobe's own edge.
+let t_code = t_strobe_on - 20n
+meas tran code0_level find v(xrx.code0_b) at=$&t_code
+meas tran code1_level find v(xrx.code1_b) at=$&t_code
+meas tran code2_level find v(xrx.code2_b) at=$&t_code
 let half = v(vdd)[0] / 2
 let code_applied = (code0_level gt half) + 2*(code1_level gt half) + 4*(code2_level gt half)
 echo "code_applied = $&code_applied"

@@ -2,6 +2,7 @@
 against the transistors' eye from the same corner, bits and code."""
 
 import os
+import re
 import sys
 import threading
 from pathlib import Path
@@ -22,8 +23,16 @@ class ModelError(Exception):
     """The model could not be built or compared."""
 
 
-def simulate_blocks(folder):
-    """Run the block benches and fit the channel; returns it, the fit errors and the codes applied."""
+def default_code():
+    text = (spice.ROOT / "benches" / "lib" / "code.sp").read_text()
+    match = re.search(r"^\.param\s+default_code\s*=\s*(\d+)", text, re.MULTILINE)
+    if not match:
+        raise ModelError("benches/lib/code.sp sets no default_code")
+    return int(match.group(1))
+
+
+def simulate_blocks(folder, reference):
+    """Run the block benches and fit the channel about the `reference` code; returns it and the fit errors."""
     figures = spice.run("blocks_ac", folder / "blocks_ac")
     responses = {}
     for code in CODES:
@@ -38,7 +47,7 @@ def simulate_blocks(folder):
     spice.run("noise", folder / "noise")
     frequency, density = spice.read_table(folder / "noise" / "noise.txt", ["inoise_spectrum"])
 
-    return channel.build(responses, sweep, (frequency, density["inoise_spectrum"]))
+    return channel.build(responses, sweep, (frequency, density["inoise_spectrum"]), reference)
 
 
 def model_eye(model, code, bits=EYE_BITS):
@@ -63,14 +72,14 @@ def report(model, errors):
     worst = max(errors, key=errors.get)
     print(f"# worst fit: {worst}, {errors[worst]:.2f} dB between 1 MHz and 5 GHz")
     for label, value in (("in_pole_ghz", model.input), ("tia_pole_ghz", model.tia)):
-        print(f"{label} = {value.corners('pole')[0][0] / 1e9:.3f}")
+        print(f"{label} = {value.bandwidth() / 1e9:.3f}")
     print(f"coupling_khz = {model.tia.corners('highpass')[0][0] / 1e3:.2f}")
     for code in sorted(model.equalizers):
-        print(f"eq_zero{code}_ghz = {model.equalizers[code].corners('zero')[0][0] / 1e9:.3f}")
+        print(f"eq_zero{code}_ghz = {model.equalizers[code].lowest('zero') / 1e9:.3f}")
     for index, stage in enumerate(model.stages, 1):
         print(f"stage{index}_gain = {stage.gain:.3f}")
         print(f"stage{index}_limit_mv = {stage.curve.limit * 1e3:.1f}")
-        print(f"stage{index}_pole_ghz = {stage.poles.corners('pole')[0][0] / 1e9:.3f}")
+        print(f"stage{index}_pole_ghz = {stage.poles.bandwidth() / 1e9:.3f}")
     loop = model.stages[0].poles.corners("loop")[0]
     print(f"loop_corner_khz = {loop[1] / 1e3:.1f}")
 
@@ -86,7 +95,7 @@ def main():
     worker = threading.Thread(target=transistor_eye, args=(folder / "eye", result))
     worker.start()
     try:
-        model, errors = simulate_blocks(folder)
+        model, errors = simulate_blocks(folder, default_code())
     except (spice.SpiceError, blocks.FitError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         worker.join()
@@ -102,8 +111,8 @@ def main():
         print(f"model: transistor eye: {result['error']}", file=sys.stderr)
         return 1
     code = result["code"]
-    if code not in model.equalizers:
-        print(f"model: the eye ran at code {code}, which the block benches did not reach", file=sys.stderr)
+    if code != default_code():
+        print(f"model: the eye ran at code {code}, not at the default code {default_code()}", file=sys.stderr)
         return 1
 
     # MODEL AGAINST TRANSISTORS

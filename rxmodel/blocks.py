@@ -60,6 +60,23 @@ class Block:
     def corners(self, kind):
         return [corners for name, *corners in self.factors if name == kind]
 
+    def bandwidth(self, reference=1e8, top=1e11):
+        """Frequency above `reference` where the response falls 3 dB below its value there, Hz."""
+        f = np.logspace(np.log10(reference), np.log10(top), 2001)
+        magnitude = np.abs(self.response(f))
+        below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2))[0]
+        if below.size == 0:
+            raise FitError(f"the response does not fall 3 dB below {top:.3g} Hz")
+        index = below[0]
+        return float(np.interp(-magnitude[0] / np.sqrt(2), -magnitude[index - 1: index + 1], f[index - 1: index + 1]))
+
+    def lowest(self, *kinds):
+        """The lowest first corner among the factors of the given kinds, Hz."""
+        found = [corners[0] for kind in kinds for corners in self.corners(kind)]
+        if not found:
+            raise FitError(f"the block has no factor of kind {' or '.join(kinds)}")
+        return min(found)
+
     def zpk(self):
         """Zeros, poles (rad/s) and gain of the block, for discrete filters."""
         zeros, poles, gain = [], [], self.gain
@@ -121,9 +138,12 @@ def fit(frequency, measured, kinds, guess, gain=None, band=(1e3, 20e9)):
         return Block(block_gain, factors)
 
     def residual(parameters):
-        error = np.log(build(parameters).response(f) / h)
+        # Trial corners can run to zero or overflow; such a trial scores as a poor fit.
+        with np.errstate(all="ignore"):
+            error = np.log(build(parameters).response(f) / h)
         error.imag = np.angle(np.exp(1j * error.imag))
-        return np.concatenate([error.real, error.imag])
+        error = np.concatenate([error.real, error.imag])
+        return np.where(np.isfinite(error), error, 1e3)
 
     start = list(np.log(guess))
     if gain is None:
@@ -131,8 +151,12 @@ def fit(frequency, measured, kinds, guess, gain=None, band=(1e3, 20e9)):
         start.append(float(np.real(h[middle] / Block(1.0, []).response(f[middle]))[()]))
         start[-1] = start[-1] if start[-1] != 0 else 1.0
     result = optimize.least_squares(residual, start, method="lm", max_nfev=20000)
-    block = build(result.x)
-    worst = float(np.max(np.abs(20 * np.log10(np.abs(block.response(f) / h)))))
+    with np.errstate(all="ignore"):
+        block = build(result.x)
+        fitted = block.response(f)
+    if not np.all(np.isfinite(fitted)):
+        raise FitError("the fit ran its corners out of range")
+    worst = float(np.max(np.abs(20 * np.log10(np.abs(fitted / h)))))
     return block, worst
 
 

@@ -25,8 +25,8 @@ SAMPLES_PER_BIT = 64
 # Starting corners in hertz (and quality factors), in the order of the factors.
 FORMS = {
     "input": (["pole", "pole", "zero"], [3e9, 1e10, 1e10]),
-    "tia": (["highpass", "pole", "resonance"], [1e5, 1e9, 1e10, 0.5]),
-    "equalizer": (["zero", "resonance", "pole"], [3e8, 2e9, 0.8, 3e10]),
+    "tia": (["highpass", "resonance", "zero", "resonance"], [1e5, 1.5e9, 0.7, 3e9, 5e9, 0.7]),
+    "equalizer": (["zero", "resonance", "resonance", "zero"], [3e8, 2e9, 0.8, 1e10, 0.5, 5e9]),
     "stage1": (["loop", "pole", "resonance", "zero"], [1e4, 3e5, 3e9, 2e10, 0.5, 1e10]),
     "stage": (["pole", "resonance", "zero"], [3e9, 2e10, 0.5, 1e10]),
 }
@@ -95,7 +95,7 @@ def fit_block(name, frequency, response):
     for scale in (1.0, 0.5, 2.0):
         try:
             block, _ = blocks.fit(frequency, response, kinds, [g * scale for g in guess], band=BANDS[name])
-        except (ValueError, np.linalg.LinAlgError):
+        except (ValueError, np.linalg.LinAlgError, blocks.FitError):
             continue
         error = band_error(block, frequency, response)
         if best is None or error < best[1]:
@@ -115,27 +115,33 @@ def unity(block):
     return blocks.Block(1.0, [factor for factor in block.factors])
 
 
-def build(responses, curves, noise=None):
+def build(responses, curves, noise=None, reference=None):
     """Fit a Channel to block responses and stage curves.
 
     `responses` maps each code to (frequency, dict of in_out, tia_out, eq_out, stage1_out,
-    stage2_out, stage3_out); `curves` holds eq_out and stageK_out of a slow sweep. Returns the
-    channel and the worst fit error in decibels over CHECK_BAND.
+    stage2_out, stage3_out); `curves` holds eq_out and stageK_out of a slow sweep. The input,
+    TIA and stages are fitted at the `reference` code (by default the lowest). The equalizer at
+    each code is fitted from the reference code's TIA output, so it carries the change in its own
+    loading of the TIA. Returns the channel and each fit's worst error in decibels over CHECK_BAND.
     """
     if not responses:
         raise blocks.FitError("no block responses")
+    reference = min(responses) if reference is None else reference
+    if reference not in responses:
+        raise blocks.FitError(f"no block responses at the reference code {reference}")
     errors = {}
-    first = min(responses)
-    frequency, nodes = responses[first]
+    frequency, nodes = responses[reference]
     input_block, errors["input"] = fit_block("input", frequency, nodes["in_out"])
     tia_block, errors["tia"] = fit_block("tia", frequency, nodes["tia_out"] / nodes["in_out"])
+    front = nodes["tia_out"]
 
     equalizers = {}
-    for code, (frequency, nodes) in sorted(responses.items()):
-        equalizers[code], errors[f"equalizer{code}"] = fit_block("equalizer", frequency, nodes["eq_out"] / nodes["tia_out"])
+    for code, (frequency_code, nodes_code) in sorted(responses.items()):
+        if not np.array_equal(frequency_code, frequency):
+            raise blocks.FitError(f"code {code} was swept at other frequencies")
+        equalizers[code], errors[f"equalizer{code}"] = fit_block("equalizer", frequency, nodes_code["eq_out"] / front)
 
     stages = []
-    frequency, nodes = responses[first]
     chain = ["eq_out", "stage1_out", "stage2_out", "stage3_out"]
     for index in range(3):
         ratio = nodes[chain[index + 1]] / nodes[chain[index]]

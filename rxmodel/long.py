@@ -6,7 +6,6 @@ Noise figures are estimates from .noise: ngspice's devices are silent in a trans
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -20,14 +19,6 @@ PRBS15_BITS = 32767
 TARGET_BER = 1e-12
 SEEDS = {"prbs7": 7, "prbs15": 15}
 AMPLITUDE = 40e-6
-
-
-def default_code():
-    text = (spice.ROOT / "benches" / "lib" / "code.sp").read_text()
-    match = re.search(r"^\.param\s+default_code\s*=\s*(\d+)", text, re.MULTILINE)
-    if not match:
-        raise bench.ModelError("benches/lib/code.sp sets no default_code")
-    return int(match.group(1))
 
 
 def noisy_run(model, bits, code, amplitude, seed):
@@ -125,8 +116,8 @@ def main():
         return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        code = default_code()
-        model, errors = bench.simulate_blocks(folder)
+        code = bench.default_code()
+        model, errors = bench.simulate_blocks(folder, code)
         responses = {each: spice.read_table(folder / "blocks_ac" / f"ac_code{each}.txt", bench.NODES)
                      for each in bench.CODES}
     except (spice.SpiceError, blocks.FitError, bench.ModelError) as error:

@@ -10,6 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FAILURE = re.compile(r"^\s*(error|fatal)|error:|\bfailed\b|unknown subckt|could not find|singular matrix|timestep too small",
+                     re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -78,11 +81,12 @@ def run(bench, folder, minutes=20):
         raise SpiceError(f"{deck.name} ran past {minutes} minutes") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    failure = re.search(r"^.*(error|fatal|failed|not found|singular|too small).*$", log, re.IGNORECASE | re.MULTILINE)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+    failures = [line for line in log.splitlines()
+                if FAILURE.search(line) and not FIGURE.match(line) and not line.startswith("Circuit:")]
+    if result.returncode != 0 or failures:
+        reason = failures[0].strip() if failures else f"exit status {result.returncode}"
         raise SpiceError(f"{deck.name} failed in {folder}: {reason}")
-    return dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
+    return dict(FIGURE.match(line).groups() for line in log.splitlines() if FIGURE.match(line))
 
 
 def read_table(path, names):

@@ -24,6 +24,11 @@ def test_single_pole_step_reaches_63_percent_at_one_time_constant():
     assert value[-1] == pytest.approx(1.0, abs=1e-3)
 
 
+def test_bandwidth_of_two_equal_poles():
+    block = blocks.Block(5.0, [("pole", 1e9), ("pole", 1e9)])
+    assert block.bandwidth(reference=1e6) == pytest.approx(1e9 * np.sqrt(np.sqrt(2) - 1), rel=0.005)
+
+
 def test_zero_below_pole_boosts_by_their_ratio():
     block = blocks.Block(1.0, [("zero", 1e8), ("pole", 1e9)])
     assert abs(block.response(np.array([1e3]))[0]) == pytest.approx(1.0, rel=1e-3)
@@ -241,3 +246,25 @@ def test_spice_run_needs_the_corner_files(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SpiceError, match="SIGNOFF_HEADER"):
         spice.run("noise", tmp_path)
+
+
+def corner_files(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* empty corner\n")
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def test_spice_run_reads_figures_named_like_errors(monkeypatch, tmp_path):
+    corner_files(monkeypatch, tmp_path)
+    figures = spice.run(spice.ROOT / "tests" / "cases" / "divider.sp", tmp_path / "run")
+    assert float(figures["code_error"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(figures["half_v"]) == pytest.approx(0.5)
+
+
+def test_spice_run_fails_on_a_broken_deck(monkeypatch, tmp_path):
+    corner_files(monkeypatch, tmp_path)
+    with pytest.raises(spice.SpiceError, match="broken.sp failed"):
+        spice.run(spice.ROOT / "tests" / "cases" / "broken.sp", tmp_path / "run")
