@@ -230,6 +230,36 @@ Benches and tools
 * **Standard cells included twice.** signoff supplies ``sg13g2_buf_1`` from the kit, and a second
   include only produced a redefinition warning, so it was dropped.
 
+* **The selftest read the code on the strobe's own edge.** The code steps on the edge that raises
+  STROBE, so the code read at that instant was decided by the buffers' lag. ``selftest`` now reads it
+  one TCK before the strobe.
+
+Channel model
+-------------
+
+The model (``rxmodel/channel.py``) is fitted at each corner to three block benches in the loaded
+channel (``benches/model/``): the response at every node from IN to the limiter output at all eight
+codes, a 20 MHz triangle of 160 uApp that traces each limiter stage's static curve with the offset
+loop's correction held, and the input-referred ``.noise`` density up to 20 GHz.
+
+* **First fits missed by 1 to 2.7 dB.** Plain poles could not follow the equalizer, whose NIC output
+  and source node each give a complex pair, or the TIA, whose cascode and fold add a pair and a zero.
+  The equalizer is a zero, two pairs and a second zero, the TIA a coupling high-pass, two pairs and a
+  zero, and each limiter stage a pole, a pair and a zero (stage 1 also the loop's shelf). Every fit
+  is now within 0.2 to 0.5 dB from 1 MHz to 5 GHz (``model``), and the bench fails above 1 dB.
+* **TIA fitted at code 0 for a code-5 eye.** The equalizer's input loads the TIA differently at each
+  code, and the code-0 fit was 1.4 dB high at 2 GHz against code 5. The input, TIA and stages are now
+  fitted at the default code, and each code's equalizer block is fitted from that code's TIA output,
+  so it carries its own loading of the TIA.
+* **Curve gain taken from five bins.** The slope of the stage curve over +-1 mV read 0.4 dB above the
+  AC gain. The curve is now read about the operating point that starts the sweep, and its gain is the
+  slope over the middle tenth.
+* **Noise run started 6 V off.** The model settled at its first input sample, which in a noisy run
+  included a noise sample of up to 1 mA, so the coupling high-pass carried a step for microseconds and
+  the output noise read 190 mV. The model now settles at the mean photocurrent.
+* **A figure named code_error read as an ngspice error.** The bench's failure search now skips the
+  lines that print figures and the title line, and ``tests/cases`` holds a deck of each kind.
+
 Budget of the first channel
 ---------------------------
 

@@ -89,13 +89,13 @@ def plots(folder, model, code, responses, results):
     shown = time > 8 * channel.BIT_TIME
     phase = np.mod(time[shown] - start, fold)
     cut = np.nonzero(np.diff(phase) < 0)[0] + 1
-    for piece_time, piece_value in zip(np.split(phase, cut)[:400], np.split(noisy[shown], cut)[:400]):
-        axis.plot(piece_time * 1e12, piece_value * 1e3, color="tab:blue", linewidth=0.3, alpha=0.3)
+    for piece_time, piece_value in zip(np.split(phase, cut)[:200], np.split(noisy[shown], cut)[:200]):
+        axis.plot(piece_time[::2] * 1e12, piece_value[::2] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
     axis.set_xlabel("time (ps)")
     axis.set_ylabel("output (mV)")
     axis.set_title(f"PRBS7 eye, model with noise, 40 uApp, {corner}")
     figure.tight_layout()
-    figure.savefig(folder / "model_eye.png")
+    figure.savefig(folder / "noisy_eye.png")
 
     delays, rates = results["bathtub"]
     figure, axis = pyplot.subplots(figsize=(5, 3.2), dpi=110)

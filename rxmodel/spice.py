@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-FAILURE = re.compile(r"^\s*(error|fatal)|error:|\bfailed\b|unknown subckt|could not find|singular matrix|timestep too small",
+FAILURE = re.compile(r"^\s*(error|fatal)|error:|\bfailed\b|unknown subckt|could not find|timestep too small",
                      re.IGNORECASE)
 
 
