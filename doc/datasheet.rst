@@ -103,7 +103,350 @@ unknown, and so is the code that reaches the equalizer. RST_N clears every outpu
 Results
 -------
 
-RESULTS_TABLE
+The table is the spec check of the last whole ``signoff run signoff/schooner_rx.toml``, written by
+``tools/results_table.py --rst`` from that run. Every analog figure comes from transistors in ngspice 45,
+with the equalizer's extracted layout and the other blocks' schematics with estimated wire loads. The
+status is signoff's own, and "on the schematic" says that not every block is drawn yet. The missed
+rows stand in ``signoff/pending`` with their reasons. Offset is the mean plus and minus 3 sigma of 30
+fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - from
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - status
+   * - transimpedance
+     - at least 80
+     - dBOhm
+     - transistors, equalizer extracted
+     - 75.68
+     - 75.5
+     - 76.91
+     - 74.3
+     - 76.75
+     - missed on the schematic
+   * - bandwidth
+     - at least 1.7
+     - GHz
+     - transistors, equalizer extracted
+     - 1.97
+     - 1.776
+     - 1.847
+     - 2.083
+     - 2.258
+     - met on the schematic
+   * - input_noise
+     - at most 0.9
+     - uA rms
+     - transistors, equalizer extracted
+     - 0.7735
+     - 0.8244
+     - 0.6358
+     - 0.9295
+     - 0.6829
+     - missed on the schematic
+   * - eye_height
+     - at least 250
+     - mV
+     - transistors, equalizer extracted
+     - 233.2
+     - 225
+     - 262
+     - 200.1
+     - 261.5
+     - missed on the schematic
+   * - boost_span
+     - at least 8
+     - dB
+     - transistors, equalizer extracted
+     - 8.964
+     - 8.818
+     - 9.07
+     - 8.658
+     - 9.371
+     - met on the schematic
+   * - offset
+     - at least -2, at most 2
+     - uA
+     - transistors, equalizer extracted
+     - -3.44 to 3.31
+     - -4.24 to 4.06
+     - -2.23 to 2.14
+     - -5.02 to 4.8
+     - -2.39 to 2.3
+     - missed on the schematic
+   * - power
+     - at most 30
+     - mW
+     - transistors, equalizer extracted
+     - 8.403
+     -
+     -
+     -
+     -
+     - met on the schematic
+   * - detector_step
+     - at least 100
+     - mV
+     - transistors, equalizer extracted
+     - 80.34
+     - 60.7
+     - 99.94
+     - 70
+     - 125.4
+     - missed on the schematic (stretch)
+   * - eye_jitter
+     - at most 80
+     - ps pp
+     - transistors, equalizer extracted
+     - 53.25
+     - 69.6
+     - 67.5
+     - 40.95
+     - 47.64
+     - met on the schematic (stretch)
+   * - function_typical
+     - at most 0
+     - bits
+     - transistors, equalizer extracted
+     - 0
+     -
+     -
+     -
+     -
+     - met on the schematic
+   * - function
+     - at most 0
+     - bits
+     - transistors, equalizer extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - nic_net_capacitance
+     - at least 0
+     - fF
+     - transistors, equalizer extracted
+     - 41.33
+     - 30.27
+     - 20.2
+     - 61.29
+     - 18.33
+     - met on the schematic
+   * - nic_rhp_poles
+     - at most 0
+     - poles
+     - transistors, equalizer extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - offset_loop_margin
+     - at least 60
+     - deg
+     - transistors, equalizer extracted
+     - 91.31
+     - 93.32
+     - 90.74
+     - 91.51
+     - 88.66
+     - met on the schematic
+   * - offset_loop_corner
+     - at most 1000
+     - kHz
+     - transistors, equalizer extracted
+     - 262.7
+     - 197.5
+     - 187.4
+     - 402.7
+     - 347.4
+     - met on the schematic
+   * - bias_startup
+     - at least 0.95, at most 1.05
+     -
+     - transistors, bias alone
+     - 0.9999
+     - 0.9996
+     - 0.9998
+     - 1
+     - 1
+     - met on the schematic
+   * - model_agreement
+     - at most 15
+     - %
+     - model against transistors
+     - 2.28
+     - 1.61
+     - 1.32
+     - 3.18
+     - 2.37
+     - met on the schematic
+   * - logic_bench
+     - at most 0
+     -
+     - RTL in Icarus
+     - 0
+     -
+     -
+     -
+     -
+     - met
+   * - logic_reset
+     - at most 0
+     -
+     - RTL in Icarus
+     - 0
+     -
+     -
+     -
+     -
+     - met
+   * - logic_setup_slack
+     - at least 0
+     - ns
+     - routed sequencer
+     - 3.35
+     -
+     -
+     -
+     -
+     - met
+   * - logic_hold_slack
+     - at least 0
+     - ns
+     - routed sequencer
+     - 0.128
+     -
+     -
+     -
+     -
+     - met
+   * - logic_route
+     - at most 0
+     -
+     - routed sequencer
+     - 0
+     -
+     -
+     -
+     -
+     - met
+   * - tia_headroom
+     - at least 50
+     - mV
+     - transistors, equalizer extracted
+     - 88.9 to 183
+     - 59.6 to 176
+     - 73 to 201
+     - 72 to 99.5
+     - 119 to 205
+     - met on the schematic
+   * - equalizer_headroom
+     - at least 50
+     - mV
+     - transistors, equalizer extracted
+     - 204.5
+     - 59.72
+     - 97.98
+     - 300.6
+     - 337.6
+     - met on the schematic
+   * - nic_cancellation
+     - at least 50
+     - %
+     - transistors, equalizer extracted
+     - 57.07
+     - 56.88
+     - 60.58
+     - 53.35
+     - 64.45
+     - met on the schematic
+   * - latch_tail
+     - at least 0.35, at most 0.65
+     - mA
+     - transistors, equalizer extracted
+     - 0.4779
+     - 0.3675
+     - 0.3956
+     - 0.533
+     - 0.5237
+     - met on the schematic
+   * - eye_code
+     - at least 0, at most 0
+     -
+     - transistors, equalizer extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - limiter_headroom
+     - at least 50
+     - mV
+     - transistors, equalizer extracted
+     - 235.5
+     - 96.62
+     - 145.9
+     - 320.6
+     - 379.2
+     - met on the schematic
+   * - bias_headroom
+     - at least 50
+     - mV
+     - transistors, bias alone
+     - 223.1
+     - 67.37
+     - 158
+     - 291.7
+     - 386.1
+     - met on the schematic
+   * - bias_loop_margin
+     - at least 60
+     - deg
+     - transistors, bias alone
+     - 81.57
+     - 83.17
+     - 87.28
+     - 77.28
+     - 84.41
+     - met on the schematic
+   * - injector_amplitude
+     - at least 34, at most 46
+     - uApp
+     - transistors, equalizer extracted
+     - 39.62
+     - 35.46
+     - 35.67
+     - 44.48
+     - 44.6
+     - met on the schematic
+   * - tia_cm_loop_margin
+     - at least 60
+     - deg
+     - transistors, equalizer extracted
+     - 94.59
+     - 101.5
+     - 94.02
+     - 94.91
+     - 90.79
+     - met on the schematic
+
+The model's long runs (``make model-long``, model with noise from ``.noise``) give a sensitivity at a
+bit error rate of 1e-12 of 14.7 uApp at tt and 17.9 uApp at ff_hot, the poorest corner, and every
+corner receives 40 uApp far below 1e-12. The full table is in the model's long-run record.
 
 Curves
 ------

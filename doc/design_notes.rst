@@ -234,6 +234,16 @@ Benches and tools
   STROBE, so the code read at that instant was decided by the buffers' lag. ``selftest`` now reads it
   one TCK before the strobe.
 
+* **Icarus 13 and the logic bench.** ``$isunknown`` of a concatenation of array words always returned
+  1, so the reset test checks each output bit on its own. ``before`` is a reserved word there, and
+  unpacked array parameters are not supported.
+* **Sequencer routing took over two minutes.** The platform's tracks miss the cells' grid. Tracks of
+  0.48 by 0.42 um and a layer adjustment of 0.3 (``flow/tracks.tcl``, ``flow/fastroute.tcl``) cut
+  routing from about 130 to 53 s.
+* **Eye runs near their time limit.** Under a full load the ss_hot eye took 899 s against its
+  15-minute limit, and the model's benches started 12 minutes into the run behind the shorter ones.
+  The eye and model benches now come first in the configuration, with 30 minutes each.
+
 Channel model
 -------------
 
@@ -259,6 +269,13 @@ loop's correction held, and the input-referred ``.noise`` density up to 20 GHz.
   the output noise read 190 mV. The model now settles at the mean photocurrent.
 * **A figure named code_error read as an ngspice error.** The bench's failure search now skips the
   lines that print figures and the title line, and ``tests/cases`` holds a deck of each kind.
+* **Gmin stepping read as a failure.** At ff_cold the operating point after each code change starts
+  with a singular-matrix warning at a node of the bias start-up, and gmin stepping then converges.
+  Only errors, unknown subcircuits and a too-small timestep fail a block bench now.
+* **Fault that moves the model.** With ``tia_load_bend`` applied, ``model_long`` at tt fits the TIA's
+  pole at 0.48 GHz against 0.86 GHz, and the PRBS7 eye grows from 238 to 329 mV while the channel's
+  bandwidth falls to 1.16 GHz (``ac``). The fault raises the gain, so only the bandwidth row can catch
+  it.
 
 Budget of the first channel
 ---------------------------

@@ -83,14 +83,12 @@ def plots(folder, model, code, responses, results):
     figure.savefig(folder / "noise_density.png")
 
     time, noisy = results["eye_wave"]
-    figure, axis = pyplot.subplots(figsize=(5, 3.2), dpi=110)
+    figure, axis = pyplot.subplots(figsize=(5, 3.2), dpi=90)
     fold = 2 * channel.BIT_TIME
     start = results["eye_delay"] - channel.BIT_TIME
     shown = time > 8 * channel.BIT_TIME
     phase = np.mod(time[shown] - start, fold)
-    cut = np.nonzero(np.diff(phase) < 0)[0] + 1
-    for piece_time, piece_value in zip(np.split(phase, cut)[:200], np.split(noisy[shown], cut)[:200]):
-        axis.plot(piece_time[::2] * 1e12, piece_value[::2] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
+    axis.hist2d(phase * 1e12, noisy[shown] * 1e3, bins=(128, 120), cmap="Blues", cmin=1)
     axis.set_xlabel("time (ps)")
     axis.set_ylabel("output (mV)")
     axis.set_title(f"PRBS7 eye, model with noise, 40 uApp, {corner}")

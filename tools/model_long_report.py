@@ -19,7 +19,7 @@ COLUMNS = [
     ("prbs15_width_ps", "PRBS15 width at 1e-12 (ps)"),
     ("sensitivity_uapp", "sensitivity at 1e-12 (uApp)"),
 ]
-PLOTS = ["transimpedance", "noise_density", "noisy_eye", "bathtub"]
+PLOTS = ["transimpedance", "noise_density", "bathtub"]
 
 
 class ReportError(Exception):
