@@ -50,6 +50,16 @@ def sensitivity(model, bits, code, seed, low=1e-6, high=80e-6, steps=14):
     return high
 
 
+def finish(figure, axis, path, labels, grid=True):
+    axis.set_xlabel(labels[0])
+    axis.set_ylabel(labels[1])
+    axis.set_title(labels[2])
+    if grid:
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def plots(folder, model, code, responses, results):
     import matplotlib
     matplotlib.use("Agg")
@@ -63,24 +73,16 @@ def plots(folder, model, code, responses, results):
         axis.semilogx(frequency[keep], 20 * np.log10(np.abs(nodes["stage3_out"][keep])), label=f"code {each}",
                       linewidth=1.6 if each == code else 0.8)
     axis.set_ylim(40, 85)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("transimpedance (dBOhm)")
-    axis.set_title(f"channel transimpedance, transistors, {corner}")
-    axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(folder / "transimpedance.png")
+    finish(figure, axis, folder / "transimpedance.png",
+           ("frequency (Hz)", "transimpedance (dBOhm)", f"channel transimpedance, transistors, {corner}"))
 
     figure, axis = pyplot.subplots(figsize=(5, 3.2), dpi=110)
     keep = model.noise_frequency <= 1e10
     axis.loglog(model.noise_frequency[keep], model.noise_density[keep] * 1e12)
     axis.axvline(1.9e9, color="grey", linewidth=0.6)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (pA/sqrt(Hz))")
-    axis.set_title(f"input-referred noise density, .noise, {corner}")
-    axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(folder / "noise_density.png")
+    finish(figure, axis, folder / "noise_density.png",
+           ("frequency (Hz)", "input noise (pA/sqrt(Hz))", f"input-referred noise density, .noise, {corner}"))
 
     time, noisy = results["eye_wave"]
     figure, axis = pyplot.subplots(figsize=(5, 3.2), dpi=90)
@@ -89,23 +91,16 @@ def plots(folder, model, code, responses, results):
     shown = time > 8 * channel.BIT_TIME
     phase = np.mod(time[shown] - start, fold)
     axis.hist2d(phase * 1e12, noisy[shown] * 1e3, bins=(128, 120), cmap="Blues", cmin=1)
-    axis.set_xlabel("time (ps)")
-    axis.set_ylabel("output (mV)")
-    axis.set_title(f"PRBS7 eye, model with noise, 40 uApp, {corner}")
-    figure.tight_layout()
-    figure.savefig(folder / "noisy_eye.png")
+    finish(figure, axis, folder / "noisy_eye.png",
+           ("time (ps)", "output (mV)", f"PRBS7 eye, model with noise, 40 uApp, {corner}"), grid=False)
 
     delays, rates = results["bathtub"]
     figure, axis = pyplot.subplots(figsize=(5, 3.2), dpi=110)
     axis.semilogy((delays - results["eye_delay"]) * 1e12, np.maximum(rates, 1e-30))
     axis.axhline(TARGET_BER, color="grey", linewidth=0.6)
     axis.set_ylim(1e-30, 1)
-    axis.set_xlabel("sampling delay from the best eye height (ps)")
-    axis.set_ylabel("bit error rate")
-    axis.set_title(f"bathtub, PRBS7 at 40 uApp, model, {corner}")
-    axis.grid(True, which="both", linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(folder / "bathtub.png")
+    finish(figure, axis, folder / "bathtub.png",
+           ("sampling delay from the best eye height (ps)", "bit error rate", f"bathtub, PRBS7 at 40 uApp, model, {corner}"))
 
 
 def main():

@@ -2,34 +2,24 @@
 
 import numpy as np
 
-PERIOD = 127
-
+def prbs(order, count, seed):
+    """`count` bits of the pattern x^order + x^(order-1) + 1 from a Fibonacci register started at `seed`."""
+    if not 0 < seed < 1 << order:
+        raise ValueError(f"PRBS{order} seed must be a non-zero {order}-bit value")
+    mask = (1 << order) - 1
+    state = seed
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        bits[index] = (state >> (order - 1)) & 1
+        state = ((state << 1) | new) & mask
+    return bits
 
 def prbs7(count, seed=0x7F):
-    """Return `count` bits of PRBS7 from a Fibonacci register started at `seed`."""
-    if not 0 < seed < 128:
-        raise ValueError("PRBS7 seed must be a non-zero 7-bit value")
-    state = seed
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits[index] = (state >> 6) & 1
-        state = ((state << 1) | new) & 0x7F
-    return bits
-
+    return prbs(7, count, seed)
 
 def prbs15(count, seed=0x7FFF):
-    """Return `count` bits of PRBS15 (x^15 + x^14 + 1) from a Fibonacci register started at `seed`."""
-    if not 0 < seed < 1 << 15:
-        raise ValueError("PRBS15 seed must be a non-zero 15-bit value")
-    state = seed
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        new = ((state >> 14) ^ (state >> 13)) & 1
-        bits[index] = (state >> 14) & 1
-        state = ((state << 1) | new) & 0x7FFF
-    return bits
-
+    return prbs(15, count, seed)
 
 def light_points(bits, bit_time, edge, low, high):
     """Corners of the piecewise-linear photocurrent: from the mean at time 0, linear edges at each bit change."""
@@ -41,7 +31,6 @@ def light_points(bits, bit_time, edge, low, high):
             points.append((index * bit_time + edge, level[index]))
     points.append((len(bits) * bit_time, level[-1]))
     return points
-
 
 def light_current(bits, time, bit_time, edge, low, high):
     """Photocurrent of `bits` at the sample `time`s."""
