@@ -67,10 +67,18 @@ def transistor_eye(folder, result):
         result["error"] = error
 
 
+def worst_fit(errors):
+    """Name and error of the block whose fit misses its response most."""
+    if not errors:
+        raise ModelError("no fits to judge")
+    name = max(errors, key=errors.get)
+    return name, errors[name]
+
+
 def report(model, errors):
-    print(f"fit_error_db = {max(errors.values()):.3f}")
-    worst = max(errors, key=errors.get)
-    print(f"# worst fit: {worst}, {errors[worst]:.2f} dB between 1 MHz and 5 GHz")
+    worst, error = worst_fit(errors)
+    print(f"fit_error_db = {error:.3f}")
+    print(f"# worst fit: {worst}, {error:.2f} dB between 1 MHz and 5 GHz")
     for label, value in (("in_pole_ghz", model.input), ("tia_pole_ghz", model.tia)):
         print(f"{label} = {value.bandwidth() / 1e9:.3f}")
     print(f"coupling_khz = {model.tia.corners('highpass')[0][0] / 1e3:.2f}")
@@ -101,7 +109,7 @@ def main():
         worker.join()
         return 1
     report(model, errors)
-    if max(errors.values()) > FIT_LIMIT_DB:
+    if worst_fit(errors)[1] > FIT_LIMIT_DB:
         print(f"model: a block's fit misses its response by more than {FIT_LIMIT_DB} dB", file=sys.stderr)
         worker.join()
         return 1

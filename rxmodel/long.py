@@ -116,7 +116,7 @@ def main():
     except (spice.SpiceError, blocks.FitError, bench.ModelError) as error:
         print(f"model_long: {error}", file=sys.stderr)
         return 1
-    if max(errors.values()) > bench.FIT_LIMIT_DB:
+    if bench.worst_fit(errors)[1] > bench.FIT_LIMIT_DB:
         print(f"model_long: a block's fit misses its response by more than {bench.FIT_LIMIT_DB} dB", file=sys.stderr)
         return 1
     bench.report(model, errors)

@@ -214,6 +214,13 @@ def test_large_input_limits_at_the_last_stage():
     assert np.max(np.abs(output)) <= model.stages[-1].curve.limit * 1.001
 
 
+def test_worst_fit_in_either_order():
+    assert bench.worst_fit({"tia": 0.2, "stage1": 0.7, "input": 0.1}) == ("stage1", 0.7)
+    assert bench.worst_fit({"input": 0.1, "stage1": 0.2, "tia": 0.7}) == ("tia", 0.7)
+    with pytest.raises(bench.ModelError):
+        bench.worst_fit({})
+
+
 # SPICE RESULTS
 
 def test_missing_result_file_fails_clearly(tmp_path):

@@ -94,7 +94,11 @@ its routed netlist, and the rows after `logic_route` are the project's own.
 
 The eye above is the tt eye of that run, plotted by `tools/plot_eye.py` (`make eye` makes the same from
 a `signoff sim` of the `eye` bench). Long runs settle at about +-117 mV while isolated bits reach +-215 mV, so the
-low-frequency transimpedance sets the opening. RUN_TIMES
+low-frequency transimpedance sets the opening. In a fresh-clone `.ci/run` with an empty HOME on 8 cores
+the eye bench took 411 s (tt) to 663 s (ss_hot) a corner and the model bench, which simulates its own
+transistor eye, 430 to 679 s. The spec check of `signoff run signoff/schooner_rx.toml` took 1184 s, its
+faults check 27 s, `signoff run signoff/equalizer.toml` about 40 s, and the whole of `.ci/run` 21 min,
+package set-up and layout included.
 
 ## Channel model
 
