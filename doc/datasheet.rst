@@ -38,7 +38,7 @@ Pins
      - 1.2 V supply and ground
    * - IN
      - input
-     - photodiode current into the TIA's common-gate input, which rests at 0.23 to 0.33 V
+     - photodiode current into the TIA's common-gate input, which rests at 0.25 to 0.34 V (``tia_op``)
    * - OUTP, OUTN
      - output
      - limited differential output to the CDR latch; OUTP is high for light
@@ -92,10 +92,11 @@ Normal operation
 
 The host sets CFG_CODE, which reaches the equalizer unchanged while TEST_EN is low. Code 5 is the
 default, chosen for the bandwidth at the slow, hot corner. The limiter output rests at VDD - 0.26 V
-(0.93 V at tt, 0.82 V at ss_hot) and swings 0.5 V a side once limited, which keeps the latch's clock
+(0.93 V at tt, 0.82 V at ss_hot, ``limiter_stage``) and swings 0.5 V a side once limited, which keeps the latch's clock
 switch and tail in saturation at 1.08 V. At 40 uApp the limiter does not limit fully, so the
 differential eye is 200 to 262 mV (table below). The offset loop holds the output's DC difference to
-zero with a low corner of 187 to 403 kHz.
+zero with a low corner of 187 to 403 kHz (``offset_loop_corner``). Unless another source is named, the
+figures in this datasheet come from the whole ``signoff run`` whose table follows.
 
 RST_N must be asserted at power-up. Until it is, the sequencer's registers and the code multiplexer are
 unknown, and so is the code that reaches the equalizer. RST_N clears every output without a TCK edge.

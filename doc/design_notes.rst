@@ -240,9 +240,10 @@ Benches and tools
 * **Sequencer routing took over two minutes.** The platform's tracks miss the cells' grid. Tracks of
   0.48 by 0.42 um and a layer adjustment of 0.3 (``flow/tracks.tcl``, ``flow/fastroute.tcl``) cut
   routing from about 130 to 53 s.
-* **Eye runs near their time limit.** Under a full load the ss_hot eye took 899 s against its
-  15-minute limit, and the model's benches started 12 minutes into the run behind the shorter ones.
-  The eye and model benches now come first in the configuration, with 30 minutes each.
+* **Eye runs near their time limit.** In a whole ``signoff run`` under a full load the ss_hot eye took
+  899 s against its 15-minute limit, and the model's benches started 12 minutes into the run behind
+  the shorter ones. The eye and model benches now come first in the configuration, with 30 minutes
+  each.
 
 Channel model
 -------------
@@ -250,13 +251,15 @@ Channel model
 The model (``rxmodel/channel.py``) is fitted at each corner to three block benches in the loaded
 channel (``benches/model/``): the response at every node from IN to the limiter output at all eight
 codes, a 20 MHz triangle of 160 uApp that traces each limiter stage's static curve with the offset
-loop's correction held, and the input-referred ``.noise`` density up to 20 GHz.
+loop's correction held, and the input-referred ``.noise`` density up to 20 GHz. The failed fits below
+were scratch fits of the tt block benches, and the scripts are not kept.
 
 * **First fits missed by 1 to 2.7 dB.** Plain poles could not follow the equalizer, whose NIC output
   and source node each give a complex pair, or the TIA, whose cascode and fold add a pair and a zero.
   The equalizer is a zero, two pairs and a second zero, the TIA a coupling high-pass, two pairs and a
-  zero, and each limiter stage a pole, a pair and a zero (stage 1 also the loop's shelf). Every fit
-  is now within 0.2 to 0.5 dB from 1 MHz to 5 GHz (``model``), and the bench fails above 1 dB.
+  zero, and each limiter stage a pole, a pair and a zero (stage 1 also the loop's shelf). The worst
+  fit at each corner is now 0.38 to 0.64 dB from 1 MHz to 5 GHz (``model`` in the whole run), and the
+  bench fails above 1 dB.
 * **TIA fitted at code 0 for a code-5 eye.** The equalizer's input loads the TIA differently at each
   code, and the code-0 fit was 1.4 dB high at 2 GHz against code 5. The input, TIA and stages are now
   fitted at the default code, and each code's equalizer block is fitted from that code's TIA output,
@@ -267,6 +270,10 @@ loop's correction held, and the input-referred ``.noise`` density up to 20 GHz.
 * **Noise run started 6 V off.** The model settled at its first input sample, which in a noisy run
   included a noise sample of up to 1 mA, so the coupling high-pass carried a step for microseconds and
   the output noise read 190 mV. The model now settles at the mean photocurrent.
+* **Model block benches assumed their pins.** The first ``curves`` and ``noise`` decks printed neither
+  the code nor the supply that the channel received, and no deck printed its light. Each block bench
+  now prints the code at the equalizer's buffered pins, the supply and the photocurrent from the run,
+  and the model fails when any differs from what was meant.
 * **A figure named code_error read as an ngspice error.** The bench's failure search now skips the
   lines that print figures and the title line, and ``tests/cases`` holds a deck of each kind.
 * **Gmin stepping read as a failure.** At ff_cold the operating point after each code change starts
@@ -274,7 +281,7 @@ loop's correction held, and the input-referred ``.noise`` density up to 20 GHz.
   Only errors, unknown subcircuits and a too-small timestep fail a block bench now.
 * **Fault that moves the model.** With ``tia_load_bend`` applied, ``model_long`` at tt fits the TIA's
   pole at 0.48 GHz against 0.86 GHz, and the PRBS7 eye grows from 238 to 329 mV while the channel's
-  bandwidth falls to 1.16 GHz (``ac``). The fault raises the gain, so only the bandwidth row can catch
+  bandwidth falls to 1.16 GHz (``ac`` on a copy with the same patch). The fault raises the gain, so only the bandwidth row can catch
   it.
 
 Budget of the first channel

@@ -124,7 +124,7 @@ def main():
     violations = count_route_violations(reports / "5_route_drc.rpt", out / "logs" / variant / "5_2_route.json")
 
     # CORNERS
-    # Each corner gets its own session, so no clock latency mixes the two libraries.
+    # Each corner is timed by its own OpenROAD run, so no clock latency mixes the two libraries.
     timing = out / "timing"
     timing.mkdir()
     per_corner = {}

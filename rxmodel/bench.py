@@ -31,23 +31,48 @@ def default_code():
     return int(match.group(1))
 
 
+def pins(deck, figures, expected):
+    """Check what a block bench printed of the channel's pins against what it was meant to apply."""
+    for name, (value, tolerance) in expected.items():
+        printed = figures.get(name)
+        try:
+            number = float(printed)
+        except (TypeError, ValueError):
+            raise ModelError(f"{deck} printed {name} = {printed}, not a number") from None
+        if abs(number - value) > tolerance:
+            raise ModelError(f"{deck} applied {name} = {number:g} where {value:g} was meant")
+
+
 def simulate_blocks(folder, reference):
-    """Run the block benches and fit the channel about the `reference` code; returns it and the fit errors."""
+    """Run the block benches and fit the channel about the `reference` code.
+
+    Returns the channel, each block's fit error and the responses that it was fitted to.
+    """
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise ModelError("SIGNOFF_VDD is not set to a number") from None
+    rest = {"supply_v": (supply, 1e-3), "light_ua": (20.0, 0.01)}
+
     figures = spice.run("blocks_ac", folder / "blocks_ac")
     responses = {}
     for code in CODES:
-        applied = figures.get(f"code{code}_applied")
-        if applied is None or int(float(applied)) != code:
-            raise ModelError(f"blocks_ac applied code {applied} where {code} was set")
+        pins("blocks_ac", figures, {f"code{code}_applied": (code, 0), f"supply{code}_v": rest["supply_v"],
+                                    f"light{code}_ua": rest["light_ua"]})
         responses[code] = spice.read_table(folder / "blocks_ac" / f"ac_code{code}.txt", NODES)
 
-    spice.run("curves", folder / "curves")
+    figures = spice.run("curves", folder / "curves")
+    pins("curves", figures, {"code_applied": (reference, 0), "supply_v": rest["supply_v"],
+                             "light_min_ua": (-60.0, 0.01), "light_max_ua": (100.0, 0.01)})
     _, sweep = spice.read_table(folder / "curves" / "curves.txt", CURVE_NODES)
 
-    spice.run("noise", folder / "noise")
+    figures = spice.run("noise", folder / "noise")
+    pins("noise", figures, {"code_applied": (reference, 0), **rest})
     frequency, density = spice.read_table(folder / "noise" / "noise.txt", ["inoise_spectrum"])
 
-    return channel.build(responses, sweep, (frequency, density["inoise_spectrum"]), reference)
+    print(f"supply_v = {float(figures['supply_v']):g}")
+    model, errors = channel.build(responses, sweep, (frequency, density["inoise_spectrum"]), reference)
+    return model, errors, responses
 
 
 def model_eye(model, code, bits=EYE_BITS):
@@ -103,7 +128,7 @@ def main():
     worker = threading.Thread(target=transistor_eye, args=(folder / "eye", result))
     worker.start()
     try:
-        model, errors = simulate_blocks(folder, default_code())
+        model, errors, _ = simulate_blocks(folder, default_code())
     except (spice.SpiceError, blocks.FitError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         worker.join()

@@ -77,13 +77,6 @@ class Channel:
             value = signal.sosfilt(stage.poles.discrete(step), value)
         return value
 
-    def output_noise_rms(self, code, band=(1e6, 20e9)):
-        """Output noise of the linear model from the input-referred density, V rms."""
-        inside = (self.noise_frequency >= band[0]) & (self.noise_frequency <= band[1])
-        f = self.noise_frequency[inside]
-        gain = np.abs(self.linear_response(f, code))
-        return float(np.sqrt(np.trapezoid((self.noise_density[inside] * gain) ** 2, f)))
-
     def input_noise_rms(self, band=(1e6, 1.9e9)):
         inside = (self.noise_frequency >= band[0]) & (self.noise_frequency <= band[1])
         return float(np.sqrt(np.trapezoid(self.noise_density[inside] ** 2, self.noise_frequency[inside])))

@@ -110,9 +110,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         code = bench.default_code()
-        model, errors = bench.simulate_blocks(folder, code)
-        responses = {each: spice.read_table(folder / "blocks_ac" / f"ac_code{each}.txt", bench.NODES)
-                     for each in bench.CODES}
+        model, errors, responses = bench.simulate_blocks(folder, code)
     except (spice.SpiceError, blocks.FitError, bench.ModelError) as error:
         print(f"model_long: {error}", file=sys.stderr)
         return 1

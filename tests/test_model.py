@@ -214,6 +214,16 @@ def test_large_input_limits_at_the_last_stage():
     assert np.max(np.abs(output)) <= model.stages[-1].curve.limit * 1.001
 
 
+def test_pins_must_be_what_the_bench_meant():
+    bench.pins("noise", {"code_applied": "5", "supply_v": "1.2"}, {"code_applied": (5, 0), "supply_v": (1.2, 1e-3)})
+    with pytest.raises(bench.ModelError, match="code_applied = 0 where 5"):
+        bench.pins("noise", {"code_applied": "0"}, {"code_applied": (5, 0)})
+    with pytest.raises(bench.ModelError, match="not a number"):
+        bench.pins("noise", {"supply_v": "nan-ish"}, {"supply_v": (1.2, 1e-3)})
+    with pytest.raises(bench.ModelError, match="light_ua = None"):
+        bench.pins("noise", {}, {"light_ua": (20.0, 0.01)})
+
+
 def test_worst_fit_in_either_order():
     assert bench.worst_fit({"tia": 0.2, "stage1": 0.7, "input": 0.1}) == ("stage1", 0.7)
     assert bench.worst_fit({"input": 0.1, "stage1": 0.2, "tia": 0.7}) == ("tia", 0.7)

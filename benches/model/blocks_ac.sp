@@ -18,6 +18,10 @@ foreach c 0 1 2 3 4 5 6 7
   let half = v(vdd) / 2
   let code_applied = (v(xrx.code0_b) gt half) + 2*(v(xrx.code1_b) gt half) + 4*(v(xrx.code2_b) gt half)
   echo "code{$c}_applied = $&code_applied"
+  let supply_v = v(vdd)
+  echo "supply{$c}_v = $&supply_v"
+  let light_ua = 1e6 * @iin[current]
+  echo "light{$c}_ua = $&light_ua"
   ac dec 40 1k 40g
   let in_out = v(in)
   let tia_out = v(xrx.tia_p) - v(xrx.tia_n)

@@ -107,7 +107,8 @@ it runs itself in the loaded channel (`benches/model/`): the photodiode and IN p
 poles and coupling high-pass, the equalizer's zero and poles at every code, each limiter stage's gain,
 poles and static limiting curve, the offset loop's shelf, and the input-referred `.noise` density. The
 `model` bench also simulates the transistors' PRBS7 eye at the same corner, bits and default code, and
-prints the difference of the two vertical openings (`model_agreement`, at most 15 %).
+prints the difference of the two vertical openings (`model_agreement`, at most 15 %). The table is from
+the `model` bench of the whole run above.
 
 | corner | model eye (mV) | transistor eye (mV) | difference (%) | worst fit, 1 MHz to 5 GHz (dB) |
 |---|---|---|---|---|
@@ -120,8 +121,8 @@ prints the difference of the two vertical openings (`model_agreement`, at most 1
 The longer runs are not in CI. `make model-long` fits the model at each corner and runs PRBS7 over
 10160 bits and PRBS15 over 32767 bits at 40 uApp with noise drawn from the `.noise` density (fixed
 seeds), the bathtub over the sampling delay, and the sensitivity at a bit error rate of 1e-12. Every
-noise figure is therefore an estimate from `.noise`. The last `make model-long` gave the table
-below, and `doc/model_long.rst` holds it in full with the worst fit and the output noise.
+noise figure is therefore an estimate from `.noise`. The last `make model-long` (one `signoff sim` of
+bench `model_long` at each corner) gave the table below, and `doc/model_long.rst` holds it in full with the worst fit and the output noise.
 
 | corner | PRBS7 eye, clean / with noise (mV) | PRBS15 eye, clean / with noise (mV) | width at 1e-12, PRBS7 (ps) | sensitivity at 1e-12 (uApp) |
 |---|---|---|---|---|
@@ -144,24 +145,26 @@ below, and `doc/model_long.rst` holds it in full with the worst fit and the outp
 
 `rtl/rx_ctrl.sv` is checked by a self-checking SystemVerilog testbench and a reset test in Icarus
 (`benches/logic/`, bench `logic`): 217 checks and no failure, and no output unknown during or after
-reset. The stock OpenROAD flow for ihp-sg13g2 takes it from RTL to a routed layout by
+reset (the bench's logs in the whole run above). The stock OpenROAD flow for ihp-sg13g2 takes it from RTL to a routed layout by
 `flow/run_flow.py` (bench `flow`, or `make flow` into `build/flow`), at a 10 ns TCK period, twice the
-50 MHz tester clock. The routed block has no routing violation, and with a 5 % derate and the flow's
-extracted parasitics the worst setup slack is 3.35 ns (slow corner) and the worst hold slack 0.128 ns
-(fast corner). It takes 2221 um2 of cells (131 cells) in a 109 x 106 um core. The flow takes about
-2 minutes on 2 cores.
+50 MHz tester clock. In the `flow` bench of the whole run above the routed block has no routing violation,
+and with a 5 % derate and the flow's extracted parasitics the worst setup slack is 3.35 ns (slow corner)
+and the worst hold slack 0.128 ns (fast corner). It takes 2221 um2 of cells (131 cells) in a
+109 x 106 um core. The flow takes about 2 minutes on 2 cores.
 
 ![Sequencer layout](doc/sequencer_layout.png)
 
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project in its `faults`
-check. Each must turn a passing item into a failing one.
+check. Each must turn a passing item into a failing one. The figures in the last column are from the
+`faults` checks of the fresh-clone CI run, except the margins of `offset_loop_sign`, which come from
+`signoff sim` of `loop` on a patched copy at ss_hot, ss_cold and ff_cold.
 
 | fault | slip | caught by |
 |---|---|---|
 | `tia_load_bend` | both TIA loads given one bend with the unbent length, so each load doubles | `bandwidth` (1.06 to 1.39 GHz at every corner) |
-| `offset_loop_sign` | the offset loop's gain pair takes the opposite filter nodes, so the loop feeds back with the wrong sign | `offset_loop_margin` (-87 to -91 degrees, or no unity crossing) |
+| `offset_loop_sign` | the offset loop's gain pair takes the opposite filter nodes, so the loop feeds back with the wrong sign | `offset_loop_margin` (no unity crossing at tt and ff_hot, -87 to -91 degrees at the other corners) |
 | `nic_drains_swapped` | the NIC row drawn with the input pair's drain straps, so both NIC devices are diode loads | `lvs` of `signoff/equalizer.toml` |
 | `tone_divider_bit` | the tone taken from the divider's bit 2, so SWA and SWB switch at TCK/8 | `logic_bench` (24 failed checks) |
 
