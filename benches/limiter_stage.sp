@@ -24,7 +24,7 @@ echo "code_applied = $&code_applied"
 echo "supply_v = $&supply_v"
 
 let gm_id = @n.xrx.xla.xm1p.nsg13_lv_nmos[gm] / @n.xrx.xla.xm1p.nsg13_lv_nmos[ids]
-let ua_per_um = @n.xrx.xla.xm1p.nsg13_lv_nmos[ids] * 1e6 / 20
+let ua_per_um = @n.xrx.xla.xm1p.nsg13_lv_nmos[ids] * 1e6 / 30
 let vout_cm = (v(xrx.fb_p) + v(xrx.fb_n)) / 2
 let gm_id_2 = @n.xrx.xla.xm2p.nsg13_lv_nmos[gm] / @n.xrx.xla.xm2p.nsg13_lv_nmos[ids]
 let gm_id_3 = @n.xrx.xla.xm3p.nsg13_lv_nmos[gm] / @n.xrx.xla.xm3p.nsg13_lv_nmos[ids]

@@ -7,8 +7,8 @@ XMB IB IB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8
 * The loads also carry the offset loop's 60 uA, so 556 ohm keeps the drop at 0.228 V.
 XR1P VDD FBP VSS rppd w=2u l=4.02u
 XR1N VDD FBN VSS rppd w=2u l=4.02u
-XM1P FBN INP TAIL1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ small, it loads the NIC
-XM1N FBP INN TAIL1 VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM1P FBN INP TAIL1 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u  $ gm/Id 11.9 like stages 2 and 3
+XM1N FBP INN TAIL1 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u
 XM1T TAIL1 IB VSS VSS sg13_lv_nmos w=280u l=0.5u ng=70 as=54.4p ad=53.2p ps=315.2u pd=306.6u  $ 0.7 mA, wide for headroom at ss_hot
 
 * STAGE 2
