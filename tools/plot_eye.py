@@ -16,15 +16,30 @@ from rxmodel import eye  # noqa: E402
 from rxmodel.prbs import prbs7  # noqa: E402
 
 
+def run_corner(waveform):
+    """Corner name and conditions of the run that wrote the waveform, from its own deck."""
+    deck = Path(waveform).parent / "run.sp"
+    try:
+        first = deck.read_text().splitlines()[0]
+    except (OSError, IndexError):
+        raise eye.EyeError(f"no run deck beside {waveform}")
+    if not first.startswith("* run at "):
+        raise eye.EyeError(f"{deck} does not say its corner")
+    conditions = first[len("* run at "):].split(", ")
+    if len(conditions) < 3:
+        raise eye.EyeError(f"{deck} does not say its corner")
+    return Path(waveform).parent.name, ", ".join(conditions[:3])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("waveform")
     parser.add_argument("png")
     parser.add_argument("--bit-time", type=float, default=400e-12)
-    parser.add_argument("--title", default="PRBS7 eye at the limiter output, tt")
     args = parser.parse_args()
 
     try:
+        corner, conditions = run_corner(args.waveform)
         time, value = eye.read_waveform(args.waveform)
         result = eye.measure(time, value, prbs7(254), args.bit_time)
     except eye.EyeError as error:
@@ -43,7 +58,7 @@ def main():
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("OUTP - OUTN (mV)")
     axes.set_title(
-        f"{args.title}: {result.height * 1e3:.0f} mV, {result.jitter * 1e12:.0f} ps pp, {result.errors} errors",
+        f"PRBS7 eye at {corner} ({conditions}): {result.height * 1e3:.0f} mV, {result.jitter * 1e12:.0f} ps pp, {result.errors} errors",
         fontsize=8,
     )
     axes.grid(True, linewidth=0.3)
