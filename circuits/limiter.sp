@@ -4,7 +4,7 @@
 XMB IB IB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ 4 um fingers, as in every tail
 
 * STAGE 1
-* The loads also carry the offset loop's 60 uA, so 556 ohm keeps the drop at 0.228 V.
+* The loads also carry the offset loop's 60 uA, so 556 ohm drops 0.253 V, close to stage 2.
 XR1P VDD FBP VSS rppd w=2u l=4.02u
 XR1N VDD FBN VSS rppd w=2u l=4.02u
 XM1P FBN INP TAIL1 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u  $ gm/Id 11.9 like stages 2 and 3
@@ -12,7 +12,7 @@ XM1N FBP INN TAIL1 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u
 XM1T TAIL1 IB VSS VSS sg13_lv_nmos w=316u l=0.5u ng=79 as=60.64p ad=60.64p ps=350.32u pd=350.32u  $ 0.79 mA, wide for headroom at ss_hot
 
 * STAGE 2
-XR2P VDD OUT2P VSS rppd w=2u l=4.76u  $ 651 ohm, 0.228 V drop
+XR2P VDD OUT2P VSS rppd w=2u l=4.76u  $ 651 ohm, 0.257 V drop
 XR2N VDD OUT2N VSS rppd w=2u l=4.76u
 XM2P OUT2N FBP TAIL2 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u  $ gm/Id 11.9, 1.8 dB more than 20 um
 XM2N OUT2P FBN TAIL2 VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u
