@@ -205,8 +205,225 @@ Limiter and offset loop
   reference, 80 um at L = 0.5 um, so it holds its current down to 0.12 V. Stage 3 lost 3.6 dB of gain
   at 560 Ohm and 2.4 dB at 640 Ohm, and the limiter's bandwidth rose from 1.69 to 2.0 GHz.
 * **Stages 2 and 3 widened into the spare bandwidth.** At 30 um the pairs run gm/Id 11.9 against
-  10.6, which gave 1.8 dB at tt and still 1.83 GHz at ss_hot (``codes``). Stage 1 stays at 20 um
-  because it loads the equalizer's output.
+  10.6, which gave 1.8 dB at tt and still 1.83 GHz at ss_hot (``codes``). Stage 1 stayed at 20 um
+  at first because it loads the equalizer's output.
+* **Stage 1 at 30 um.** Like stages 2 and 3, stage 1 now runs gm/Id 11.8 at ss_hot. ``ac`` gave 75.5 to
+  76.5 dBOhm and 1.776 to 1.721 GHz at ss_hot, and 74.3 to 75.2 dBOhm and 2.083 to 2.015 GHz at
+  ff_hot. From here the bandwidth at ss_hot binds every other change to the limiter.
+
+Budget before the tail increase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We measured the limiter with stage 1 at 30 um by ``limiter_stage`` at ss_hot and ff_hot before any
+tail was changed. Gains are at 10 MHz, poles are each stage's -3 dB point in the channel, and the
+margins are Vds - Vdsat of the three tails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_hot
+     - ff_hot
+   * - gm/Id, stages 1, 2, 3
+     - 11.8, 11.8, 11.4
+     - 10.1, 10.1, 9.8
+   * - stage gains (dB)
+     - 5.93, 7.25, 7.79
+     - 6.41, 7.64, 8.16
+   * - stage poles (GHz)
+     - 3.15, 2.70, 4.36
+     - 3.65, 3.15, 5.36
+   * - limiter gain (dB), bandwidth (GHz)
+     - 20.97, 1.444
+     - 22.21, 1.663
+   * - tail margins (mV)
+     - 126, 116, 105
+     - 361, 334, 321
+   * - latch tail (mA)
+     - 0.367
+     - 0.533
+
+The crossed corner ss, 85 C, 1.08 V with passives at bcs left 81 mV on the stage 3 tail
+(``limiter_stage`` at ss_hot_rc_bcs of ``corners/crossed.toml``). More current in stages 1 and 2 with
+the same loads lowers their outputs, so the tails of stages 2 and 3 lose about the extra drop, 25 to
+30 mV, and 13 % more current should leave the crossed corner just above the 50 mV rule.
+
+* **Tails of stages 1 and 2 at 316 um.** Each tail has 79 fingers of 4 um against 70, so it carries
+  0.79 mA from the same 20 uA reference (12.9 % more) into the same loads. ``limiter_stage`` gave:
+
+  - ss_hot: stage gains 6.52, 7.78 and 7.73 dB, limiter 22.04 dB (+1.07 dB) at 1.440 GHz, smallest
+    tail margin 105 to 86 mV, latch tail 0.371 mA.
+  - ff_hot: limiter 23.32 dB (+1.11 dB) at 1.657 GHz, smallest tail margin 321 to 296 mV.
+  - ss_hot_rc_bcs: smallest tail margin 81 to 62.5 mV, now on the tails of stages 2 and 3 together.
+
+  ``ac`` went from 76.50 to 77.57 dBOhm at ss_hot with the bandwidth at 1.721 to 1.714 GHz, and from
+  75.20 to 76.31 dBOhm at ff_hot (2.015 to 2.005 GHz). The ``eye`` at ss_hot opened 284 mV with
+  72.0 ps of jitter (69.6 ps in the last whole run). Note that the channel's bandwidth at ss_hot is
+  below the 1.8 GHz kept free for the limiter's extraction. The tails cost 7 MHz of it and stage 1 at
+  30 um the rest.
+
+Offset loop budget
+~~~~~~~~~~~~~~~~~~
+
+With the tails above and the single gain stage, ``loop`` gave the DC loop gains below, and
+``offset`` at ff_hot gave a sigma of 1.67 uA (3 sigma range -5.06 to 4.93 uA). The gain pair's own
+offset refers to about 0.17 uA, so the limiter's input offset over 1 + LG sets the residual, and
+the loop gain must rise about three times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - DC loop gain
+     - 16.2
+     - 11.7
+     - 19.7
+     - 13.4
+     - 25.2
+   * - phase margin (deg)
+     - 91.2
+     - 93.2
+     - 90.6
+     - 91.8
+     - 88.5
+   * - low corner (kHz)
+     - 265
+     - 198
+     - 190
+     - 396
+     - 351
+
+* **Second gain stage.** A second resistor-loaded pair sits between the first gain stage and the
+  correction pair, with the filter's MIM tripled (two halves of 52 x 78 um) so that the unity gain
+  and the channel's low corner stay where they were. Its gate sits at the first stage's output,
+  VDD - 0.42 V, so the pair must stay in weak inversion to leave its tail any room at ss_hot, and its
+  gain of about 3 then needs only 0.17 to 0.21 V of drop. The correction pair's gates rise with it.
+  A first cut with a 20 um pair and 12 kOhm loads gave a loop gain of 34.9 at ff_hot and left the
+  correction pair's drains 44 mV above saturation there, and an 8 um pair with 18 kOhm gave 38.4 and
+  105 mV (``loop`` at ff_hot). Neither was kept.
+* **Gain stage noise entered the band again.** With the 8 um second stage, ``noise`` at ff_hot rose
+  from 0.916 to 0.930 uA. The noise summary by device (a scratch copy of ``noise`` at ff_hot with one
+  point a summary, not kept) showed each first gain pair device at 0.109 uA against 0.051 uA, because
+  the second stage multiplies that pair's noise and its 3 MHz pole leaves the band from 1 MHz open.
+  The second pair and its loads added 0.040 and 0.026 uA a device. The first stage now runs 40 uA
+  into 21 kOhm with an 80 um pair, which halves its thermal noise power at the same gain and density,
+  and 2.5 pF across its outputs puts its pole at 2.2 MHz (tt). The second stage is a 20 um pair with
+  17 kOhm loads and 1.4 pF across its outputs (pole 3.6 MHz). ``noise`` at ff_hot is 0.919 uA.
+* **Correction pair nearer saturation.** The second stage's output lifts the correction pair's
+  source by about 0.3 V, so its drains keep 99 mV above saturation at ff_hot and its output
+  conductance takes 0.1 dB from stage 1 (``limiter_stage`` at ss_hot, 6.52 to 6.41 dB, and ``ac`` at
+  ff_hot, 76.31 to 76.20 dBOhm). A scratch copy with the correction pair at L = 0.5 um won back
+  0.08 dB, but the loop gain at ff_hot fell from 47.3 to 41.4, and it was not kept.
+* **Sign fault with more loop gain.** ``tests/faults/offset_loop_sign.patch`` still swaps the first
+  gain pair's gates. On a patched copy, ``loop`` at ss_hot finds the channel latched (loop gain 0.098,
+  no unity crossing), and at tt, ss_cold, ff_hot and ff_cold the margin reads -98 to -106 degrees.
+  ``offset_loop_margin`` fails at every corner.
+
+The gain stages by corner, from ``loop``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - DC loop gain
+     - 58.9
+     - 37.3
+     - 78.5
+     - 47.3
+     - 108.4
+   * - phase margin (deg)
+     - 82.1
+     - 85.8
+     - 81.4
+     - 81.7
+     - 74.0
+   * - low corner (kHz)
+     - 261
+     - 185
+     - 199
+     - 377
+     - 378
+   * - least Vds - Vdsat of both gain pairs and tails (mV)
+     - 178
+     - 108
+     - 237
+     - 87
+     - 257
+   * - correction pair Vds - Vdsat (mV)
+     - 205
+     - 196
+     - 321
+     - 99
+     - 222
+
+The least margin is the first gain pair at ff_hot, as before the change. At the crossed corner
+ss_hot_rc_bcs the loop gain is 31.5 with 85.2 degrees and a corner of 327 kHz.
+
+Limiter and loop at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With both changes, ``limiter_stage``, ``offset`` (30 fixed-seed mismatch samples, mean plus and minus
+3 sigma) and ``ac`` gave the figures below. ``limiter_stage`` at ss_hot_rc_bcs gives 59.6 mV of tail
+margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - stage gains (dB)
+     - 6.70, 8.05, 8.02
+     - 6.41, 7.77, 7.73
+     - 6.51, 7.93, 7.89
+     - 6.81, 8.18, 8.14
+     - 7.12, 8.48, 8.44
+   * - stage poles (GHz)
+     - 3.33, 2.86, 4.69
+     - 3.15, 2.73, 4.34
+     - 2.93, 2.53, 4.10
+     - 3.73, 3.19, 5.32
+     - 3.41, 2.91, 5.00
+   * - limiter gain (dB), bandwidth (GHz)
+     - 22.77, 1.534
+     - 21.91, 1.453
+     - 22.32, 1.365
+     - 23.13, 1.694
+     - 24.04, 1.572
+   * - limiter headroom (mV)
+     - 221
+     - 83
+     - 150
+     - 294
+     - 366
+   * - latch tail (mA)
+     - 0.479
+     - 0.371
+     - 0.398
+     - 0.534
+     - 0.525
+   * - offset, 3 sigma range (uA)
+     - -1.05 to 0.99
+     - -1.42 to 1.36
+     - -0.66 to 0.62
+     - -1.62 to 1.53
+     - -0.69 to 0.64
+
+``ac`` gives 77.47 dBOhm and 1.716 GHz at ss_hot, and 76.20 dBOhm and 2.009 GHz at ff_hot. ``noise``
+at ff_hot is 0.919 uA, and the ``eye`` at ss_hot opens 281 mV with 72.0 ps of jitter.
 
 Benches and tools
 -----------------

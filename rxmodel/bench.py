@@ -113,8 +113,9 @@ def report(model, errors):
         print(f"stage{index}_gain = {stage.gain:.3f}")
         print(f"stage{index}_limit_mv = {stage.curve.limit * 1e3:.1f}")
         print(f"stage{index}_pole_ghz = {stage.poles.bandwidth() / 1e9:.3f}")
-    loop = model.stages[0].poles.corners("loop")[0]
-    print(f"loop_corner_khz = {loop[1] / 1e3:.1f}")
+    filter_hz, _, loop_gain = model.stages[0].poles.corners("two_pole_loop")[0]
+    print(f"loop_corner_khz = {filter_hz * (1 + loop_gain) / 1e3:.1f}")
+    print(f"loop_gain = {loop_gain:.1f}")
 
 
 def main():

@@ -39,8 +39,16 @@ def loop_shelf(s, f_zero, f_pole):
     return (s + 2 * np.pi * f_zero) / (s + 2 * np.pi * f_pole)
 
 
+def two_pole_loop(s, f_filter, f_gain, loop_gain):
+    """Offset loop whose return ratio is loop_gain with the filter's pole and one pole for its gain
+    stages: DC gain 1 / (1 + loop_gain), unity far above, and the peaking between that a first-order
+    shelf misses."""
+    a, b = 2 * np.pi * f_filter, 2 * np.pi * f_gain
+    return (s + a) * (s + b) / ((s + a) * (s + b) + loop_gain * a * b)
+
+
 FACTORS = {"pole": (pole, 1), "zero": (zero, 1), "highpass": (highpass, 1), "loop": (loop_shelf, 2),
-           "resonance": (resonance, 2)}
+           "resonance": (resonance, 2), "two_pole_loop": (two_pole_loop, 3)}
 
 
 @dataclass
@@ -98,6 +106,10 @@ class Block:
             elif kind == "loop":
                 zeros.append(-w[0])
                 poles.append(-w[1])
+            elif kind == "two_pole_loop":
+                a, b, loop_gain = w[0], w[1], corners[2]
+                zeros += [-a, -b]
+                poles += list(np.roots([1, a + b, a * b * (1 + loop_gain)]))
         return np.array(zeros), np.array(poles), gain
 
     def discrete(self, step):

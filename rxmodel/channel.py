@@ -27,7 +27,7 @@ FORMS = {
     "input": (["pole", "pole", "zero"], [3e9, 1e10, 1e10]),
     "tia": (["highpass", "resonance", "zero", "resonance"], [1e5, 1.5e9, 0.7, 3e9, 5e9, 0.7]),
     "equalizer": (["zero", "resonance", "resonance", "zero"], [3e8, 2e9, 0.8, 1e10, 0.5, 5e9]),
-    "stage1": (["loop", "pole", "resonance", "zero"], [1e4, 3e5, 3e9, 2e10, 0.5, 1e10]),
+    "stage1": (["two_pole_loop", "pole", "resonance", "zero"], [1e4, 2e6, 30, 3e9, 2e10, 0.5, 1e10]),
     "stage": (["pole", "resonance", "zero"], [3e9, 2e10, 0.5, 1e10]),
 }
 BANDS = {"input": (1e6, 2e10), "tia": (1e3, 2e10), "equalizer": (1e5, 2e10), "stage1": (1e3, 2e10), "stage": (1e7, 2e10)}
