@@ -259,14 +259,14 @@ the same loads lowers their outputs, so the tails of stages 2 and 3 lose about t
   ``ac`` went from 76.50 to 77.57 dBOhm at ss_hot with the bandwidth at 1.721 to 1.714 GHz, and from
   75.20 to 76.31 dBOhm at ff_hot (2.015 to 2.005 GHz). The ``eye`` at ss_hot opened 284 mV with
   72.0 ps of jitter (69.6 ps in the last whole run). Note that the channel's bandwidth at ss_hot is
-  below the 1.8 GHz kept free for the limiter's extraction. The tails cost 7 MHz of it and stage 1 at
-  30 um the rest.
+  below the 1.8 GHz kept free for the limiter's extraction. The tails cost 7 MHz, stage 1 at 30 um
+  cost 55 MHz, and the channel gave 1.776 GHz before either.
 
 Offset loop budget
 ~~~~~~~~~~~~~~~~~~
 
-With the tails above and the single gain stage, ``loop`` gave the DC loop gains below, and
-``offset`` at ff_hot gave a sigma of 1.67 uA (3 sigma range -5.06 to 4.93 uA). The gain pair's own
+With the tails above and the single gain stage, ``loop`` gave the DC loop gains below. Before the
+tails, ``offset`` at ff_hot gave a sigma of 1.67 uA (3 sigma range -5.06 to 4.93 uA). The gain pair's own
 offset refers to about 0.17 uA, so the limiter's input offset over 1 + LG sets the residual, and
 the loop gain must rise about three times.
 
@@ -319,6 +319,15 @@ the loop gain must rise about three times.
   conductance takes 0.1 dB from stage 1 (``limiter_stage`` at ss_hot, 6.52 to 6.41 dB, and ``ac`` at
   ff_hot, 76.31 to 76.20 dBOhm). A scratch copy with the correction pair at L = 0.5 um won back
   0.08 dB, but the loop gain at ff_hot fell from 47.3 to 41.4, and it was not kept.
+* **Model fit of stage 1.** The channel model fitted the offset loop in stage 1 as a first-order
+  shelf. With the gain stages' two poles the loop's response peaks about 1 dB near 1 MHz, and the
+  stage 1 fit missed by 0.88 dB in ``model`` at tt and by 1.94 dB at ff_cold (a refit of the block
+  responses that ``model`` at ff_cold wrote), against a limit of 1.0 dB. Stage 1 now carries the
+  loop as a two-pole closed loop (``two_pole_loop`` in ``rxmodel/blocks.py``, a return ratio with the
+  filter's pole and one pole for both gain stages). It fits within 0.18 dB at tt and 0.35 dB at
+  ff_cold, and its loop gain matches ``loop`` (59.2 against 58.9 at tt, 109.2 against 108.4 at
+  ff_cold). ``model`` at tt then gave 2.43 % of agreement with a worst fit of 0.50 dB (equalizer at
+  code 6), and at ff_cold 2.06 % and 0.48 dB (TIA).
 * **Sign fault with more loop gain.** ``tests/faults/offset_loop_sign.patch`` still swaps the first
   gain pair's gates. On a patched copy, ``loop`` at ss_hot finds the channel latched (loop gain 0.098,
   no unity crossing), and at tt, ss_cold, ff_hot and ff_cold the margin reads -98 to -106 degrees.
@@ -335,6 +344,18 @@ The gain stages by corner, from ``loop``:
      - ss_cold
      - ff_hot
      - ff_cold
+   * - gain of the first and second stage
+     - 7.24, 3.39
+     - 6.25, 2.93
+     - 8.26, 3.71
+     - 6.59, 3.16
+     - 8.83, 4.06
+   * - their poles (MHz)
+     - 2.20, 3.60
+     - 1.84, 2.94
+     - 1.71, 2.97
+     - 2.83, 4.42
+     - 2.19, 3.68
    * - DC loop gain
      - 58.9
      - 37.3
