@@ -32,10 +32,10 @@ XMGT GTAIL IB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u 
 * SECOND GAIN STAGE
 XRDP VDD DRIVEP VSS rppd w=1u l=65.5u  $ 17 kohm, 0.17 V drop
 XRDN VDD DRIVEN VSS rppd w=1u l=65.5u
-* Pole near 4 MHz
+* Pole near 3 to 4 MHz
 XCD DRIVEP DRIVEN cap_cmim w=31u l=31u
 CBD DRIVEN VSS 23f  $ MIM bottom plate 23 fF
-XMDP DRIVEN GAINP DTAIL VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.9p ad=4.4p ps=35.5u pd=25.1u  $ gain 3.2 to 3.4, weak inversion to leave its tail room at ss_hot
+XMDP DRIVEN GAINP DTAIL VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.9p ad=4.4p ps=35.5u pd=25.1u  $ gain 2.9 to 4.1, weak inversion to leave its tail room at ss_hot
 XMDN DRIVEP GAINN DTAIL VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.9p ad=4.4p ps=35.5u pd=25.1u
 XMDT DTAIL IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 20 uA
 
