@@ -444,7 +444,9 @@ margin.
      - -0.69 to 0.64
 
 ``ac`` gives 77.47 dBOhm and 1.716 GHz at ss_hot, and 76.20 dBOhm and 2.009 GHz at ff_hot. ``noise``
-at ff_hot is 0.919 uA, and the ``eye`` at ss_hot opens 281 mV with 72.0 ps of jitter.
+at ff_hot is 0.919 uA, and the ``eye`` at ss_hot opens 281 mV with 72.0 ps of jitter. At tt, ss_cold
+and ff_cold ``ac`` gives 77.65, 79.02 and 78.79 dBOhm at 1.897, 1.774 and 2.161 GHz, and ``noise``
+is 0.63 to 0.81 uA at the corners other than ff_hot.
 
 Benches and tools
 -----------------
