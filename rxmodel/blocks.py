@@ -34,26 +34,20 @@ def resonance(s, f, q):
     return 1 / (1 + s / (w * q) + (s / w) ** 2)
 
 
-def loop_shelf(s, f_zero, f_pole):
-    """Offset loop around a gain stage: DC gain f_zero / f_pole, unity above f_pole."""
-    return (s + 2 * np.pi * f_zero) / (s + 2 * np.pi * f_pole)
-
-
 def two_pole_loop(s, f_filter, f_gain, loop_gain):
     """Offset loop whose return ratio is loop_gain with the filter's pole and one pole for its gain
-    stages: DC gain 1 / (1 + loop_gain), unity far above, and the peaking between that a first-order
-    shelf misses."""
+    stages: DC gain 1 / (1 + loop_gain), unity far above, and peaking between the two."""
     a, b = 2 * np.pi * f_filter, 2 * np.pi * f_gain
     return (s + a) * (s + b) / ((s + a) * (s + b) + loop_gain * a * b)
 
 
-FACTORS = {"pole": (pole, 1), "zero": (zero, 1), "highpass": (highpass, 1), "loop": (loop_shelf, 2),
-           "resonance": (resonance, 2), "two_pole_loop": (two_pole_loop, 3)}
+FACTORS = {"pole": (pole, 1), "zero": (zero, 1), "highpass": (highpass, 1), "resonance": (resonance, 2),
+           "two_pole_loop": (two_pole_loop, 3)}
 
 
 @dataclass
 class Block:
-    """A gain and a list of named factors, each ("pole", f) or ("loop", f_zero, f_pole) and so on."""
+    """A gain and a list of named factors, each ("pole", f) or ("resonance", f, q) and so on."""
 
     gain: float
     factors: list = field(default_factory=list)
@@ -103,9 +97,6 @@ class Block:
                 pair = np.roots([1 / w[0] ** 2, 1 / (w[0] * corners[1]), 1])
                 poles += list(pair)
                 gain *= w[0] ** 2
-            elif kind == "loop":
-                zeros.append(-w[0])
-                poles.append(-w[1])
             elif kind == "two_pole_loop":
                 a, b, loop_gain = w[0], w[1], corners[2]
                 zeros += [-a, -b]

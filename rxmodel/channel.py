@@ -5,7 +5,7 @@ The photocurrent i(t) passes through
     v_tia = Z_in(s) H_tia(s) i          photodiode and IN pole, TIA load pole and coupling high-pass
     v_eq  = H_eq(s) v_tia               equalizer zero and poles at the chosen code
     v_k   = P_k(s) F_k(v_(k-1))         limiter stage k: static curve F_k, then its poles P_k,
-                                        with the offset loop's shelf in P_1
+                                        with the offset loop's closed-loop response in P_1
 
 where P_k has unity gain in the band, because F_k carries the stage's gain and limiting.
 """

@@ -43,13 +43,23 @@ def test_pole_above_zero_is_not_a_boost():
     assert value[1] == pytest.approx(0.1, rel=0.05)
 
 
-def test_highpass_and_loop_shelf_at_their_ends():
+def test_highpass_and_offset_loop_at_their_ends():
     f = np.array([1.0, 1e12])
     highpass = blocks.Block(1.0, [("highpass", 1e5)]).response(f)
     assert abs(highpass[0]) < 1e-4 and abs(highpass[1]) == pytest.approx(1.0, rel=1e-3)
-    shelf = blocks.Block(1.0, [("loop", 1e4, 2e5)]).response(f)
-    assert abs(shelf[0]) == pytest.approx(0.05, rel=0.01)
-    assert abs(shelf[1]) == pytest.approx(1.0, rel=1e-3)
+    loop = blocks.Block(1.0, [("two_pole_loop", 1e4, 2e6, 30)]).response(f)
+    assert abs(loop[0]) == pytest.approx(1 / 31, rel=0.01)
+    assert abs(loop[1]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_offset_loop_matches_its_discrete_filter():
+    block = blocks.Block(1.0, [("two_pole_loop", 1e4, 2e6, 30)])
+    f = np.array([1e3, 1e5, 1e6, 3e6, 1e7])
+    w, h = signal.sosfreqz(block.discrete(1e-9), worN=f, fs=1e9)
+    assert np.allclose(np.abs(h), np.abs(block.response(f)), rtol=0.01)
+    zeros, poles, gain = block.zpk()
+    assert np.all(poles.real < 0)
+    assert np.prod(np.abs(poles)) == pytest.approx(31 * np.prod(np.abs(zeros)), rel=1e-6)
 
 
 def test_resonance_matches_its_discrete_filter():
@@ -77,7 +87,7 @@ def test_fit_refuses_mismatched_or_empty_input():
     with pytest.raises(blocks.FitError, match="zero or not finite"):
         blocks.fit(f, np.zeros(50), ["pole"], [1e9])
     with pytest.raises(blocks.FitError, match="starting corners"):
-        blocks.fit(f, np.ones(50), ["loop"], [1e9])
+        blocks.fit(f, np.ones(50), ["two_pole_loop"], [1e9])
 
 
 # LIMITING CURVES
