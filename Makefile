@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/schooner_rx.toml
 CORNER ?= tt
 
-.PHONY: setup rtl prbs test eye layout flow signoff crossed model-long clean
+.PHONY: setup rtl prbs test eye layout flow signoff crossed supply-eye model-long clean
 
 setup:
 	apt-get update -qq
@@ -61,6 +61,34 @@ crossed: rtl layout
 	  xargs -P 4 -n 2 sh -c 'signoff sim corners/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 > build/crossed/$$0_$$1.log 2>&1; true'
 	grep -h -E '^[a-z_]+ [a-z_]+: ' build/crossed/*.log | sort > build/crossed/summary.txt
 	cat build/crossed/summary.txt
+
+# The PRBS7 eye with a 20 mV supply step after the first pattern period, at tt and ss_hot, outside
+# CI. The bench's own height covers both periods. The first period alone, cut from the same waveform
+# before the step, gives the eye without it. A run that leaves no waveform fails that cut, because
+# signoff sim exits 1 for any missed row.
+SUPPLY_CORNERS := tt ss_hot
+
+supply-eye: rtl layout
+	rm -rf build/supply_eye
+	mkdir -p build/supply_eye
+	for corner in $(SUPPLY_CORNERS); do echo $$corner; done | \
+	  xargs -P 2 -n 1 sh -c 'signoff sim corners/supply.toml eye_supply --corner $$0 --out build/supply_eye/$$0 > build/supply_eye/$$0.log 2>&1; true'
+	for corner in $(SUPPLY_CORNERS); do \
+	  grep -h -E '^eye_supply [a-z_]+: ' build/supply_eye/$$corner.log || exit 1; \
+	  $(PYTHON) -c "$$SUPPLY_EYE_BEFORE" build/supply_eye/$$corner/spec/eye_supply/$$corner/eye.txt $$corner || exit 1; \
+	done > build/supply_eye/summary.txt
+	cat build/supply_eye/summary.txt
+
+define SUPPLY_EYE_BEFORE
+import sys
+from rxmodel.eye import measure, read_waveform
+from rxmodel.prbs import prbs7
+time, value = read_waveform(sys.argv[1])
+kept = time <= 50.8e-9
+eye = measure(time[kept], value[kept], prbs7(254), 400e-12)
+print(f"eye_supply {sys.argv[2]}: height_before_step_mv={eye.height * 1e3:.3f}")
+endef
+export SUPPLY_EYE_BEFORE
 
 # The channel model's long runs at every corner, outside CI: eyes over 10^4 bits and more with noise
 # drawn from .noise, bathtubs and the sensitivity at 1e-12. The table and the plots land in doc/.

@@ -42,10 +42,20 @@ meas tran tia_max max tia_diff from=5n to=100n
 meas tran tia_min min tia_diff from=5n to=100n
 meas tran out_max max out_diff from=5n to=100n
 meas tran out_min min out_diff from=5n to=100n
+meas tran tia_late_max max tia_diff from=7n to=100n
+meas tran tia_late_min min tia_diff from=7n to=100n
+meas tran out_late_max max out_diff from=7n to=100n
+meas tran out_late_min min out_diff from=7n to=100n
 meas tran supply_after avg v(vdd) from=90n to=100n
 let tia_disturbance_mv = max(abs(tia_max - tia_before), abs(tia_min - tia_before))
 let out_disturbance_mv = max(abs(out_max - out_before), abs(out_min - out_before))
 echo "tia_disturbance_mv = $&tia_disturbance_mv"
 echo "out_disturbance_mv = $&out_disturbance_mv"
+
+* SLOW ERROR, from 2 ns after the edge
+let tia_late_mv = max(abs(tia_late_max - tia_before), abs(tia_late_min - tia_before))
+let out_late_mv = max(abs(out_late_max - out_before), abs(out_late_min - out_before))
+echo "tia_late_mv = $&tia_late_mv"
+echo "out_late_mv = $&out_late_mv"
 .endc
 .end

@@ -35,7 +35,7 @@ xmsteer_mirror return steer VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.
 xmreturn_diode return return VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmreturn_sink bleed_drive return VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrbleed_replica VDD bleed_source_replica VSS rppd w=1u l=26u b=0                ; 40x a bleed resistor
-xmbleed_replica bleed_drive bleed_drive bleed_source_replica VDD sg13_lv_pmos w=2.25u l=0.35u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u   ; 1/40 of a bleed
+xmbleed_replica bleed_drive bleed_drive bleed_source_replica VDD sg13_lv_pmos w=1.8u l=0.35u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u   ; 1/40 of a bleed
 xcdrive bleed_drive VDD cap_cmim w=10u l=10u                                ; second pole well above the loop's unity gain
 
 * BLEED GATE FILTER
@@ -46,9 +46,9 @@ xcfilter bleed_gate VDD cap_cmim w=52u l=52u                                ; 4 
 
 * SIGNAL HALF
 xmcg_signal fold_signal gate IN VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u   ; gm 11.4 mS at 0.65 mA, ss_cold
-xrsink_signal IN VSS VSS rppd w=10u l=13u b=0                                                 ; 345 ohm
-xrbleed_signal VDD bleed_source_signal VSS rppd w=10u l=6.5u b=0                             ; 0.12 V of degeneration at tt, leaving the bleed 66 mV at ff, 85 C and 1.08 V with rppd at wcs
-xmbleed_signal fold_signal bleed_gate bleed_source_signal VDD sg13_lv_pmos w=90u l=0.35u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u   ; narrow, fold capacitance costs more than its channel noise
+xrsink_signal IN VSS VSS rppd w=10u l=14u b=0                                                 ; 370 ohm, 6 % less current for the bleeds' noise
+xrbleed_signal VDD bleed_source_signal VSS rppd w=10u l=6.5u b=0                             ; 0.12 V of degeneration at tt, leaving the bleed 60 mV at ff, 85 C and 1.08 V with rppd at wcs
+xmbleed_signal fold_signal bleed_gate bleed_source_signal VDD sg13_lv_pmos w=72u l=0.35u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u   ; narrow, fold capacitance costs more than its channel noise; narrower is held by its margin at ff, 85 C
 xmcascode_signal drain_signal cascode_gate fold_signal VSS sg13_lv_nmos w=24u l=0.16u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u   ; narrow for drain capacitance
 xrload_signal VDD drain_signal VSS rppd w=2u l=13.55u b=0                                        ; 1.8k, narrow for drain capacitance
 xccouple_signal OUTP drain_signal cap_cmim w=36.5u l=36.5u                                    ; 2 pF, corner 165 kHz
@@ -62,14 +62,14 @@ cwire_signal drain_signal VSS 10f          ; wire
 xcdummy input_dummy VSS cap_cmim w=16.3u l=16.3u                                              ; photodiode and pad, 0.4 pF
 cwire_input input_dummy VSS 10f            ; wire
 xmcg_dummy fold_dummy gate input_dummy VSS sg13_lv_nmos w=120u l=0.13u ng=24 as=24.3p ad=22.8p ps=139.72u pd=129.12u
-xrsink_dummy input_dummy VSS VSS rppd w=10u l=13u b=0
+xrsink_dummy input_dummy VSS VSS rppd w=10u l=14u b=0
 xrbleed_dummy VDD bleed_source_dummy VSS rppd w=10u l=6.5u b=0
-xmbleed_dummy fold_dummy bleed_gate bleed_source_dummy VDD sg13_lv_pmos w=90u l=0.35u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
+xmbleed_dummy fold_dummy bleed_gate bleed_source_dummy VDD sg13_lv_pmos w=72u l=0.35u ng=8 as=16.38p ad=13.68p ps=93.64u pd=75.04u
 xmcascode_dummy drain_dummy cascode_gate fold_dummy VSS sg13_lv_nmos w=24u l=0.16u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 xrload_dummy VDD drain_dummy VSS rppd w=2u l=13.55u b=0
 xccouple_dummy OUTN drain_dummy cap_cmim w=36.5u l=36.5u
 xcquiet drain_dummy quiet_return cap_cmim w=58u l=58u                          ; 5 pF
-xrquiet VDD quiet_return VSS rppd w=10u l=0.5u b=0
+xrquiet VDD quiet_return VSS rppd w=10u l=1u b=0
 xclag quiet_return VSS cap_cmim w=36.5u l=36.5u                                    ; 2 pF
 cbottom_dummy drain_dummy VSS 16f          ; MIM bottom plate
 cwire_dummy drain_dummy VSS 10f            ; wire
@@ -77,8 +77,8 @@ cwire_dummy drain_dummy VSS 10f            ; wire
 * REFERENCE DIVIDER
 xrdivider_top VDD divider_top VSS rhigh w=1u l=0.86u b=0
 xrdivider_common divider_top common_mode VSS rhigh w=1u l=15.25u b=0                         ; 0.81 VDD
-xrdivider_drain common_mode drain_reference VSS rhigh w=1u l=5.31u b=0                         ; 0.75 VDD
-xrdivider_bottom drain_reference VSS VSS rhigh w=1u l=64.25u b=0
+xrdivider_drain common_mode drain_reference VSS rhigh w=1u l=6.16u b=0                         ; 0.74 VDD
+xrdivider_bottom drain_reference VSS VSS rhigh w=1u l=63.4u b=0
 xccommon common_mode VSS cap_cmim w=20u l=20u
 xcreference drain_reference VSS cap_cmim w=10u l=10u
 
@@ -86,9 +86,16 @@ xcreference drain_reference VSS cap_cmim w=10u l=10u
 * The gate is pulled up to VDD and clamped a pMOS Vgs above the replica input. At ss the clamp is off
 * and the gate sits near VDD, which the cg needs on 1.08 V. At ff the clamp holds the fold nodes down,
 * so the cascodes and the bleeds keep their Vds as the thresholds fall.
-xrcascode VDD cascode_gate VSS rppd w=0.5u l=38u b=0                                    ; 20k
-xmclamp VSS source_replica cascode_gate cascode_gate sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; long, soft knee between ss and tt
+xrcascode VDD cascode_bias VSS rppd w=0.5u l=38u b=0                                    ; 20k
+xmclamp VSS source_replica cascode_bias cascode_bias sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; long, soft knee between ss and tt
+
+* A supply step must not change the load current, because the dummy drain answers it 9 ns late. The
+* fold nodes therefore follow about a quarter of the step within 2 ns, where the cg and bleed currents
+* change alike, and the bias, which follows most of it, reaches the gate only through a 300 ns filter.
+xrcascode_filter cascode_bias cascode_gate VSS rhigh w=0.5u l=168u b=0                    ; 500k
 xccascode cascode_gate VSS cap_cmim w=20u l=20u
+xccascode_supply cascode_gate cascode_kick cap_cmim w=12u l=12u                          ; a quarter of the gate capacitance
+xrkick VDD cascode_kick VSS rppd w=0.5u l=17u b=0                                       ; 9k
 
 * OUTPUT BIAS
 xrbias_p common_mode OUTP VSS rhigh w=0.5u l=140u b=0                                         ; 410k

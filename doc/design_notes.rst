@@ -93,9 +93,9 @@ TIA
   from 0.83 to 0.58 uA at tt. A wider bleed was worse, because its fold capacitance cost more than its
   channel noise saved.
 * **Supply rejection given up.** The filtered dummy no longer tracks the signal half, so a 20 mV supply
-  step with a 100 ps edge now moves the channel output by 8 to 41 mV against 2 to 7 mV before
-  (``supply_step``). The fast spike was cut by the dummy capacitor's lagged return. A slower error of
-  about 20 ns remains, and its cause is not found.
+  step with a 100 ps edge moved the channel output by 8 to 41 mV against 2 to 7 mV before
+  (``supply_step``). The fast spike was cut by the dummy capacitor's lagged return, and a slower error of
+  about 20 ns remained. Its cause and fix are in the entries below.
 * **Common-mode loop without an AC check.** ``cmloop`` now opens the loop at the sense pair's gate in a
   copy of the channel. The first loop crossed at 15 to 30 MHz and let mirror and sense noise into the
   band once the dummy stopped cancelling it. With the bleed gate filter it crosses at 0.2 to 0.6 MHz
@@ -111,6 +111,202 @@ TIA
   to 0.33 V. The replica sink is 40 times a CG sink, two thirds rppd and one third rhigh, which keeps at
   least 53 mV at both and does not move the noise. ``tia_headroom`` now runs at 1.08 and 1.32 V at
   every corner, so the crossed supply cases stay in CI.
+
+**Noise at ff_hot with limiter stage 1 at 30 um.** ``noise`` gave 0.921 uA at ff_hot against 0.9 uA
+(0.768 at tt, 0.818 at ss_hot, 0.632 at ss_cold, 0.679 at ff_cold). The budget below is ngspice's noise
+summary by device at ff_hot, from a scratch copy of ``noise`` with one point a summary run through
+``signoff sim`` (not kept). The signal half gives 0.66 uA of the total in root sum square, and its
+sink, bleed and bleed resistor together give 0.56 uA. The dummy half's devices give at most 0.06 uA
+each, because the dummy drain is filtered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - input-referred noise at ff_hot (uA rms)
+     - share of the noise power (%)
+   * - TIA signal bleed pMOS
+     - 0.346
+     - 14.1
+   * - TIA signal sink (rppd)
+     - 0.341
+     - 13.7
+   * - TIA signal bleed resistor
+     - 0.289
+     - 9.8
+   * - equalizer loads, each
+     - 0.240, 0.235
+     - 6.8, 6.5
+   * - TIA signal load
+     - 0.232
+     - 6.3
+   * - TIA signal CG
+     - 0.194
+     - 4.4
+   * - two further equalizer resistors
+     - 0.178, 0.125
+     - 3.7, 1.9
+   * - TIA signal cascode
+     - 0.159
+     - 3.0
+   * - limiter stage 1 pair, each
+     - 0.130
+     - 2.0
+
+The row needs 0.038 uA\ :sup:`2` less noise power, about 5 %. At ff_hot and 1.08 V the bleed kept
+72 mV above Vdsat and the cascode 73 mV, the least of the TIA at that corner, so any lever on the bleed
+is paid in that margin. Each attempt below was run through ``noise`` at ff_hot, ``ac`` at ss_hot and ``tia_op`` at
+ff_hot and ss_hot as a scratch copy first.
+
+1. **Wider CG.** 150 um CG devices with a 3.75 um replica, at the same current, were meant to raise the
+   share of the signal that the sink leaves to the CG. Noise rose to 0.927 uA and the ss_hot bandwidth
+   fell to 1.682 GHz, because the IN node's capacitance grew faster than gm. Dropped.
+2. **Narrower or more degenerated bleed.** 72 um bleeds with a 1.8 um replica gave 0.913 uA and raised
+   the ss_hot bandwidth from 1.721 to 1.745 GHz with less fold capacitance, but left the bleed 51 mV at
+   ff_hot and 1.08 V. A bleed resistor of 7.5 um gave 0.916 uA for 53 mV. Per millivolt of margin the
+   narrower bleed saves more, and neither alone reaches the row.
+3. **Less CG current with the narrower bleed (kept).** A longer sink takes current off the CG and the
+   bleeds (14.3 um alone: 0.907 uA, 11 mV more on the bleed and 28 MHz less at ss_hot), and the 72 um
+   bleed wins the bandwidth back. The kept sink is 14 um (370 Ohm, 6 % less current). With the drain
+   reference moved from 0.75 to 0.74 VDD, which moves a little current from the bleeds to the loads,
+   ``noise`` at ff_hot is 0.896 uA and the ss_hot bandwidth 1.725 GHz. A 14.3 um sink gave 0.898 uA at
+   1.717 GHz (0.893 uA at 1.721 GHz with the lower reference), and a 64 um bleed 0.894 uA with 51 mV
+   left on the bleed.
+
+The kept circuit gives the figures below (``signoff sim`` of each bench at each corner, equalizer
+extracted). ``tia_headroom`` is the least of its two supplies (1.08 V at every corner), and it is
+60.1 mV at ff_hot_rc_wcs and 63.6 mV at ff_hot_low (``tia_op`` through ``corners/crossed.toml``).
+The transimpedance rose by 0.13 dB and the bandwidth by 4 to 12 MHz at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - ``noise``, input noise (uA rms)
+     - 0.747
+     - 0.796
+     - 0.614
+     - 0.896
+     - 0.660
+   * - ``ac``, transimpedance (dBOhm)
+     - 76.76
+     - 76.62
+     - 78.11
+     - 75.34
+     - 77.86
+   * - ``ac``, bandwidth (GHz)
+     - 1.912
+     - 1.725
+     - 1.787
+     - 2.027
+     - 2.180
+   * - ``tia_op``, least margin (mV)
+     - 87.0
+     - 58.3
+     - 70.8
+     - 63.6
+     - 116.7
+   * - ``cmloop``, phase margin (deg)
+     - 94.1
+     - 100.9
+     - 93.6
+     - 94.5
+     - 90.7
+
+* **Eye under a supply step.** ``benches/eye_supply.sp`` is the eye bench with the supply behind
+  1 Ohm and 1 nH, as in ``supply_step``, and a 20 mV step with a 100 ps edge at 50.8 ns, after the
+  first of the two PRBS7 periods. It runs outside CI through ``corners/supply.toml`` by
+  ``make supply-eye`` at tt and ss_hot, which prints the bench's own height over both periods and the
+  height of the first period alone, cut from the same waveform before the step. Before the change the
+  step cost 4.5 mV at tt (257.6 to 253.0 mV, 1.8 %) and 4.2 mV at ss_hot (251.0 to 246.7 mV, 1.7 %).
+  At both corners the lowest one fell 13.6 ns after the edge.
+* **Slow error after a supply step.** The TIA's inner nodes were probed in a scratch copy of
+  ``supply_step`` at tt and ss_hot. After the edge the cascode gate followed the supply through its
+  20 kOhm pull-up and 0.6 pF with a 12 ns lag and settled 17 mV up, so the fold nodes rose by 14 mV.
+  The CG current rose 4 uA through its drain conductance while the bleed current rose 1 uA, and both
+  load currents moved from -1 to +3 uA within about 30 ns. The two halves moved alike, but the signal
+  drain answers through its 1.8 kOhm load at once and the dummy drain through its 5 pF about 9 ns
+  later, so the common current became a differential error of -1.7 mV at the TIA and -9.8 mV at the
+  limiter output, largest 10 to 15 ns after the edge. The bleed gate, the CG gate, IN, common_mode and
+  drain_reference moved without a differential effect.
+* **Fix of the slow error.** The fold nodes must follow the supply by the share at which the CG and
+  bleed currents change alike, about a quarter, and must do so faster than the dummy drain. The
+  cascode bias (pull-up and clamp) now reaches the cascode gate through a 500 kOhm rhigh, so its
+  larger share arrives over 300 ns, and a 12 x 12 um MIM through 9 kOhm from VDD sets the quick share
+  within 2 ns. A filter alone left a +2 mV error at the TIA that decayed over 15 ns, because the bleed
+  current then changed by itself. A MIM straight to VDD moved the fold node by 7 mV within the edge,
+  and the fold's charging current through the signal cascode gave a 6 mV spike at the TIA. The dummy
+  capacitor's return resistor (xrquiet) is 1 um long instead of 0.5 um, so the dummy drain lags the
+  edge like the signal drain, where 1.5 um lagged too much (+1.6 mV at the TIA). The noise does not
+  change. ``supply_step`` now also prints the largest error from 2 ns after the edge (``tia_late_mv``,
+  ``out_late_mv``), which before the fix was read from the probed copy at tt and ss_hot only.
+
+.. list-table:: ``supply_step`` before and after the fix
+   :header-rows: 1
+
+   * - figure (mV)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - TIA output, largest error, before
+     - 2.24
+     - 2.24
+     - 1.77
+     - 2.26
+     - 1.58
+   * - TIA output, largest error, after
+     - 0.81
+     - 0.71
+     - 0.91
+     - 1.45
+     - 1.06
+   * - channel output, largest error, before
+     - 24.8
+     - 22.7
+     - 20.6
+     - 28.7
+     - 26.7
+   * - channel output, largest error, after
+     - 9.6
+     - 7.7
+     - 7.7
+     - 15.2
+     - 12.3
+   * - channel output from 2 ns after the edge, before
+     - 9.8
+     - 9.4
+     -
+     -
+     -
+   * - channel output from 2 ns after the edge, after
+     - 1.7
+     - 1.5
+     - 1.7
+     - 3.9
+     - 2.6
+
+The largest error is now the spike within the first nanosecond, where the equalizer's own response to
+the edge adds to the TIA's.
+
+* **Eye under a supply step after the fix.** ``make supply-eye`` gives 261.6 mV at tt and 254.5 mV at
+  ss_hot, the same with the step as in the first period alone, so the step costs no opening at either
+  corner. The worst bits of both now lie before the step. The eye in the first period grew by 4 mV at
+  tt and 3.5 mV at ss_hot with the transimpedance.
+* **TIA load at 1.88 kOhm, measured only.** A scratch copy of the kept circuit with both loads at
+  14.16 um (1.88 kOhm, 2.07 kOhm at ss_hot in ``tia_op``) was run through ``ac`` and ``noise``. It gave
+  76.94 dBOhm at 1.688 GHz at ss_hot, 75.63 dBOhm at 1.981 GHz at ff_hot and 0.889 uA at ff_hot, against
+  76.62 dBOhm at 1.725 GHz, 75.34 dBOhm at 2.027 GHz and 0.896 uA with 1.80 kOhm. The 0.3 dB costs
+  37 MHz at ss_hot and leaves the bandwidth row short, so the load stays at 1.80 kOhm.
+* **Planted load fault on the new netlist.** ``tests/faults/tia_load_bend.patch`` was carried to the new
+  lines of the two halves. On a patched scratch copy, ``ac`` at ss_hot gives 1.045 GHz against the
+  bandwidth row's 1.7 GHz.
 
 Equalizer
 ---------
