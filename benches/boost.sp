@@ -48,8 +48,8 @@ xeq vdd 0 inp inn outp outn ib_eq code0 code1 code2 equalizer
 xmb ib_la ib_la 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xr1p vdd fbp 0 rppd w=2u l=4.02u
 xr1n vdd fbn 0 rppd w=2u l=4.02u
-xm1p fbn outp tail1 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xm1n fbp outn tail1 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xm1p fbn outp tail1 0 sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u
+xm1n fbp outn tail1 0 sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u
 xm1t tail1 ib_la 0 0 sg13_lv_nmos w=280u l=0.5u ng=70 as=54.4p ad=53.2p ps=315.2u pd=306.6u
 
 .control

@@ -1,13 +1,13 @@
 .subckt equalizer VDD VSS INP INN OUTP OUTN IB CODE0 CODE1 CODE2
 
 * BIAS
-xmdiode IB IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u                 ; 5 uA/um, shared by every tail
+xmdiode IB IB VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3 as=1.59p ad=1.59p ps=10.59u pd=10.59u               ; 3.3 uA/um, shared by every tail
 
 * INPUT PAIR
 xm1 OUTN INP sp VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u                  ; gm/Id near 11, input under 50 fF
 xm2 OUTP INN sn VSS sg13_lv_nmos w=40u l=0.13u ng=10 as=8.2p ad=8.2p ps=48.1u pd=48.1u
-xmtail1 sp IB VSS VSS sg13_lv_nmos w=110u l=0.5u ng=22 as=21.6p ad=21.6p ps=123.7u pd=123.7u            ; 27.5 times IB, 80 mV above Vdsat at ss_hot
-xmtail2 sn IB VSS VSS sg13_lv_nmos w=110u l=0.5u ng=22 as=21.6p ad=21.6p ps=123.7u pd=123.7u
+xmtail1 sp IB VSS VSS sg13_lv_nmos w=165u l=0.5u ng=33 as=32.4p ad=32.4p ps=185.6u pd=185.6u          ; 27.5 times IB, 90 mV above Vdsat at ss_hot
+xmtail2 sn IB VSS VSS sg13_lv_nmos w=165u l=0.5u ng=33 as=32.4p ad=32.4p ps=185.6u pd=185.6u
 xrs sp sn VSS rppd w=1u l=5.25u                                                                         ; 1.44 kOhm, degeneration near 5
 
 * BOOST BANK
@@ -49,14 +49,15 @@ xrdn VDD OUTN VSS rppd w=2u l=1.15u
 
 * NIC
 * Rn beside Cc makes the NIC a negative conductance at low frequency as well as a negative
-* capacitance. A shorter Rn buys gain but cancels less at 1 GHz, and a longer one drives the net
-* capacitance at 100 MHz and code 0 negative at ff_cold. With the drawn core's wiring these sizes
-* cancel 53 % at ff_hot and leave 18 fF at ff_cold and code 0.
-xmnic1 OUTP OUTN np VSS sg13_lv_nmos w=36u l=0.13u ng=18 as=7.6p ad=7.6p ps=45u pd=45u                ; low Vgs keeps its tail 60 mV clear at ss_hot
-xmnic2 OUTN OUTP nn VSS sg13_lv_nmos w=36u l=0.13u ng=18 as=7.6p ad=7.6p ps=45u pd=45u
-xmntail1 np IB VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u                    ; 0.5 mA, gm holds the negative capacitance up to 1 GHz
-xmntail2 nn IB VSS VSS sg13_lv_nmos w=100u l=0.5u ng=25 as=20p ad=20p ps=116u pd=116u
-xrnic np nn VSS rppd w=1u l=1.1u                                                                        ; about 355 Ohm
-xcc1 np nn cap_cmim w=11u l=11u                                                                         ; drawn as two halves, plates crossed
-xcc2 nn np cap_cmim w=11u l=11u
+* capacitance. Rn and Cc trade the channel's gain against its bandwidth. A longer Rn with a smaller Cc
+* cancels more at 1 GHz for the same net capacitance at 100 MHz and code 0, whose least value is at
+* ss, -40 C and 1.32 V with the passives at wcs. These sizes cancel 53 % at ff_hot and keep 7 fF at
+* that corner.
+xmnic1 OUTP OUTN np VSS sg13_lv_nmos w=52u l=0.13u ng=26 as=11p ad=11p ps=65u pd=65u                  ; low Vgs lifts np for its tail
+xmnic2 OUTN OUTP nn VSS sg13_lv_nmos w=52u l=0.13u ng=26 as=11p ad=11p ps=65u pd=65u
+xmntail1 np IB VSS VSS sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=30p ps=174u pd=174u                  ; 0.5 mA, gm holds the negative capacitance up to 1 GHz
+xmntail2 nn IB VSS VSS sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=30p ps=174u pd=174u
+xrnic np nn VSS rppd w=1u l=1.6u                                                                        ; about 490 Ohm
+xcc1 np nn cap_cmim w=9.9u l=9.9u                                                                       ; drawn as two halves, plates crossed
+xcc2 nn np cap_cmim w=9.9u l=9.9u
 .ends equalizer

@@ -156,12 +156,124 @@ Equalizer
   difference of two replica NICs, with and without Cc, so the NIC devices' own capacitance stays part of
   the node. ``tests/test_replica.py`` fails when a replica's size no longer equals the schematic's.
 * **NIC tail at ss, 85 C, 1.08 V with rppd at bcs.** At this crossed corner the reference gives 10 %
-  more current into the same drops, so the NIC tail keeps 28 mV and the pair tail 52 mV (``nic`` through
-  ``make crossed``). Every tail at a 1.5 times lower density (a 6 um diode, 168 um and 152 um tails) was
-  tried, but the layout script's tail row misconnects at those widths (LVS: one device short and the
-  tail nets open), so the case is listed in ``signoff/pending``.
-* **Inner labels lost at one Cc size.** With Cc at 11.5 um the extracted netlist named np and nn by
-  position, and the replicas were left floating (a singular matrix at xrx.xeq.nn). Cc stays at 11 um.
+  more current into the same drops, so the NIC tail kept 28 mV and the pair tail 52 mV (``nic`` through
+  ``make crossed``). Every tail at a 1.5 times lower density did not fit the layout script, whose tail
+  row ran the nn strap on the same level as the sn strap, and at these widths the pair tails reached
+  past the nn trunk. The NIC tails now have two strap levels of their own below the pair tails' levels,
+  so any tail width draws. The lower density alone did not help. With a 6 um diode and 165 um and
+  150 um tails (the same current ratios) the NIC tail's Vdsat fell from 195 to 180 mV but np fell by as
+  much, and the margin stayed at 27 mV (a scratch copy of ``nic`` that stops after the operating point,
+  ``signoff sim corners/crossed.toml`` at ss_hot_rc_bcs). The NIC tail's drain is np, a NIC Vgs below
+  the output, so the NIC pair is 52 um (from 36 um) to lower that Vgs. The margin is then 54 mV there
+  and 81 mV at ss_hot. A 48 um pair gave 48 mV.
+* **Bank lines shorted at one Cc size.** With Cc at 11.5 um the bit 0 line of the bank crossed the
+  Metal3 pads on the tops of the rhigh pull-downs, so every bottom plate of the bank was one net, LVS
+  failed and the extraction kept no inner name (the replicas floated, a singular matrix at
+  xrx.xeq.nn). The pull-downs now reach their lines on Metal2, and sp, sn, np and nn are labelled on
+  their own Metal4 trunks at points taken from the drawn trunk. ``signoff extract`` matches the core
+  and keeps the four names at Cc of 11, 11.5, 12, 12.5 and 13 um.
+* **Latch-up spacing with a long tail row.** The bank switches' substrate tap was placed from the
+  core's right edge, which a long tail row moves away. At 165 um tails the switches were more than
+  20 um from a tap (LU.b in ``signoff run signoff/equalizer.toml --only drc``). The tap is now placed
+  beside the switches.
+
+Stage 1 of the limiter at 30 um
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stage 1 grew from 20 to 30 um and adds about 18 fF on the equalizer's output. Before any change we
+measured the NIC and the channel on the drawn core with Cc at 11 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - net capacitance, code 0 (fF)
+     - cancellation, code 5 (%)
+     - bandwidth (GHz)
+     - transimpedance (dBOhm)
+   * - ss_hot
+     - 50.0
+     - 52.9
+     - 1.721
+     - 76.50
+   * - ff_hot
+     - 83.1
+     - **49.4**
+     - 2.015
+     - 75.20
+   * - ff_cold
+     - 41.5
+     - 59.5
+     -
+     -
+
+The cancellation at ff_hot misses its 50 % (``nic``), and the ss_hot bandwidth keeps only 21 MHz
+(``ac``).
+
+* **Cc at 12 um made the crossed corner negative.** Cc at 12 um raised the bandwidth to 1.771 GHz at
+  ss_hot and 2.087 GHz at ff_hot (``ac``), but left 4.0 fF at ff_cold and -13.4 fF at ss, -40 C, 1.32 V
+  with the passives at wcs (``nic``, code 0, ``signoff sim corners/crossed.toml`` at ss_cold_high).
+  Each um of Cc moves the net capacitance there by about 40 fF and the ss_hot bandwidth by 50 to 60 MHz.
+* **Cgd neutralization adds load on the TIA.** At ss_hot the TIA's signal drain carries 119 fF at
+  1 GHz (112 fF at 0.5 GHz), of which the equalizer's input takes 53 fF (43 fF at 0.5 GHz), from the
+  admittance seen at the drain and at the equalizer's input in a scratch bench on the channel. The pair's
+  gate-drain capacitance is 16.3 fF, nearly all overlap (``cgdol`` of the replica at the operating
+  point). The dummy half's drain is held by its 5 pF, so INN does not move and the pair is driven from
+  INP alone. At 1 GHz OUTN follows INP by -0.82 - 0.31j and OUTP by 0.63 + 0.26j. A capacitor from INP
+  to OUTP then sees only about 0.4 of the input swing, and Cgd's Miller share stays as it was. Two
+  3.2 um MIMs (16 fF), INP to OUTP and INN to OUTN, beside the extracted core in a scratch copy of the
+  channel raised the TIA drain to 125 fF and the equalizer's input to 59 fF. The TIA pole fell from
+  0.68 to 0.62 GHz and the ss_hot bandwidth from 1.771 to 1.753 GHz (``ac``). The capacitors are not
+  drawn.
+* **Rn and Cc retuned.** The least net capacitance sits at 100 MHz and code 0, where Rn and Cc act
+  together, while the bandwidth follows the cancellation near 1 GHz. A longer Rn raises the 1 GHz
+  cancellation more than the 100 MHz one, so it buys bandwidth with a smaller Cc for the same net
+  capacitance, and it costs gain. With the 52 um NIC pair and the tails at the lower density we ran
+  scratch copies (a scratch ``nic`` at code 0 without the ring, and ``ac``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rn length (um), Cc (um)
+     - ss_cold_high net capacitance (fF)
+     - ff_hot cancellation (%)
+     - ss_hot bandwidth (GHz)
+     - ss_hot transimpedance (dBOhm)
+   * - 1.1, 11.5
+     - 1.0
+     - 53.5
+     - 1.733
+     - 77.41
+   * - 1.3, 10.6
+     - 10.2
+     - 52.2
+     - 1.759
+     - 76.79
+   * - 1.45, 10.2
+     - 9.2
+     - 52.4
+     - 1.782
+     - 76.41
+   * - 1.6, 10.0
+     - 1.7
+     - 53.8
+     - 1.810
+     - 76.09
+   * - 1.6, 9.9 (kept)
+     - 6.7
+     - 52.8
+     - 1.802
+     - 76.09
+   * - 1.75, 9.7
+     - 1.6
+     - 53.9
+     - 1.824
+     - 75.81
+
+  A 0.9 um Rn gave 78.2 dBOhm but 1.649 GHz. We kept Rn at 1.6 um (about 490 Ohm) and Cc at 9.9 um,
+  which holds 1.8 GHz at ss_hot for 0.4 dB of transimpedance. The lower tail density raised the
+  ss_hot bandwidth by 33 MHz and the transimpedance by 0.5 dB at a fixed Rn and Cc, and lowered the net
+  capacitance at ss_cold_high by 26 fF.
 
 Limiter and offset loop
 -----------------------

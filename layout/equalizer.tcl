@@ -2,31 +2,31 @@
 set pair_w 40        ;# xm1 xm2, total width
 set pair_l 0.13
 set pair_ng 10
-set tail_w 110       ;# xmtail1 xmtail2
+set tail_w 165       ;# xmtail1 xmtail2
 set tail_l 0.5
-set tail_ng 22
-set nic_w 36         ;# xmnic1 xmnic2
+set tail_ng 33
+set nic_w 52         ;# xmnic1 xmnic2
 set nic_l 0.13
-set nic_ng 18
-set ntail_w 100      ;# xmntail1 xmntail2
+set nic_ng 26
+set ntail_w 150      ;# xmntail1 xmntail2
 set ntail_l 0.5
-set ntail_ng 25
-set diode_w 4        ;# xmdiode
+set ntail_ng 30
+set diode_w 6        ;# xmdiode
 set diode_l 0.5
-set diode_ng 2
+set diode_ng 3
 set switch_w {3 6 12} ;# xmsw0 xmsw1 xmsw2
 set switch_l 0.13
 set switch_ng {1 1 2}
 set rs_w 1           ;# xrs, rppd
 set rs_l 5.25
 set rnic_w 1         ;# xrnic, rppd
-set rnic_l 1.1
+set rnic_l 1.6
 set rd_w 2           ;# xrdp xrdn, rppd
 set rd_l 1.15
 set rb_w 0.5         ;# xrb*, rhigh
 set rb_l 30
 set unit_w 10.05     ;# bank unit MIM, one for bit 0, two for bit 1, four for bit 2
-set cc_w 11          ;# xcc1 xcc2
+set cc_w 9.9         ;# xcc1 xcc2
 
 # PLACEMENT
 set tail_y 2.0
@@ -47,10 +47,14 @@ set switch_x [list [expr {$array_right + 23.25}] [expr {$array_right + 20.75}] [
 # STRAP LEVELS
 # The tails and the pairs reach sp, sn, np and nn on straps of their own (levels 1 and 2 from below,
 # 3 and 4 from above), joined by the trunks. Metal2 from above and below never interleave that way.
+# The NIC tails have two lower levels of their own. Their straps then pass under the pair tails to the
+# np and nn trunks wherever the pair tails end, so the tail widths are free.
 set vss_y 0.55
 set ib_y 1.35
 set strap_pitch 1.0
-set level1_y [expr {$tail_y + max(double($tail_w) / $tail_ng, double($ntail_w) / $ntail_ng) + 1.45}]
+set nic_level1_y [expr {$tail_y + max(double($tail_w) / $tail_ng, double($ntail_w) / $ntail_ng) + 1.45}]
+set nic_level2_y [expr {$nic_level1_y + $strap_pitch}]
+set level1_y [expr {$nic_level2_y + $strap_pitch}]
 set level2_y [expr {$level1_y + $strap_pitch}]
 set level3_y [expr {$level2_y + $strap_pitch}]
 set level4_y [expr {$level3_y + $strap_pitch}]
@@ -243,12 +247,12 @@ set tail2_end [expr {$x + [mos_width $tail_l $tail_ng]}]
 set x [expr {$tail2_end + 1.0}]
 set ntail1_x $x
 mos xmntail1 $x $tail_y $ntail_wf $ntail_l $ntail_ng
-up_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 0 $level1_y
+up_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 0 $nic_level1_y
 down_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 1 $vss_y
 gate_to $x $tail_y $ntail_wf $ntail_l $ntail_ng bottom $ib_y
 set x [expr {$x + [mos_width $ntail_l $ntail_ng] + 1.0}]
 mos xmntail2 $x $tail_y $ntail_wf $ntail_l $ntail_ng
-up_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 0 $level2_y
+up_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 0 $nic_level2_y
 down_to $x $tail_y $ntail_wf $ntail_l $ntail_ng 1 $vss_y
 gate_to $x $tail_y $ntail_wf $ntail_l $ntail_ng bottom $ib_y
 set x [expr {$x + [mos_width $ntail_l $ntail_ng] + 1.0}]
@@ -331,10 +335,11 @@ hline metal3 $level1_y 1.2 [expr {$tail1_x + [mos_width $tail_l $tail_ng]}]
 hline metal3 $level2_y 2.6 $tail2_end
 hline metal3 $level4_y 1.2 [expr {$pair_last - 0.15}]
 hline metal3 $level3_y 2.6 [expr {$pair_last - 0.15}]
-hline metal3 $level1_y $ntail1_x [expr {max($np_x, $ntail1_x + [mos_width $ntail_l $ntail_ng])}]
-hline metal3 $level2_y $nn_x [expr {$ntail1_x + 2 * [mos_width $ntail_l $ntail_ng] + 1.0}]
-hline metal3 $level4_y $nic_first [expr {$rnic_x + $rnic_w - 0.25}]
-hline metal3 $level3_y $nic_first [expr {$rnic_x + 0.25}]
+set ntail2_x [expr {$ntail1_x + [mos_width $ntail_l $ntail_ng] + 1.0}]
+hline metal3 $nic_level1_y [expr {min($np_x, $ntail1_x)}] [expr {max($np_x, $ntail1_x + [mos_width $ntail_l $ntail_ng])}]
+hline metal3 $nic_level2_y [expr {min($nn_x, $ntail2_x)}] [expr {max($nn_x, $ntail2_x + [mos_width $ntail_l $ntail_ng])}]
+hline metal3 $level4_y $nic_first [expr {max($np_x, $rnic_x + $rnic_w - 0.25)}]
+hline metal3 $level3_y $nic_first [expr {max($nn_x, $rnic_x + 0.25)}]
 
 # CAPACITOR ARRAY
 # Rows from the bottom: bit units on sn, two rows; bit units on sp with the NIC capacitor halves,
@@ -409,15 +414,15 @@ via via3 2.6 $level3_y
 set right [expr {[cell_x 3] + $cc_w - 0.6}]
 rect metal6 $right [expr {$sp_y - 1.0}] [expr {$np_x + 1.0}] [expr {$sp_y + 1.0}]
 drop $np_x $sp_y $np_x
-vline metal4 $np_x $level1_y $sp_y
-via via3 $np_x $level1_y
+vline metal4 $np_x $nic_level1_y $sp_y
+via via3 $np_x $nic_level1_y
 via via3 $np_x $level4_y
 rect metal6 $right [expr {$sn_y - 1.0}] [expr {$nn_x + 1.0}] [expr {$sn_y + 1.0}]
 drop $nn_x $sn_y $nn_x
 set cc1_bottom_y [expr {[cell_y 2] + 3.0}]
 set cc2_bottom_y [expr {[cell_y 1] + 3.0}]
-vline metal4 $nn_x $level2_y $cc1_bottom_y
-via via3 $nn_x $level2_y
+vline metal4 $nn_x $nic_level2_y $cc1_bottom_y
+via via3 $nn_x $nic_level2_y
 via via3 $nn_x $level3_y
 set under_x [expr {[cell_x 3] + $cc_w - 1.0}]
 stack $under_x $cc1_bottom_y 3 5
@@ -429,6 +434,8 @@ via via3 $np_x $cc2_bottom_y
 
 # BANK LINES, PULL-DOWNS AND SWITCHES
 # Each bit's bottom plate leaves the array on a Metal3 line; its rhigh and its switch tap the line.
+# The rhigh's top end reaches its line on Metal2. A Metal3 pad there would short every line that
+# crosses the pull-downs at that height, as the bit 0 line did with Cc at 11.5 um.
 set lines {b2p 3 3 5.5 b1p 2 1 4.5 b0p 2 2 6.0 b0n 1 2 6.0 b1n 1 1 4.5 b2n 0 3 5.5}
 set index 0
 foreach {net r c offset} $lines {
@@ -442,10 +449,9 @@ foreach {net r c offset} $lines {
     set cx [expr {$rx + $rb_w / 2.0}]
     set top [expr {$rb_y + 0.645 + $rb_l}]
     rect metal2 [expr {$cx - 0.25}] [expr {$top - 0.22}] [expr {$cx + 0.25}] [expr {$top + 0.22}]
-    stack $cx $top 2 4
     hline metal3 $y $vx $cx
-    vline metal4 $cx $top $y
-    via via3 $cx $y
+    vline metal2 $cx $top $y
+    via via2 $cx $y
     rect metal2 [expr {$cx - 0.25}] [expr {$rb_y - 0.005}] [expr {$cx + 0.25}] [expr {$rb_y + 0.435}]
     via via2 $cx [expr {$rb_y + 0.215}]
     incr index
@@ -474,10 +480,12 @@ foreach {bit offset pnet nnet} $bits {
     rect metal1 [expr {$sx + 0.15}] [expr {$sy + 0.045}] [expr {$sx + [mos_width $switch_l $ng] - 0.15}] [expr {$sy + 0.255}]
     set code_y($bit) $gy
 }
+# The switches' tap stays beside them, because a long tail row moves right_x away (LU.b, 20 um).
 set tap_y [expr {$array_y + 19.5}]
-tap [expr {$right_x - 1.45}] [expr {$tap_y - 3.0}] [expr {$right_x - 0.85}] [expr {$tap_y + 3.0}]
-stack [expr {$right_x - 1.15}] $tap_y 1 4
-hline metal4 $tap_y [expr {$right_x - 1.15}] $right_x
+set tap_x [expr {[lindex $switch_x 0] + 2.5}]
+tap [expr {$tap_x - 0.3}] [expr {$tap_y - 3.0}] [expr {$tap_x + 0.3}] [expr {$tap_y + 3.0}]
+stack $tap_x $tap_y 1 4
+hline metal4 $tap_y $tap_x $right_x
 
 # VSS TRUNK
 vline metal4 $right_x $vss_y $tap_y
@@ -497,6 +505,14 @@ port_label OUTP metal3 [expr {$pair_first + 1.0}] $outp_y
 port_label OUTN metal3 [expr {$pair_first + 1.0}] $outn_y
 foreach bit {0 1 2} {
     port_label CODE$bit metal1 [expr {$right_x + 0.25}] $code_y($bit)
+}
+
+# INNER NET LABELS
+# Each sits on the Metal4 riser of its own net, halfway along it, so that the extraction keeps the
+# names that the benches probe whatever the array's size.
+foreach {name x y1 y2} [list sp 1.2 $level1_y $sp_y sn 2.6 $level2_y $sn_y \
+        np $np_x $nic_level1_y $sp_y nn $nn_x $nic_level2_y $cc1_bottom_y] {
+    port_label $name metal4 $x [expr {($y1 + $y2) / 2.0}]
 }
 
 # OUTPUT
