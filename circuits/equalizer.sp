@@ -13,30 +13,30 @@ xrs sp sn VSS rppd w=1u l=5.25u                                                 
 * BOOST BANK
 * Each bit is a MIM pair with its switch between the bottom plates, so the tail nodes see only the
 * bottom-plate and switch junctions when a bit is off. The rhigh pull-downs hold the bottom plates
-* at VSS so that an on switch gets the full supply as gate drive. Every MIM is one 10.05 um unit as
+* at VSS so that an on switch gets the full supply as gate drive. Every MIM is one 10.5 um unit as
 * drawn, one for bit 0, two for bit 1 and four for bit 2.
-xcb0p sp b0p cap_cmim w=10.05u l=10.05u                                                                 ; 76 fF across Rs
-xcb0n sn b0n cap_cmim w=10.05u l=10.05u
+xcb0p sp b0p cap_cmim w=10.5u l=10.5u                                                                 ; 83 fF across Rs
+xcb0n sn b0n cap_cmim w=10.5u l=10.5u
 xmsw0 b0p CODE0 b0n VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrb0p b0p VSS VSS rhigh w=0.5u l=30u
 xrb0n b0n VSS VSS rhigh w=0.5u l=30u
 
-xcb1p_0 sp b1p cap_cmim w=10.05u l=10.05u
-xcb1p_1 sp b1p cap_cmim w=10.05u l=10.05u
-xcb1n_0 sn b1n cap_cmim w=10.05u l=10.05u
-xcb1n_1 sn b1n cap_cmim w=10.05u l=10.05u
+xcb1p_0 sp b1p cap_cmim w=10.5u l=10.5u
+xcb1p_1 sp b1p cap_cmim w=10.5u l=10.5u
+xcb1n_0 sn b1n cap_cmim w=10.5u l=10.5u
+xcb1n_1 sn b1n cap_cmim w=10.5u l=10.5u
 xmsw1 b1p CODE1 b1n VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrb1p b1p VSS VSS rhigh w=0.5u l=30u
 xrb1n b1n VSS VSS rhigh w=0.5u l=30u
 
-xcb2p_0 sp b2p cap_cmim w=10.05u l=10.05u
-xcb2p_1 sp b2p cap_cmim w=10.05u l=10.05u
-xcb2p_2 sp b2p cap_cmim w=10.05u l=10.05u
-xcb2p_3 sp b2p cap_cmim w=10.05u l=10.05u
-xcb2n_0 sn b2n cap_cmim w=10.05u l=10.05u
-xcb2n_1 sn b2n cap_cmim w=10.05u l=10.05u
-xcb2n_2 sn b2n cap_cmim w=10.05u l=10.05u
-xcb2n_3 sn b2n cap_cmim w=10.05u l=10.05u
+xcb2p_0 sp b2p cap_cmim w=10.5u l=10.5u
+xcb2p_1 sp b2p cap_cmim w=10.5u l=10.5u
+xcb2p_2 sp b2p cap_cmim w=10.5u l=10.5u
+xcb2p_3 sp b2p cap_cmim w=10.5u l=10.5u
+xcb2n_0 sn b2n cap_cmim w=10.5u l=10.5u
+xcb2n_1 sn b2n cap_cmim w=10.5u l=10.5u
+xcb2n_2 sn b2n cap_cmim w=10.5u l=10.5u
+xcb2n_3 sn b2n cap_cmim w=10.5u l=10.5u
 xmsw2 b2p CODE2 b2n VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u           ; Ron zero above 10 GHz
 xrb2p b2p VSS VSS rhigh w=0.5u l=30u
 xrb2n b2n VSS VSS rhigh w=0.5u l=30u

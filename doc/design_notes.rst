@@ -270,10 +270,67 @@ The cancellation at ff_hot misses its 50 % (``nic``), and the ss_hot bandwidth k
      - 1.824
      - 75.81
 
-  A 0.9 um Rn gave 78.2 dBOhm but 1.649 GHz. We kept Rn at 1.6 um (about 490 Ohm) and Cc at 9.9 um,
-  which holds 1.8 GHz at ss_hot for 0.4 dB of transimpedance. The lower tail density raised the
-  ss_hot bandwidth by 33 MHz and the transimpedance by 0.5 dB at a fixed Rn and Cc, and lowered the net
-  capacitance at ss_cold_high by 26 fF.
+A 0.9 um Rn gave 78.2 dBOhm but 1.649 GHz. We kept Rn at 1.6 um (about 490 Ohm) and Cc at 9.9 um,
+which holds 1.8 GHz at ss_hot for 0.4 dB of transimpedance. The lower tail density raised the ss_hot
+bandwidth by 33 MHz and the transimpedance by 0.5 dB at a fixed Rn and Cc, and lowered the net
+capacitance at ss_cold_high by 26 fF.
+
+* **Boost span of the core alone.** The ``boost`` bench now loads the core with the 30 um stage 1,
+  which moves the span by less than 0.01 dB (8.50 dB at ff_hot on the old core). The retuned NIC
+  cancels more at 1.25 GHz. Code 0's boost rose from 2.8 to 3.6 dB and code 7's only from 11.3 to
+  11.5 dB, so the span fell to 7.96 dB at ff_hot (``signoff run signoff/equalizer.toml``). The bank's
+  unit MIM is 10.5 um (from 10.05 um), which gives 8.20 dB there (``boost``) and keeps 1.804 GHz at
+  ss_hot (``ac``).
+
+The final core on its extracted layout (``ac``, ``nic`` and ``eqboost`` at each corner, default code 5;
+the two crossed corners from ``signoff sim corners/crossed.toml``, ``nic`` only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transimpedance (dBOhm), bandwidth (GHz)
+     - net capacitance (fF), cancellation (%)
+     - headroom (mV), rhp poles
+     - boost span (dB)
+   * - tt
+     - 76.28, 1.989
+     - 56.0, 57.2
+     - 218, 0
+     - 8.55
+   * - ss_hot
+     - 76.17, 1.804
+     - 38.2, 58.6
+     - 81, 0
+     - 8.27
+   * - ss_cold
+     - 77.69, 1.876
+     - 24.6, 62.9
+     - 106, 0
+     - 8.51
+   * - ff_hot
+     - 74.82, 2.102
+     - 83.4, 52.3
+     - 322, 0
+     - 8.40
+   * - ff_cold
+     - 77.37, 2.272
+     - 32.1, 64.3
+     - 345, 0
+     - 9.06
+   * - ss, -40 C, 1.32 V, wcs
+     -
+     - 7.0, 68.0
+     - 276, 0
+     -
+   * - ss, 85 C, 1.08 V, bcs
+     -
+     - 82.3, 51.6
+     - 54, 0
+     -
+
+``signoff run signoff/equalizer.toml`` passes with the core alone at 8.20 dB at ff_hot (``boost``).
+The core is 125.4 x 76.5 um (9597 um2), wider than before because of the tail row.
 
 Limiter and offset loop
 -----------------------

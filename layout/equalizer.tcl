@@ -25,7 +25,7 @@ set rd_w 2           ;# xrdp xrdn, rppd
 set rd_l 1.15
 set rb_w 0.5         ;# xrb*, rhigh
 set rb_l 30
-set unit_w 10.05     ;# bank unit MIM, one for bit 0, two for bit 1, four for bit 2
+set unit_w 10.5       ;# bank unit MIM, one for bit 0, two for bit 1, four for bit 2
 set cc_w 9.9         ;# xcc1 xcc2
 
 # PLACEMENT
