@@ -1,7 +1,11 @@
 .subckt limiter VDD VSS INP INN OUTP OUTN IB FBP FBN
 
 * BIAS
-XMB IB IB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ 4 um fingers, as in every tail
+* A third of the diode current comes from VDD through XRSUP, so the mirror stays where it was at
+* 1.08 V and the tails rise 10 to 20 % at 1.32 V, where the stages have spare headroom and ff_hot
+* needs the gain.
+XMB IB IB VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ 4 um fingers, as in every tail
+XRSUP VDD IB VSS rppd w=0.5u l=128u  $ 67 kohm, 10 uA at ss_hot
 
 * STAGE 1
 * The loads also carry the offset loop's 60 uA, so 556 ohm drops 0.253 V, close to stage 2.
