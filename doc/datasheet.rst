@@ -92,11 +92,13 @@ Normal operation
 
 The host sets CFG_CODE, which reaches the equalizer unchanged while TEST_EN is low. Code 5 is the
 default, chosen for the bandwidth at the slow, hot corner. The limiter output rests at VDD - 0.26 V
-(0.93 V at tt, 0.82 V at ss_hot, ``limiter_stage``) and swings 0.5 V a side once limited, which keeps the latch's clock
-switch and tail in saturation at 1.08 V. At 40 uApp the limiter does not limit fully, so the
-differential eye is 200 to 262 mV (table below). The offset loop holds the output's DC difference to
-zero with a low corner of 187 to 403 kHz (``offset_loop_corner``). Unless another source is named, the
-figures in this datasheet come from the whole ``signoff run`` whose table follows.
+at 1.08 V (0.82 V at ss_hot) and a little lower at higher supplies, because the limiter's tails rise
+with the supply (0.92 V at tt, 0.96 V at ff_hot, ``limiter_stage``). Once limited it swings about
+0.5 V a side at ss_hot and 0.7 V at ff_hot (stage 3's tail current in ``limiter_stage`` times its load), which keeps the
+latch's clock switch and tail in saturation at 1.08 V. The differential eye at 40 uApp is 274 to
+426 mV (table below). The offset loop holds the output's DC difference to zero with a low corner of
+189 to 429 kHz (``offset_loop_corner``). Unless another source is named, the figures in this datasheet
+come from the whole ``signoff run`` whose table follows.
 
 RST_N must be asserted at power-up. Until it is, the sequencer's registers and the code multiplexer are
 unknown, and so is the code that reaches the equalizer. RST_N clears every output without a TCK edge.
@@ -104,8 +106,10 @@ unknown, and so is the code that reaches the equalizer. RST_N clears every outpu
 Results
 -------
 
-The table is the spec check of the last whole ``signoff run signoff/schooner_rx.toml``, written by
-``tools/results_table.py --rst`` from that run. Every analog figure comes from transistors in ngspice 45,
+The table is the spec check of the whole ``signoff run signoff/schooner_rx_standin.toml`` in the
+fresh-clone ``.ci/run``, written by ``tools/results_table.py --rst`` from that run. The stand-in runs the
+channel's own benches, rows and faults, because signoff stops the spec check of
+``signoff/schooner_rx.toml`` on the locked ``out_of_reach`` entries (README, Running it). Every analog figure comes from transistors in ngspice 45,
 with the equalizer's extracted layout and the other blocks' schematics with estimated wire loads. The
 status is signoff's own, and "on the schematic" says that not every block is drawn yet. The missed
 rows stand in ``signoff/pending`` with their reasons. Offset is the mean plus and minus 3 sigma of 30
@@ -128,67 +132,67 @@ fixed-seed mismatch samples.
      - at least 80
      - dBOhm
      - transistors, equalizer extracted
-     - 75.68
-     - 75.5
-     - 76.91
-     - 74.3
-     - 76.75
+     - 78.74
+     - 77.32
+     - 79.52
+     - 77.55
+     - 81.21
      - missed on the schematic
    * - bandwidth
      - at least 1.7
      - GHz
      - transistors, equalizer extracted
-     - 1.97
-     - 1.776
-     - 1.847
-     - 2.083
-     - 2.258
+     - 1.977
+     - 1.802
+     - 1.869
+     - 2.092
+     - 2.241
      - met on the schematic
    * - input_noise
      - at most 0.9
      - uA rms
      - transistors, equalizer extracted
-     - 0.7735
-     - 0.8244
-     - 0.6358
-     - 0.9295
-     - 0.6829
-     - missed on the schematic
+     - 0.7366
+     - 0.7864
+     - 0.609
+     - 0.8812
+     - 0.6553
+     - met on the schematic
    * - eye_height
      - at least 250
      - mV
      - transistors, equalizer extracted
-     - 233.2
-     - 225
-     - 262
-     - 200.1
-     - 261.5
-     - missed on the schematic
+     - 326.4
+     - 273.7
+     - 345
+     - 288.4
+     - 425.5
+     - met on the schematic
    * - boost_span
      - at least 8
      - dB
      - transistors, equalizer extracted
-     - 8.964
-     - 8.818
-     - 9.07
-     - 8.658
-     - 9.371
+     - 8.555
+     - 8.275
+     - 8.514
+     - 8.4
+     - 9.058
      - met on the schematic
    * - offset
      - at least -2, at most 2
      - uA
      - transistors, equalizer extracted
-     - -3.44 to 3.31
-     - -4.24 to 4.06
-     - -2.23 to 2.14
-     - -5.02 to 4.8
-     - -2.39 to 2.3
-     - missed on the schematic
+     - -0.659 to 0.781
+     - -0.974 to 1.12
+     - -0.451 to 0.553
+     - -1.01 to 1.14
+     - -0.39 to 0.482
+     - met on the schematic
    * - power
      - at most 30
      - mW
      - transistors, equalizer extracted
-     - 8.403
+     - 8.993
      -
      -
      -
@@ -198,21 +202,21 @@ fixed-seed mismatch samples.
      - at least 100
      - mV
      - transistors, equalizer extracted
-     - 80.34
-     - 60.7
-     - 99.94
-     - 70
+     - 128.8
+     - 79.94
+     - 136.1
      - 125.4
+     - 216.3
      - missed on the schematic (stretch)
    * - eye_jitter
      - at most 80
      - ps pp
      - transistors, equalizer extracted
-     - 53.25
-     - 69.6
-     - 67.5
-     - 40.95
-     - 47.64
+     - 58.7
+     - 76.23
+     - 73.25
+     - 46.44
+     - 52.34
      - met on the schematic (stretch)
    * - function_typical
      - at most 0
@@ -238,11 +242,11 @@ fixed-seed mismatch samples.
      - at least 0
      - fF
      - transistors, equalizer extracted
-     - 41.33
-     - 30.27
-     - 20.2
-     - 61.29
-     - 18.33
+     - 60.49
+     - 40.54
+     - 27.95
+     - 88.43
+     - 39.23
      - met on the schematic
    * - nic_rhp_poles
      - at most 0
@@ -258,21 +262,21 @@ fixed-seed mismatch samples.
      - at least 60
      - deg
      - transistors, equalizer extracted
-     - 91.31
-     - 93.32
-     - 90.74
-     - 91.51
-     - 88.66
+     - 81.06
+     - 85.78
+     - 80.83
+     - 80.31
+     - 70.36
      - met on the schematic
    * - offset_loop_corner
      - at most 1000
      - kHz
      - transistors, equalizer extracted
-     - 262.7
-     - 197.5
-     - 187.4
-     - 402.7
-     - 347.4
+     - 276.9
+     - 189.2
+     - 209.7
+     - 399
+     - 428.9
      - met on the schematic
    * - bias_startup
      - at least 0.95, at most 1.05
@@ -288,11 +292,11 @@ fixed-seed mismatch samples.
      - at most 15
      - %
      - model against transistors
-     - 2.28
-     - 1.61
-     - 1.32
-     - 3.18
-     - 2.37
+     - 1.51
+     - 1.12
+     - 0.63
+     - 2.32
+     - 2.46
      - met on the schematic
    * - logic_bench
      - at most 0
@@ -348,41 +352,41 @@ fixed-seed mismatch samples.
      - at least 50
      - mV
      - transistors, equalizer extracted
-     - 88.9 to 183
-     - 59.6 to 176
-     - 73 to 201
-     - 72 to 99.5
-     - 119 to 205
+     - 87 to 180
+     - 58.3 to 174
+     - 70.8 to 198
+     - 63.6 to 97.5
+     - 117 to 200
      - met on the schematic
    * - equalizer_headroom
      - at least 50
      - mV
      - transistors, equalizer extracted
-     - 204.5
-     - 59.72
-     - 97.98
-     - 300.6
-     - 337.6
+     - 218.4
+     - 81.46
+     - 106.4
+     - 322.5
+     - 344.9
      - met on the schematic
    * - nic_cancellation
      - at least 50
      - %
      - transistors, equalizer extracted
-     - 57.07
-     - 56.88
-     - 60.58
-     - 53.35
-     - 64.45
+     - 56.42
+     - 58.08
+     - 62.22
+     - 51.46
+     - 62.96
      - met on the schematic
    * - latch_tail
      - at least 0.35, at most 0.65
      - mA
      - transistors, equalizer extracted
-     - 0.4779
-     - 0.3675
-     - 0.3956
-     - 0.533
-     - 0.5237
+     - 0.4731
+     - 0.3702
+     - 0.3922
+     - 0.5267
+     - 0.5144
      - met on the schematic
    * - eye_code
      - at least 0, at most 0
@@ -398,11 +402,11 @@ fixed-seed mismatch samples.
      - at least 50
      - mV
      - transistors, equalizer extracted
-     - 235.5
-     - 96.62
-     - 145.9
-     - 320.6
-     - 379.2
+     - 196.7
+     - 84.06
+     - 141.3
+     - 252.6
+     - 311.1
      - met on the schematic
    * - bias_headroom
      - at least 50
@@ -431,22 +435,22 @@ fixed-seed mismatch samples.
      - 39.62
      - 35.46
      - 35.67
-     - 44.48
-     - 44.6
+     - 44.47
+     - 44.59
      - met on the schematic
    * - tia_cm_loop_margin
      - at least 60
      - deg
      - transistors, equalizer extracted
-     - 94.59
-     - 101.5
-     - 94.02
-     - 94.91
-     - 90.79
+     - 94.08
+     - 100.9
+     - 93.61
+     - 94.49
+     - 90.74
      - met on the schematic
 
 The model's long runs (``make model-long``, model with noise from ``.noise``) give a sensitivity at a
-bit error rate of 1e-12 of 14.7 uApp at tt and 17.9 uApp at ff_hot, the poorest corner, and every
+bit error rate of 1e-12 of 14.5 uApp at tt and 17.4 uApp at ff_hot, the poorest corner, and every
 corner receives 40 uApp far below 1e-12. The full table is in the model's long-run record.
 
 Curves
@@ -466,7 +470,7 @@ Curves
 
 .. figure:: eye_ff_hot.png
 
-   PRBS7 eye at 40 uApp, ff_hot, the corner with the smallest eye (same run).
+   PRBS7 eye at 40 uApp, ff_hot, the hot corner at 1.32 V (same run).
 
 .. figure:: model_bathtub_tt.png
 
@@ -503,7 +507,7 @@ Area
      - area
      - source
    * - equalizer core
-     - 96.4 x 75.6 um (7283 um2)
+     - 125.4 x 76.5 um (9597 um2)
      - ``signoff run signoff/equalizer.toml``, drawn in Magic
    * - sequencer
      - 2221 um2 of cells (131 cells) in a 109 x 106 um core

@@ -298,7 +298,9 @@ the edge adds to the TIA's.
 * **Eye under a supply step after the fix.** ``make supply-eye`` gives 261.6 mV at tt and 254.5 mV at
   ss_hot, the same with the step as in the first period alone, so the step costs no opening at either
   corner. The worst bits of both now lie before the step. The eye in the first period grew by 4 mV at
-  tt and 3.5 mV at ss_hot with the transimpedance.
+  tt and 3.5 mV at ss_hot with the transimpedance. On the final circuit of the third round, with the
+  limiter and equalizer changes, ``make supply-eye`` gives 322.6 mV at tt and 270.9 mV at ss_hot, again
+  the same with the step and without it.
 * **TIA load at 1.88 kOhm, measured only.** A scratch copy of the kept circuit with both loads at
   14.16 um (1.88 kOhm, 2.07 kOhm at ss_hot in ``tia_op``) was run through ``ac`` and ``noise``. It gave
   76.94 dBOhm at 1.688 GHz at ss_hot, 75.63 dBOhm at 1.981 GHz at ff_hot and 0.889 uA at ff_hot, against
@@ -758,8 +760,10 @@ ss_hot_rc_bcs the loop gain is 31.5 with 85.2 degrees and a corner of 327 kHz.
 Limiter and loop at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With both changes, ``limiter_stage``, ``offset`` (30 fixed-seed mismatch samples, mean plus and minus
-3 sigma) and ``ac`` gave the figures below. ``limiter_stage`` at ss_hot_rc_bcs gives 59.6 mV of tail
+With both changes, before the limiter's tails were made to follow the supply and before the TIA and
+equalizer changes of the third round, ``limiter_stage``, ``offset`` (30 fixed-seed mismatch samples,
+mean plus and minus 3 sigma) and ``ac`` gave the figures below. The final figures are in the README's
+results table. ``limiter_stage`` at ss_hot_rc_bcs gives 59.6 mV of tail
 margin.
 
 .. list-table::
@@ -845,6 +849,14 @@ Benches and tools
 * **Sequencer routing took over two minutes.** The platform's tracks miss the cells' grid. Tracks of
   0.48 by 0.42 um and a layer adjustment of 0.3 (``flow/tracks.tcl``, ``flow/fastroute.tcl``) cut
   routing from about 130 to 53 s.
+* **Sign-off stopped on the out_of_reach entries.** The locked transimpedance row lists its attempts
+  as four sentences, and signoff 1.6c reads each entry of ``out_of_reach`` as the path of a record file.
+  The first sentence is longer than a file name may be, so the spec check of
+  ``signoff/schooner_rx.toml`` stops with OSError 36 once every bench has run (1739 s), judges no row,
+  and every fault then fails for want of a clean run. ``signoff/schooner_rx_standin.toml`` runs the
+  same benches, rows and faults from ``signoff/common/channel.toml`` against a copy of the locked limits
+  that lacks only ``out_of_reach`` (``tests/test_standin.py``), and both stops are open in
+  ``signoff/pending`` as faults of the tool.
 * **Eye runs near their time limit.** In a whole ``signoff run`` under a full load the ss_hot eye took
   899 s against its 15-minute limit, and the model's benches started 12 minutes into the run behind
   the shorter ones. The eye and model benches now come first in the configuration, with 30 minutes
@@ -1057,13 +1069,133 @@ transimpedance.
   tt, 6.2 to 4.6 mV at ff_hot), because the layout script shorts the outputs with 4 um loads. None
   reaches 2 uA at ff_hot, where the residual is referred through 74 dBOhm.
 
+The eye, noise and offset figures above are those of the second round. The third round below closes
+all three.
+
+Third round: eye, offset and noise at every corner
+--------------------------------------------------
+
+The eye runs at 0.94 to 0.96 of 40 uA times the 100 MHz transimpedance at every corner, because long
+runs settle onto the low-frequency gain while isolated bits reach further. So the eye needs about
+76.5 dBOhm, not 80. The offset is set by the offset loop's gain, and the noise at ff_hot by the TIA's
+signal half. Each lever below was run with ``signoff sim`` of the named bench at ss_hot and ff_hot
+before the next, with the extracted equalizer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - ss_hot: transimpedance (dBOhm), bandwidth (GHz)
+     - ff_hot: transimpedance (dBOhm), bandwidth (GHz)
+     - kept
+   * - none (the second round's channel)
+     - 75.50, 1.776
+     - 74.30, 2.083
+     -
+   * - limiter stage 1 at 30 um
+     - 76.50, 1.721
+     - 75.20, 2.015
+     - yes
+   * - tails of stages 1 and 2 up 13 % with the same loads
+     - 77.57, 1.714
+     - 76.31, 2.005
+     - yes
+   * - NIC's Cc from 11 to 12 um
+     - bandwidth 1.771
+     - bandwidth 2.087
+     - no, -13.4 fF of net capacitance at ss, -40 C, 1.32 V, passives wcs
+   * - Cgd neutralization of the equalizer pair (16 fF MIMs)
+     - bandwidth 1.771 to 1.753
+     - not run
+     - no, it loads the TIA drain (below)
+   * - NIC pair 52 um, Rn 490 Ohm, Cc 9.9 um, tails at 1.5 times lower density, bank units 10.5 um
+     - 0.3 to 0.4 dB less, 1.80
+     - 0.3 to 0.4 dB less, 2.10
+     - yes
+   * - TIA noise changes (narrower bleeds, longer sinks, cascode gate)
+     - +0.13 dB, 1.725
+     - +0.13 dB, 2.027
+     - yes
+   * - TIA load 1.80 to 1.88 kOhm
+     - +0.32 dB, 1.725 to 1.688
+     - +0.29 dB, 2.027 to 1.981
+     - no, it spends the bandwidth margin
+   * - limiter tails that rise with the supply
+     - 77.27 to 77.32, 1.802
+     - 75.96 to 77.55, 2.108 to 2.092
+     - yes
+
+* **Cgd neutralization adds load.** The dummy drain is held by 5 pF, so INN is quiet and the pair is
+  driven from INP alone. OUTP then follows INP (0.63 + 0.26j at 1 GHz), and a capacitor from INP to
+  OUTP adds charge instead of removing it: the TIA drain went from 119 to 125 fF and its pole from 0.68
+  to 0.62 GHz (scratch copy, ``ac`` at ss_hot). It is not drawn.
+* **Eye at ff_hot short after the first three levers.** With the limiter, TIA and equalizer levers in
+  the channel, ``eye`` at ff_hot gave 240.9 mV at 75.96 dBOhm, 0.958 of 40 uA times the
+  transimpedance, and the TIA load would have cost the bandwidth margin at ss_hot.
+* **Limiter tails that rise with the supply.** At 1.32 V the limiter keeps about 300 mV of tail
+  headroom that no stage uses. The limiter's bias diode is now 12 um, and a third of its current comes
+  from VDD through a 67 kOhm rppd, so the mirror gives the same tails at 1.08 V and 10 to 20 % more at
+  1.32 V. ``limiter_stage`` gave 21.88 to 21.93 dB at ss_hot, 23.12 to 24.71 dB at ff_hot and 24.00 to
+  26.66 dB at ff_cold, and the tail margin at ss, 85 C, 1.08 V with passives at bcs went from 59.6 to
+  64.0 mV.
+* **Offset loop.** A second resistor-loaded gain pair raised the DC loop gain from 13.4 to 47.3 at
+  ff_hot (``loop``), with the filter's MIM tripled to hold the low corner. The residual at ff_hot went
+  from -5.06..4.93 to -1.62..1.53 uA at 3 sigma before the supply-following tails (``offset``), and the
+  details are under Limiter and offset loop.
+* **Noise at ff_hot.** The budget by device and the three attempts are under TIA. The kept TIA gave
+  0.896 uA at ff_hot alone, and the whole channel gives 0.881 uA.
+
+Budget of the final channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The blocks at 100 MHz in the stand-in's whole run (``signoff run signoff/schooner_rx_standin.toml`` in
+the fresh-clone ``.ci/run``), from ``ac`` (the TIA to its coupled output),
+``eqboost`` (the equalizer's DC gain) and ``limiter_stage``. The parts are measured between loaded
+nets, so they add to within 0.6 dB of the channel's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_hot
+   * - TIA (dBOhm)
+     - 61.8
+     - 62.5
+     - 60.5
+   * - equalizer DC gain (dB)
+     - -7.6
+     - -7.7
+     - -8.1
+   * - limiter stages (dB)
+     - 7.1, 8.5, 8.4
+     - 6.4, 7.8, 7.7
+     - 7.3, 8.7, 8.7
+   * - limiter bandwidth (GHz)
+     - 1.52
+     - 1.45
+     - 1.67
+   * - channel transimpedance (dBOhm), bandwidth (GHz)
+     - 78.7, 1.98
+     - 77.3, 1.80
+     - 77.5, 2.09
+
+The transimpedance row stays out of reach. At 1.7 GHz the TIA sits within about 1 dB of its ceiling
+0.72/(2 pi f C_drain) with about 110 fF on the drain, and the equalizer's DC gain is set by the
+degeneration ratio that the boost span needs. The limiter's gain at ss_hot is held by the 50 mV tail
+rule at ss, 85 C and 1.08 V with passives at bcs, and every dB of TIA load costs about 0.12 GHz at
+ss_hot. Against the six attempts above, the third round reached 77.3 dBOhm at ss_hot, 77.5 at ff_hot and
+81.2 at ff_cold.
+
 Crossed corners
 ---------------
 
 Each block's shortest bench ran once at six crossed corners with ``make crossed``
 (``corners/crossed.toml``, the channel's own configuration and rows at other corners, outside CI). The
-passives are typical at sf and fs. Every figure below is from that run on the final circuit, with the
-equalizer extracted.
+passives are typical at sf and fs. Every figure below is from that run on the final circuit of the
+third round, with the equalizer extracted. ``tia_headroom`` runs at 1.08 and 1.32 V at every corner,
+so its column gives the smaller of the two.
 
 .. list-table::
    :header-rows: 1
@@ -1074,45 +1206,55 @@ equalizer extracted.
      - NIC cancellation (%), least net capacitance (fF)
      - latch tail (mA), injector (uApp)
    * - ss, -40 C, 1.32 V, passives wcs
-     - 79.7, 1.99
-     - 73, 269, 331
-     - 65.8, 3.4
-     - 0.480, 36.3
+     - 83.8, 2.00
+     - 71, 276, 288
+     - 66.7, 13.1
+     - 0.473, 36.3
    * - ff, 85 C, 1.08 V, passives bcs
-     - 72.5, 1.96
-     - 72, 111, 139
-     - 50.5, 70.6
-     - 0.449, 43.9
+     - 74.6, 1.98
+     - 64, 136, 108
+     - **49.2**, 96.1
+     - 0.447, 43.9
    * - ss, 85 C, 1.08 V, passives bcs
-     - 72.4, 1.95
-     - 64, **28**, 68
-     - 50.9, 67.6
-     - 0.366, 43.8
+     - 74.0, 1.99
+     - 63, 54, 64
+     - 51.2, 84.4
+     - 0.371, 43.8
    * - ff, 85 C, 1.32 V, passives wcs
-     - 77.6, 1.88
-     - 66, 331, 341
-     - 59.3, 22.4
-     - 0.532, 36.0
+     - 80.9, 1.89
+     - 60, 321, 270
+     - 58.5, 43.2
+     - 0.525, 35.9
    * - sf, 85 C, 1.08 V
-     - 73.6, 1.85
-     - 66, 66, 102
-     - 53.7, 51.0
-     - 0.389, 39.3
+     - 75.5, 1.88
+     - 64, 90, 86
+     - 53.9, 67.1
+     - 0.391, 39.3
    * - fs, 85 C, 1.08 V
-     - 74.0, 1.88
-     - 61, 106, 136
-     - 53.5, 52.3
-     - 0.429, 39.2
+     - 76.1, 1.90
+     - 66, 129, 107
+     - 53.0, 72.8
+     - 0.428, 39.2
 
-* The offset loop (80 to 94 degrees), the TIA's common-mode loop (91 to 104 degrees), the bias loop
-  (77 to 87 degrees) and start-up (ratio 0.9998 to 0.9999) hold at every crossed corner, and the NIC
-  has no right-half-plane pole at any code.
-* Two cases failed on the first pass and were mended: the TIA's bleed kept 36 mV at ff, 85 C and
-  1.08 V (replica sink part rhigh, now 72 mV), and 46 mV there with the passives at wcs (bleed
-  degeneration 0.12 V, now 66 mV). ``tia_headroom`` runs at both supply ends in CI since then.
-* The equalizer's NIC tail keeps 28 mV at ss, 85 C, 1.08 V with the passives at bcs, and is listed in
+* The offset loop (74.6 to 85.5 degrees, low corner 238 to 351 kHz), the TIA's common-mode loop (91 to
+  103 degrees), the bias loop (77 to 87 degrees) and start-up (ratio 0.9998 to 0.9999) hold at every
+  crossed corner, and the NIC has no right-half-plane pole at any code.
+* The equalizer's NIC tail keeps 54 mV at ss, 85 C, 1.08 V with the passives at bcs, against 28 mV in
+  the second round, so that case is closed.
+* The NIC cancels 49.2 % at ff, 85 C and 1.08 V with the passives at bcs, below the 50 % of
+  ``nic_cancellation``. It was 50.5 % in the second round. The NIC pair grew from 36 to 52 um for its
+  tail's headroom at the slow corner, and its own capacitance counts in the node. The case is listed in
   ``signoff/pending``.
-* At ss, -40 C and 1.32 V the net capacitance at code 0 is 3.4 fF, positive but below the 15 fF that
-  the plan wanted, and at ff, 85 C and 1.08 V the cancellation is 50.5 %, just above its row.
-* The transimpedance misses at every crossed corner, like the locked ones, and the detector step
-  (a stretch row) is 45 to 91 mV at the five hot crossed corners.
+* The first gain pair of the offset loop keeps 34 mV above saturation at ff, 85 C and 1.08 V (``loop``
+  prints it), where the low ff threshold lifts its source. The pair is not a current source, so the 50 mV
+  rule does not bind it, and the loop gain there is 38.
+* The transimpedance misses at the four crossed corners at 1.08 V (74.0 to 76.1 dBOhm), and meets 80 at
+  both crossed corners at 1.32 V.
+* The eye is not one of ``make crossed``'s benches. Run once with ``signoff sim corners/crossed.toml eye``
+  at the two lowest transimpedances, it opens 193.8 mV at ss, 85 C, 1.08 V with the passives at bcs
+  and 206.9 mV at ff, 85 C, 1.08 V with the passives at bcs, against 250 mV. There the TIA's rppd load
+  is about 18 % low (1.7 dB at the TIA's output against ss_hot), because the reference holds the
+  stages' drops flat over the rppd corners but not the TIA's transimpedance, and the limiter gives
+  1.2 dB less. The case is listed in ``signoff/pending``. A TIA load that tracks the reference, or an
+  rhigh share in the load, is the fix still to try. The detector step (a stretch row) is 62 to 68 mV at the four hot
+  crossed corners at 1.08 V.

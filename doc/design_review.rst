@@ -438,3 +438,82 @@ From the whole ``signoff run signoff/schooner_rx.toml`` with the extracted equal
      - 76.9, 1.85
      - 74.3, 2.08
      - 76.8, 2.26
+
+Review of the signed-off channel at the corners
+-----------------------------------------------
+
+The channel with its drawn equalizer, the model, the sequencer and the faults was read against its four
+missed binding rows. The review rebuilt the budget of the whole chain by hand from the design notes and
+the netlists, weighed every lever left within the specified blocks, and gave each lever an estimate of
+about 0.3 dB. Each lever was then simulated before it was kept, and its measured effect is in the design
+notes (Third round). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - C1
+     - The transimpedance is out of reach for the specified blocks at 1.08 V. At 1.7 GHz the TIA gives
+       585 Ohm, within 1 dB of its ceiling 0.72/(2 pi f C_drain), and three stages give 21.3 dB against
+       about 21.7 dB for three equal stages at 2.0 GHz.
+     - serious
+     - The row is marked out of reach in the locked limits with the records of the attempts. It is run
+       and printed, and its best figure stands in ``signoff/pending`` (77.3 dBOhm at ss_hot).
+     - ``ac`` at every corner in the whole run.
+   * - C2
+     - The eye needs about 76.5 dBOhm, not 80, because it runs at 0.94 to 0.96 of 40 uA times the
+       100 MHz transimpedance. It was 200 mV at ff_hot from 74.3 dBOhm.
+     - serious
+     - Fixed. Limiter stage 1 at 30 um, stages 1 and 2 with 13 % more tail current, and limiter tails
+       that rise 10 to 20 % at 1.32 V. The NIC was retuned for bandwidth instead of the larger Cc. The
+       Cgd neutralization was measured and dropped, because the pair is driven from INP alone and the
+       capacitor loads the TIA drain. The TIA load stays at 1.80 kOhm, because 1.88 kOhm cost 37 MHz at
+       ss_hot.
+     - ``eye`` at every corner (274 mV at ss_hot to 426 mV at ff_cold), ``ac`` at ss_hot (1.80 GHz),
+       ``make crossed``.
+   * - C3
+     - The offset is set by the loop gain (11.5 to 24.7), not by the gain pair, and was 5.0 uA at
+       3 sigma at ff_hot.
+     - serious
+     - Fixed. A second resistor-loaded gain pair raises the loop gain to 37 to 108, with the filter's
+       MIM tripled to hold the low corner.
+     - ``offset`` (30 samples) at every corner, ``loop`` margin and corner at every corner.
+   * - C4
+     - The noise at ff_hot was 0.930 uA against 0.9 uA.
+     - serious
+     - Fixed after the noise by device at ff_hot. Narrower bleeds (72 um), longer sinks (370 Ohm) and
+       the drain reference at 0.74 VDD, with the third of three recorded attempts.
+     - ``noise`` at every corner (0.881 uA at ff_hot).
+   * - C5
+     - The NIC tail kept 28 mV at ss, 85 C, 1.08 V with passives at bcs, because the layout script's tail
+       row misconnected at wider tails.
+     - minor
+     - Fixed. The tail row draws at any width, every tail runs at 1.5 times lower density, and the NIC
+       pair is 52 um for a lower Vgs, which lifts its source node.
+     - ``make crossed`` (``nic`` at ss_hot_rc_bcs), ``lvs`` of ``signoff/equalizer.toml``.
+   * - C6
+     - Magic named np and nn by position at Cc = 11.5 um.
+     - minor
+     - Fixed. The cause was a short of the bank's bit 0 line across the pull-downs' Metal3 pads. The
+       pull-downs reach their lines on Metal2, and sp, sn, np and nn are labelled on their own trunks.
+       LVS matches at Cc of 11 to 13 um.
+     - ``lvs`` of ``signoff/equalizer.toml`` and the extracted channel at Cc = 9.9 um.
+   * - C7
+     - A 20 mV supply step moved the output by 8 to 41 mV, with a slow error of about 20 ns of unknown
+       cause.
+     - serious
+     - Fixed. The cascode gate followed the supply through its 20 kOhm pull-up with a 12 ns lag, so
+       the CG and bleed currents moved apart. The fold nodes now follow the step at once by the share
+       at which the two currents cancel, and the dummy drain's return lags like the signal drain. The
+       PRBS7 eye with a 20 mV step lost 1.8 % at tt and 1.7 % at ss_hot before, and loses none after.
+     - ``supply_step`` at every corner, ``make supply-eye`` at tt and ss_hot.
+   * - C8
+     - The eye plot titled every eye "tt", so the datasheet's ff_hot eye said tt.
+     - minor
+     - Fixed. ``tools/plot_eye.py`` takes the corner from the deck of the run that wrote the waveform.
+     - ``tests/test_plot_eye.py``.
