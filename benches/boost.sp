@@ -45,12 +45,13 @@ xbuf_code2 code2 code2_in vdd 0 sg13g2_buf_1
 xeq vdd 0 inp inn outp outn ib_eq code0 code1 code2 equalizer
 
 * LIMITER STAGE 1 AS THE LOAD
-xmb ib_la ib_la 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmb ib_la ib_la 0 0 sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xrsup vdd ib_la 0 rppd w=0.5u l=128u
 xr1p vdd fbp 0 rppd w=2u l=4.02u
 xr1n vdd fbn 0 rppd w=2u l=4.02u
 xm1p fbn outp tail1 0 sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u
 xm1n fbp outn tail1 0 sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u
-xm1t tail1 ib_la 0 0 sg13_lv_nmos w=280u l=0.5u ng=70 as=54.4p ad=53.2p ps=315.2u pd=306.6u
+xm1t tail1 ib_la 0 0 sg13_lv_nmos w=316u l=0.5u ng=79 as=60.64p ad=60.64p ps=350.32u pd=350.32u
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(ib_eq)

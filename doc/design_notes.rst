@@ -479,6 +479,10 @@ capacitance at ss_cold_high by 26 fF.
   11.5 dB, so the span fell to 7.96 dB at ff_hot (``signoff run signoff/equalizer.toml``). The bank's
   unit MIM is 10.5 um (from 10.05 um), which gives 8.20 dB there (``boost``) and keeps 1.804 GHz at
   ss_hot (``ac``).
+* **Stale limiter copy in the boost bench.** ``boost`` loads the core with its own copy of limiter
+  stage 1, which still had the 8 um diode and 280 um tail after the limiter's tails grew and began to
+  follow the supply. The copy now has the 12 um diode, its rppd from VDD and the 316 um tail, and the
+  span at ff_hot reads 8.198 dB, as before (``signoff run signoff/equalizer.toml``).
 
 The final core on its extracted layout (``ac``, ``nic`` and ``eqboost`` at each corner, default code 5;
 the two crossed corners from ``signoff sim corners/crossed.toml``, ``nic`` only):
