@@ -46,10 +46,8 @@ build/layout/equalizer.gds: layout/equalizer.tcl layout/mark_resistors.py layout
 flow:
 	$(PYTHON) flow/run_flow.py --out build/flow --image doc/sequencer_layout.png
 
-# signoff 1.6c stops on the locked out_of_reach entries of the channel's own configuration, so the
-# stand-in configuration judges the same benches, rows and faults (signoff/pending).
 signoff: rtl layout
-	signoff run $(CONFIG); status=$$?; signoff run signoff/schooner_rx_standin.toml && exit $$status
+	signoff run $(CONFIG)
 
 # Every block's shortest bench at the crossed corners, four runs at a time. A bench whose row would miss
 # still prints its figures, so failures are read from the summary, not from the exit status.

@@ -857,10 +857,9 @@ Benches and tools
   as four sentences, and signoff 1.6c reads each entry of ``out_of_reach`` as the path of a record file.
   The first sentence is longer than a file name may be, so the spec check of
   ``signoff/schooner_rx.toml`` stops with OSError 36 once every bench has run (1739 s), judges no row,
-  and every fault then fails for want of a clean run. ``signoff/schooner_rx_standin.toml`` runs the
-  same benches, rows and faults from ``signoff/common/channel.toml`` against a copy of the locked limits
-  that lacks only ``out_of_reach`` (``tests/test_standin.py``), and both stops are open in
-  ``signoff/pending`` as faults of the tool.
+  and every fault then fails for want of a clean run. A stand-in configuration ran the same benches
+  against a copy of the limits without ``out_of_reach`` until the locked row named its three records,
+  ``doc/attempts/transimpedance_*_round.rst``. The channel now runs once, in its own configuration.
 * **Eye runs near their time limit.** In a whole ``signoff run`` under a full load the ss_hot eye took
   899 s against its 15-minute limit, and the model's benches started 12 minutes into the run behind
   the shorter ones. The eye and model benches now come first in the configuration, with 30 minutes
@@ -1009,188 +1008,16 @@ at VDD - 0.26 V, below), the chain gives about 75 to 76 dBOhm at 1.8 GHz at ss_h
 Attempts on the transimpedance row
 ----------------------------------
 
-The first channel gave 69.3 dBOhm at tt against the specification's 80 dBOhm at every corner. The
-split at tt was about 60 dBOhm in the TIA, -5.5 dB in the equalizer at code 3 and 14.9 dB in the
-limiter. Three attempts have been recorded so far, each simulated with ``signoff sim`` at tt and then
-at ss_hot and ss_cold.
+Three rounds of recorded attempts took the channel from 69.3 dBOhm at tt to 77.3 dBOhm at ss_hot, and the
+row is out of reach for the specified blocks at 1.08 V. Each round has its own record, and the locked row
+names all three:
 
-1. **pMOS bleeds in the limiter.** The bleeds let the loads carry part of each tail, so the pairs could
-   run denser for the same drop. The best variant that kept every margin gave 16.0 dB at 2.78 GHz
-   against 14.4 dB at 2.31 GHz, and variants with more gain failed the 50 mV rule on the bleeds or on
-   the tails at ss_hot. Search points near 22.5 dB fell to 1.3 GHz. A stage loaded by its twin gives 10
-   to 12 GHz of gain-bandwidth at L = 0.13 um, where the gate-drain overlap is 38 % of the gate
-   capacitance, so three stages at 22 dB cannot exceed about 2.6 GHz. Not adopted.
-2. **Equalizer gain.** Bleeds under the pair and NIC currents and then a resistor between the NIC
-   sources were tried. The product gm RD x output pole stayed at 10 to 12 GHz for every variant, and at
-   most 7.7 to 9.3 GHz with bleeds. gm RD of 3.29 (DC gain -4.5 dB) cost the ss_hot bandwidth (1.66 GHz).
-   The chosen point gives gm RD of 2.91 and an output pole of 3.4 GHz.
-3. **Rebalanced chain.** A narrower TIA cascode with a 1.63 kOhm load (TIA 61.4 dBOhm, drain capacitance
-   120 fF), 910 Ohm in limiter stage 3 (limiter 21.1 dB at 1.57 GHz), and the default code moved to 5 so
-   that its peaking holds 1.7 GHz at ss_hot. The channel reached 76.9 dBOhm at tt, 77.5 at ss_hot and
-   73.2 at ss_cold. A 1.93 kOhm load gave 77.5 dBOhm at tt but 1.63 GHz at ss_hot.
-
-The first channel's own summary of what limited the row (the TIA stack at ss_hot, the limiter's
-gain-bandwidth and the constant-gm spread) led to the second round below.
-
-Second round on the corner rows
--------------------------------
-
-Figures are from the whole ``signoff run signoff/schooner_rx.toml`` with the extracted equalizer
-unless a bench is named. Every attempt was run at tt and at the row's worst corner with ``signoff
-sim`` first.
-
-4. **Flatter reference.** The reference that holds I x R_rppd flat over process narrowed the
-   transimpedance from 73.2 to 78.2 dBOhm down to a 2.6 dB spread. The worst corner moved to ff_hot,
-   where gm/Id falls with temperature in every stage (``codes``: 74.3 at ff_hot to 76.9 at ss_cold on
-   the schematic equalizer).
-5. **Stage 1 freed from the loop's current, stages 2 and 3 widened.** Stage 1 went from 4.6 to 5.4 dB and
-   the wider stages gave 1.8 dB, both paid in limiter bandwidth (``limiter_stage``, ``codes``).
-6. **TIA load against code.** Copies of the TIA with 1.63 to 3.3 kOhm loads, each at codes 2 to 7
-   (``codes``), never gave more than about 76 dBOhm at 1.8 GHz at ss_hot. Each dB of load costs about
-   0.12 GHz there, and the bandwidth row then needs a code with more peaking.
-
-Against these the latch interface cost 2.4 dB (limiter stage 3 at 640 Ohm), and extraction of the
-equalizer cost about 0.1 GHz at ss_hot, which the NIC's resizing won back. The channel now gives
-74.3 dBOhm (ff_hot) to 76.9 dBOhm (ss_cold) at 1.78 to 2.26 GHz. The budget above shows why. At
-1.8 GHz the three stages, the TIA and the equalizer as specified are about 5 to 7 dB short of 81.5 dBOhm at
-the worst corner, and the eye height, the input noise at ff_hot and the offset follow the
-transimpedance.
-
-* **Eye height.** 200 mV at ff_hot, 225 at ss_hot and 233 at tt, against 262 mV at the cold corners.
-  The limiter does not limit 40 uApp at 74 to 76 dBOhm. The attempts are those on the transimpedance.
-* **Input noise.** 0.93 uA at ff_hot, 0.82 at ss_hot, 0.77 at tt. The attempts were the TIA's filtered
-  dummy and gate filters (0.96 to 0.81 uA at tt), the filtered offset-loop gain stage (0.22 uA a device
-  to below 0.03), and the TIA replica sink in rppd (0.935 to 0.922 uA at ff_hot). The headroom fixes
-  since then cost 0.007 uA at ff_hot. At ff_hot the signal
-  half's sink, bleed and bleed resistor (0.35, 0.33 and 0.29 uA) and the equalizer's loads (0.24 uA
-  each) are left, and the noise referred through 74 dBOhm.
-* **Offset.** 3 sigma of 30 samples is 2.2 uA at ss_cold, 3.4 at tt and 5.0 at ff_hot. The output
-  offset had a sigma of 6.6 mV at tt with a loop gain of 16 in the run before the last TIA change, and
-  the fixed-seed draws land differently whenever a device is added or resized. The attempts were a correction
-  range sized to 4.5 sigma of the limiter input (one sample saturated a smaller one at -68 mV), a wider
-  gain pair for loop gain (9.8 to 18.6 at tt on the first TIA), and equalizer and stage 1 loads of four
-  times the area at the same resistance. The last was run on the schematic only (sigma 4.8 to 3.9 mV at
-  tt, 6.2 to 4.6 mV at ff_hot), because the layout script shorts the outputs with 4 um loads. None
-  reaches 2 uA at ff_hot, where the residual is referred through 74 dBOhm.
-
-The eye, noise and offset figures above are those of the second round. The third round below closes
-all three.
-
-Third round: eye, offset and noise at every corner
---------------------------------------------------
-
-The eye runs at 0.94 to 0.96 of 40 uA times the 100 MHz transimpedance at every corner, because long
-runs settle onto the low-frequency gain while isolated bits reach further. So the eye needs about
-76.5 dBOhm, not 80. The offset is set by the offset loop's gain, and the noise at ff_hot by the TIA's
-signal half. Each lever below was run with ``signoff sim`` of the named bench at ss_hot and ff_hot
-before the next, with the extracted equalizer.
-
-.. list-table::
-   :header-rows: 1
-
-   * - lever
-     - ss_hot: transimpedance (dBOhm), bandwidth (GHz)
-     - ff_hot: transimpedance (dBOhm), bandwidth (GHz)
-     - kept
-   * - none (the second round's channel)
-     - 75.50, 1.776
-     - 74.30, 2.083
-     -
-   * - limiter stage 1 at 30 um
-     - 76.50, 1.721
-     - 75.20, 2.015
-     - yes
-   * - tails of stages 1 and 2 up 13 % with the same loads
-     - 77.57, 1.714
-     - 76.31, 2.005
-     - yes
-   * - NIC's Cc from 11 to 12 um
-     - bandwidth 1.771
-     - bandwidth 2.087
-     - no, -13.4 fF of net capacitance at ss, -40 C, 1.32 V, passives wcs
-   * - Cgd neutralization of the equalizer pair (16 fF MIMs)
-     - bandwidth 1.771 to 1.753
-     - not run
-     - no, it loads the TIA drain (below)
-   * - NIC pair 52 um, Rn 490 Ohm, Cc 9.9 um, tails at 1.5 times lower density, bank units 10.5 um
-     - 0.3 to 0.4 dB less, 1.80
-     - 0.3 to 0.4 dB less, 2.10
-     - yes
-   * - TIA noise changes (narrower bleeds, longer sinks, cascode gate)
-     - +0.13 dB, 1.725
-     - +0.13 dB, 2.027
-     - yes
-   * - TIA load 1.80 to 1.88 kOhm
-     - +0.32 dB, 1.725 to 1.688
-     - +0.29 dB, 2.027 to 1.981
-     - no, it spends the bandwidth margin
-   * - limiter tails that rise with the supply
-     - 77.27 to 77.32, 1.802
-     - 75.96 to 77.55, 2.108 to 2.092
-     - yes
-
-* **Cgd neutralization adds load.** The dummy drain is held by 5 pF, so INN is quiet and the pair is
-  driven from INP alone. OUTP then follows INP (0.63 + 0.26j at 1 GHz), and a capacitor from INP to
-  OUTP adds charge instead of removing it: the TIA drain went from 119 to 125 fF and its pole from 0.68
-  to 0.62 GHz (scratch copy, ``ac`` at ss_hot). It is not drawn.
-* **Eye at ff_hot short after the first three levers.** With the limiter, TIA and equalizer levers in
-  the channel, ``eye`` at ff_hot gave 240.9 mV at 75.96 dBOhm, 0.958 of 40 uA times the
-  transimpedance, and the TIA load would have cost the bandwidth margin at ss_hot.
-* **Limiter tails that rise with the supply.** At 1.32 V the limiter keeps about 300 mV of tail
-  headroom that no stage uses. The limiter's bias diode is now 12 um, and a third of its current comes
-  from VDD through a 67 kOhm rppd, so the mirror gives the same tails at 1.08 V and 10 to 20 % more at
-  1.32 V. ``limiter_stage`` gave 21.88 to 21.93 dB at ss_hot, 23.12 to 24.71 dB at ff_hot and 24.00 to
-  26.66 dB at ff_cold, and the tail margin at ss, 85 C, 1.08 V with passives at bcs went from 59.6 to
-  64.0 mV.
-* **Offset loop.** A second resistor-loaded gain pair raised the DC loop gain from 13.4 to 47.3 at
-  ff_hot (``loop``), with the filter's MIM tripled to hold the low corner. The residual at ff_hot went
-  from -5.06..4.93 to -1.62..1.53 uA at 3 sigma before the supply-following tails (``offset``), and the
-  details are under Limiter and offset loop.
-* **Noise at ff_hot.** The budget by device and the three attempts are under TIA. The kept TIA gave
-  0.896 uA at ff_hot alone, and the whole channel gives 0.881 uA.
-
-Budget of the final channel
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The blocks at 100 MHz in the stand-in's whole run (``signoff run signoff/schooner_rx_standin.toml`` in
-the fresh-clone ``.ci/run``), from ``ac`` (the TIA to its coupled output),
-``eqboost`` (the equalizer's DC gain) and ``limiter_stage``. The parts are measured between loaded
-nets, so they add to within 0.6 dB of the channel's figure.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_hot
-     - ff_hot
-   * - TIA (dBOhm)
-     - 61.8
-     - 62.5
-     - 60.5
-   * - equalizer DC gain (dB)
-     - -7.6
-     - -7.7
-     - -8.1
-   * - limiter stages (dB)
-     - 7.1, 8.5, 8.4
-     - 6.4, 7.8, 7.7
-     - 7.3, 8.7, 8.7
-   * - limiter bandwidth (GHz)
-     - 1.52
-     - 1.45
-     - 1.67
-   * - channel transimpedance (dBOhm), bandwidth (GHz)
-     - 78.7, 1.98
-     - 77.3, 1.80
-     - 77.5, 2.09
-
-The transimpedance row stays out of reach. At 1.7 GHz the TIA sits within about 1 dB of its ceiling
-0.72/(2 pi f C_drain) with about 110 fF on the drain, and the equalizer's DC gain is set by the
-degeneration ratio that the boost span needs. The limiter's gain at ss_hot is held by the 50 mV tail
-rule at ss, 85 C and 1.08 V with passives at bcs, and every dB of TIA load costs about 0.12 GHz at
-ss_hot. Against the six attempts above, the third round reached 77.3 dBOhm at ss_hot, 77.5 at ff_hot and
-81.2 at ff_cold.
+* ``doc/attempts/transimpedance_first_round.rst``: bleeds in the limiter, equalizer gain, the rebalanced
+  chain.
+* ``doc/attempts/transimpedance_second_round.rst``: the flatter reference, stage 1 freed from the loop's
+  current, the TIA load against code, with the eye, noise and offset of that round.
+* ``doc/attempts/transimpedance_third_round.rst``: the levers that closed the eye, offset and noise at
+  every corner, and the budget of the final channel by block.
 
 Crossed corners
 ---------------

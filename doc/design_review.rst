@@ -446,7 +446,7 @@ The channel with its drawn equalizer, the model, the sequencer and the faults wa
 missed binding rows. The review rebuilt the budget of the whole chain by hand from the design notes and
 the netlists, weighed every lever left within the specified blocks, and gave each lever an estimate of
 about 0.3 dB. Each lever was then simulated before it was kept, and its measured effect is in the design
-notes (Third round). No requirement was eased.
+record of the third round of attempts (``doc/attempts/transimpedance_third_round.rst``). No requirement was eased.
 
 .. list-table::
    :header-rows: 1

@@ -83,9 +83,9 @@ def cells_of(by_corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("values", nargs="?", type=Path, default=Path("build/signoff/schooner_rx_standin/spec/values.csv"))
+    parser.add_argument("values", nargs="?", type=Path, default=Path("build/signoff/schooner_rx/spec/values.csv"))
     parser.add_argument("--rst", action="store_true")
-    parser.add_argument("--config", type=Path, default=Path("signoff/schooner_rx_standin.toml"))
+    parser.add_argument("--config", type=Path, default=Path("signoff/schooner_rx.toml"))
     args = parser.parse_args()
     if not args.values.is_file():
         sys.exit(f"results_table: {args.values} is missing; run signoff first")
