@@ -2,7 +2,9 @@ bias Vbe loop gain from the fold node's impedance, loop closed and collector hel
 vsupply vdd 0 dc {vdd}
 
 * CLOSED
-xclosed vdd 0 c1 c2 c3 c4 c5 c6 bias
+xclosed vdd 0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 bias
+.include benches/lib/loop_diodes.sp
+xloopc c7 c8 c9 c10 c11 0 loop_diodes
 xlc1 c1 c1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlc2 c2 c2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlc3 c3 c3 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -15,7 +17,8 @@ iclosed 0 xclosed.fold dc 0 ac 1
 * The collector is held for AC only. The operating point stays the closed loop's, and the common
 * source's transconductance is the one controlled source taken out, so every path of the loop,
 * the compensation included, is broken (Blackman).
-xheld vdd 0 h1 h2 h3 h4 h5 h6 bias
+xheld vdd 0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 bias
+xlooph h7 h8 h9 h10 h11 0 loop_diodes
 xlh1 h1 h1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlh2 h2 h2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlh3 h3 h3 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

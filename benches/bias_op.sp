@@ -1,6 +1,8 @@
 bias cell operating point
 vsupply vdd 0 dc {vdd}
-xbias vdd 0 ib1x ib2 ib3 ib4 ib5 ib6 bias
+xbias vdd 0 ib1x ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 bias
+.include benches/lib/loop_diodes.sp
+xloop ib7 ib8 ib9 ib10 ib11 0 loop_diodes
 
 * BLOCK DIODES
 vblock ib1x ib1 dc 0

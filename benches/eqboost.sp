@@ -25,6 +25,7 @@ foreach c 0 1 2 3 4 5 6 7
   meas ac gain_mid find gain at=1.25e9
   let boost = gain_mid - gain_low
   set boost$c = "$&boost"
+  echo "boost{$c}_db = $&boost"
   set low$c = "$&gain_low"
 
   * Zero of the source network from its admittance at 100 MHz.

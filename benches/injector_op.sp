@@ -1,6 +1,8 @@
 injector tone amplitude from the bias at DC
 vsupply vdd 0 dc {vdd}
-xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib_inj bias
+xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib_inj ib7 ib8 ib9 ib10 ib11 bias
+.include benches/lib/loop_diodes.sp
+xloop ib7 ib8 ib9 ib10 ib11 0 loop_diodes
 xl1 ib1 ib1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl2 ib2 ib2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl3 ib3 ib3 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IB_TIA IB_EQ IB_LA IB_OL IB_DET IB_INJ
+.subckt bias VDD VSS IB_TIA IB_EQ IB_LA IB_OL IB_DET IB_INJ IB_AP IB_RL IB_PDI IB_PDR IB_CMP
 
 * PTAT CORE
 * Weak-inversion beta multiplier. R1 sets I1 from the measured V(R1), which runs about 1.3 VT ln 8.
@@ -62,4 +62,17 @@ xmo5 IB_DET ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p 
 xmo5_vbe IB_DET fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
 xmo6 IB_INJ ptat_gate VDD VDD sg13_lv_pmos w=11.66u l=4u ng=3 as=2.64p ad=2.64p ps=16.91u pd=16.91u    ; 1.46 I1, share 0.37 so the current is flat with temperature
 xmo6_vbe IB_INJ fold VDD VDD sg13_lv_pmos w=18.39u l=2u ng=5 as=3.75p ad=3.75p ps=24.11u pd=24.11u    ; 2.30 I2
+
+* ADAPTIVE LOOP OUTPUTS
+* Same weighting as the signal path, so the loop's load drops track the stages they observe.
+xmo7 IB_AP ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo7_vbe IB_AP fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmo8 IB_RL ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo8_vbe IB_RL fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmo9 IB_PDI ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo9_vbe IB_PDI fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmo10 IB_PDR ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo10_vbe IB_PDR fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
+xmo11 IB_CMP ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo11_vbe IB_CMP fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
 .ends bias

@@ -3,13 +3,18 @@
 .subckt rx_analog VDD VSS IN OUTP OUTN DET SWA SWB CODE0 CODE1 CODE2
 
 * BIAS
-xbias VDD VSS ib_tia ib_eq ib_la ib_ol ib_det ib_inj bias
+xbias VDD VSS ib_tia ib_eq ib_la ib_ol ib_det ib_inj ib_ap ib_rl ib_pdi ib_pdr ib_cmp bias
 Cw_ib_tia ib_tia VSS 20f         $ wire, bias lines run about 150 um
 Cw_ib_eq ib_eq VSS 20f
 Cw_ib_la ib_la VSS 20f
 Cw_ib_ol ib_ol VSS 20f
 Cw_ib_det ib_det VSS 20f
 Cw_ib_inj ib_inj VSS 20f
+Cw_ib_ap ib_ap VSS 20f
+Cw_ib_rl ib_rl VSS 20f
+Cw_ib_pdi ib_pdi VSS 20f
+Cw_ib_pdr ib_pdr VSS 20f
+Cw_ib_cmp ib_cmp VSS 20f
 
 * CONTROL BUFFERS
 xbuf_swa swa_b SWA VDD VSS sg13g2_buf_1

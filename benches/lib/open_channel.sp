@@ -4,7 +4,7 @@
 .subckt open_channel VDD VDDL CODE0 CODE1 CODE2 OUTP OUTN AVERAGE SENSE SENP SENN
 
 * BIAS
-xbias VDD 0 ib_tia ib_eq ib_la ib_ol ib_det ib_inj bias
+xbias VDD 0 ib_tia ib_eq ib_la ib_ol ib_det ib_inj ib_ap ib_rl ib_pdi ib_pdr ib_cmp bias
 cib_tia ib_tia 0 20f
 cib_eq ib_eq 0 20f
 cib_la ib_la 0 20f
