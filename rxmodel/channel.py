@@ -67,15 +67,36 @@ class Channel:
         The channel starts settled at the photocurrent `rest`, by default the first sample. With
         `linear` each stage's curve is replaced by its small-signal gain.
         """
+        return self.trace(current, step, code, linear, rest)["stage3_out"]
+
+    def trace(self, current, step, code, linear=False, rest=None):
+        """As run, with the equalizer output and each stage output."""
         current = np.asarray(current, dtype=float)
         rest = current[0] if rest is None else rest
         value = signal.sosfilt(self.input.discrete(step), current - rest)
         value = signal.sosfilt(self.tia.discrete(step), value)
-        value = signal.sosfilt(self.equalizers[code].discrete(step), value)
-        for stage in self.stages:
+        taps = {"eq_out": signal.sosfilt(self.equalizers[code].discrete(step), value)}
+        value = taps["eq_out"]
+        for index, stage in enumerate(self.stages, 1):
             value = stage.gain * value if linear else stage.curve(value)
             value = signal.sosfilt(stage.poles.discrete(step), value)
-        return value
+            taps[f"stage{index}_out"] = value
+        return taps
+
+    def with_photodiode(self, added):
+        """The channel with `added` farads more on IN: the input pole moves as gm over the node's capacitance."""
+        first = min(range(len(self.input.factors)), key=lambda index: (self.input.factors[index][0] != "pole",
+                                                                           self.input.factors[index][1]))
+        kind, corner = self.input.factors[first][:2]
+        if kind != "pole":
+            raise blocks.FitError("the input block has no pole")
+        node = 1 / (2 * np.pi * abs(self.input.gain) * corner)
+        if node + added <= 0:
+            raise ValueError(f"{added:g} F leaves no capacitance on IN")
+        factors = list(self.input.factors)
+        factors[first] = ("pole", corner * node / (node + added))
+        return Channel(blocks.Block(self.input.gain, factors), self.tia, self.equalizers, self.stages,
+                       self.noise_frequency, self.noise_density)
 
     def input_noise_rms(self, band=(1e6, 1.9e9)):
         inside = (self.noise_frequency >= band[0]) & (self.noise_frequency <= band[1])
