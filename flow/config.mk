@@ -13,15 +13,17 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# The platform's power ring needs a core of about 100 um with 20 um of margin to the die edge.
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 20 20 130 130
+# The platform's power ring needs a core of 100 um or more with 20 um of margin to the die edge. With the
+# adaptive loop the cells take about 10000 um2, so a 150 um core keeps the placement near half full.
+export DIE_AREA = 0 0 190 190
+export CORE_AREA = 20 20 170 170
 export PLACE_DENSITY = 0.6
 
 # CLOCK TREE
-# Liberty caps every net at a fanout of 8, the clock tree included.
+# Liberty caps every net at a fanout of 8, the clock tree included. On the 150 um core a buffer distance of
+# 100 um left the root driving all 16 leaf buffers, so the root's branches are buffered every 50 um.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # ROUTING
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl

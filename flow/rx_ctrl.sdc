@@ -20,11 +20,17 @@ set_input_delay -min 1.0 -clock tck [get_ports cfg_code*]
 set_output_delay -max 3.0 -clock tck [all_outputs]
 set_output_delay -min 0.0 -clock tck [all_outputs]
 
+# COMPARATOR
+# The comparator is clocked by TCK inverted at the pin and holds DECIDE from a few ns after TCK falls until
+# the next fall, so DECIDE is launched by the falling edge and sampled at the rise.
+set_input_delay -max 3.0 -clock tck -clock_fall [get_ports decide]
+set_input_delay -min 0.0 -clock tck -clock_fall [get_ports decide]
+
 # ASYNCHRONOUS INPUTS
-# RST_N and TEST_EN each pass a two-register synchroniser, so they carry no hold check. One period bounds
-# their wire and buffer delay to the first stage.
-set_input_delay 0.0 -clock tck [get_ports {rst_n test_en}]
-set_false_path -hold -from [get_ports {rst_n test_en}]
-set_max_delay -ignore_clock_latency $clk_period -from [get_ports {rst_n test_en}]
+# RST_N, TEST_EN and ADAPT_EN each pass a two-register synchroniser, so they carry no hold check. One period
+# bounds their wire and buffer delay to the first stage.
+set_input_delay 0.0 -clock tck [get_ports {rst_n test_en adapt_en}]
+set_false_path -hold -from [get_ports {rst_n test_en adapt_en}]
+set_max_delay -ignore_clock_latency $clk_period -from [get_ports {rst_n test_en adapt_en}]
 
 set_max_fanout 8 [current_design]

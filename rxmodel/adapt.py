@@ -23,7 +23,7 @@ COMPARISONS = 8
 SWING_RESET = 181
 SWING_MIN = 32
 SWING_MAX = 1023
-MAX_DECISIONS = 36
+MAX_DECISIONS = 39
 START_CYCLES = 3  # synchronizer and start
 DECISION_CYCLES = SETTLE_CYCLES + COMPARISONS + 1
 
@@ -172,18 +172,21 @@ def run_loop(loop, case, start_code):
 
     # LIGHT CHECK
     # With no light both detectors read their own offsets, whatever the swing, so one comparison
-    # cannot tell. The input must beat the smallest copy and lose to the largest.
-    for word_checked, wanted in ((SWING_MIN, MORE), (SWING_MAX, LESS)):
+    # cannot tell. The input must lose to the largest copy and beat the smallest.
+    for word_checked, wanted in ((SWING_MAX, LESS), (SWING_MIN, MORE)):
         cycles += DECISION_CYCLES
         history.append(code)
         if decide(loop, case, code, word_checked, "low", rng) != wanted:
             return Outcome(code, word, cycles, len(history), "range", history)
 
-    balanced, direction, band = False, 0, "low"
+    balanced, starved, direction, band = False, False, 0, "low"
     for decision in range(3, MAX_DECISIONS + 1):
         cycles += DECISION_CYCLES
         result = decide(loop, case, code, word, band, rng)
         if band == "low":
+            # Short of the smallest copy: dark, or the test tone alone, so the code must stay.
+            if result == LESS and word == SWING_MIN:
+                starved = True
             step = {MORE: 1, LESS: -1}.get(result, 0)
             if result == HOLD:
                 balanced = True
@@ -194,6 +197,8 @@ def run_loop(loop, case, start_code):
                     gear = min(gear + 1, FINE)
                 direction = step
                 word = int(np.clip(word + step * swing_step(word, gear), SWING_MIN, SWING_MAX))
+            if starved:
+                balanced = False
             if balanced:
                 gear = FINE
                 band = "high"
