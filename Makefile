@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/schooner_rx.toml
 CORNER ?= tt
 
-.PHONY: setup rtl prbs test eye layout flow signoff crossed supply-eye model-long clean
+.PHONY: setup rtl prbs test eye layout flow signoff crossed supply-eye model-long adapt-run clean
 
 setup:
 	apt-get update -qq
@@ -100,6 +100,17 @@ model-long: rtl layout
 	for corner in $(MODEL_CORNERS); do echo $$corner; done | \
 	  xargs -P 5 -n 1 sh -c 'signoff sim $(CONFIG) model_long --corner $$0 --out build/model_long/$$0 > build/model_long/$$0.log 2>&1'
 	$(PYTHON) tools/model_long_report.py build/model_long doc
+
+# The adaptive loop on transistors at tt from ADAPT_EN to ADAPT_DONE, outside CI: one to two hours on
+# one thread. The start code and light are set in benches/adapt_run.sp from the model's closed loop.
+adapt-run: rtl layout
+	rm -rf build/adapt_run
+	mkdir -p build/adapt_run
+	signoff sim $(CONFIG) adapt_run --corner tt --out build/adapt_run/sim > build/adapt_run/run.log 2>&1; true
+	grep -h -E '^(adapt_run tt: |# codes: |# ADAPT_DONE)' build/adapt_run/run.log build/adapt_run/sim/spec/adapt_run/tt/*.log \
+		2>/dev/null | sort -u > build/adapt_run/summary.txt
+	grep -q '^adapt_run tt: ' build/adapt_run/summary.txt || (tail -20 build/adapt_run/run.log; false)
+	cat build/adapt_run/summary.txt
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ xpad in 0 sort_pad
 vtck tck_a 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
 vrst rst_a 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 45n 0 46n {vdd})
 vtest test_a 0 pwl(0 0 100n 0 101n {vdd})
+vadapt adapt_a 0 0
 vcfg0 cfg0_a 0 {vdd*code_bit(default_code, 0)}
 vcfg1 cfg1_a 0 {vdd*code_bit(default_code, 1)}
 vcfg2 cfg2_a 0 {vdd*code_bit(default_code, 2)}
@@ -22,7 +23,8 @@ vcfg2 cfg2_a 0 {vdd*code_bit(default_code, 2)}
 .include benches/lib/logic.sp
 
 * CHANNEL
-xrx vdd 0 in outp outn det swa_a swb_a code0_a code1_a code2_a rx_analog
+xrx vdd 0 in outp outn det swa_a swb_a code0_a code1_a code2_a tck_a adapt_a band_a swap_a
++ swing0_a swing1_a swing2_a swing3_a swing4_a swing5_a swing6_a swing7_a swing8_a swing9_a decide_a rx_analog
 cdet det 0 0.15p                 $ DET pad to the tester
 
 * LATCH, clock held in track

@@ -1,6 +1,7 @@
 * schooner-rx analog channel: the leaf cells joined with estimated wire loads
 * Included by the benches; the control pins take the logic's outputs and are buffered here by kit cells.
-.subckt rx_analog VDD VSS IN OUTP OUTN DET SWA SWB CODE0 CODE1 CODE2
+.subckt rx_analog VDD VSS IN OUTP OUTN DET SWA SWB CODE0 CODE1 CODE2 TCK ADAPT_EN BAND SWAP
++ SWING0 SWING1 SWING2 SWING3 SWING4 SWING5 SWING6 SWING7 SWING8 SWING9 DECIDE
 
 * BIAS
 xbias VDD VSS ib_tia ib_eq ib_la ib_ol ib_det ib_inj ib_ap ib_rl ib_pdi ib_pdr ib_cmp bias
@@ -52,4 +53,46 @@ Cw_fb_n fb_n VSS 5f
 Cw_outp OUTP VSS 20f             $ wire, limiter to latch, loop and detector
 Cw_outn OUTN VSS 20f
 xdet VDD VSS OUTP OUTN DET ib_det detector
+* ADAPTIVE LOOP
+* The preamp and the reference limiter are the only loads on the data path: at most 5 fF a side on
+* the limiter input and 3 fF a side on OUTP/OUTN, wires included in each block.
+xbuf_band band_b BAND VDD VSS sg13g2_buf_1
+xbuf_swap swap_b SWAP VDD VSS sg13g2_buf_1
+* The comparator evaluates while TCK is low, and rests in evaluation with ADAPT_EN low, so it draws
+* no clock power in normal and test modes.
+xgate_tck cmp_clk TCK ADAPT_EN VDD VSS sg13g2_nand2_1
+Cw_band band_b VSS 5f
+Cw_swap swap_b VSS 5f
+Cw_cmp_clk cmp_clk VSS 5f
+xbuf_swing0 swing0_b SWING0 VDD VSS sg13g2_buf_1
+xbuf_swing1 swing1_b SWING1 VDD VSS sg13g2_buf_1
+xbuf_swing2 swing2_b SWING2 VDD VSS sg13g2_buf_1
+xbuf_swing3 swing3_b SWING3 VDD VSS sg13g2_buf_1
+xbuf_swing4 swing4_b SWING4 VDD VSS sg13g2_buf_1
+xbuf_swing5 swing5_b SWING5 VDD VSS sg13g2_buf_1
+xbuf_swing6 swing6_b SWING6 VDD VSS sg13g2_buf_1
+xbuf_swing7 swing7_b SWING7 VDD VSS sg13g2_buf_1
+xbuf_swing8 swing8_b SWING8 VDD VSS sg13g2_buf_1
+xbuf_swing9 swing9_b SWING9 VDD VSS sg13g2_buf_1
+Cw_swing0 swing0_b VSS 5f
+Cw_swing1 swing1_b VSS 5f
+Cw_swing2 swing2_b VSS 5f
+Cw_swing3 swing3_b VSS 5f
+Cw_swing4 swing4_b VSS 5f
+Cw_swing5 swing5_b VSS 5f
+Cw_swing6 swing6_b VSS 5f
+Cw_swing7 swing7_b VSS 5f
+Cw_swing8 swing8_b VSS 5f
+Cw_swing9 swing9_b VSS 5f
+xap VDD VSS eq_p eq_n ap_p ap_n ib_ap adapt_preamp
+xrl VDD VSS OUTP OUTN rl_p rl_n swing0_b swing1_b swing2_b swing3_b swing4_b swing5_b swing6_b swing7_b
++ swing8_b swing9_b ib_rl reference_limiter
+Cw_ap_p ap_p VSS 5f               $ wire, preamp to its detector
+Cw_ap_n ap_n VSS 5f
+Cw_rl_p rl_p VSS 5f               $ wire, reference limiter to its detector
+Cw_rl_n rl_n VSS 5f
+xpdi VDD VSS ap_p ap_n in_hp in_hn in_lp in_ln ib_pdi power_detector
+xpdr VDD VSS rl_p rl_n ref_hp ref_hn ref_lp ref_ln ib_pdr power_detector
+xcmp VDD VSS cmp_clk band_b swap_b in_hp in_hn in_lp in_ln ref_hp ref_hn ref_lp ref_ln DECIDE ib_cmp
++ adapt_comparator
 .ends rx_analog

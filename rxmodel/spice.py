@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)$")
 FAILURE = re.compile(r"^\s*(error|fatal)|error:|\bfailed\b|unknown subckt|could not find|timestep too small",
                      re.IGNORECASE)
 

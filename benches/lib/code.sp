@@ -3,3 +3,6 @@
 * input and limiter poles. Code 2, the zero nearest the load pole, gives 1.45 GHz at ss_hot.
 .param default_code = 5
 .func code_bit(code, bit) {floor(code/pow(2, bit)) - 2*floor(code/pow(2, bit + 1))}
+
+* Reference limiter's tail word that reset leaves, rtl/rx_ctrl.sv SWING_RESET
+.param swing_reset = 181

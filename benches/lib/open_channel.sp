@@ -11,6 +11,11 @@ cib_la ib_la 0 20f
 cib_ol ib_ol 0 20f
 cib_det ib_det 0 20f
 cib_inj ib_inj 0 20f
+cib_ap ib_ap 0 20f
+cib_rl ib_rl 0 20f
+cib_pdi ib_pdi 0 20f
+cib_pdr ib_pdr 0 20f
+cib_cmp ib_cmp 0 20f
 
 * CONTROL BUFFERS
 xbuf_code0 code0_b CODE0 VDD 0 sg13g2_buf_1
@@ -41,4 +46,14 @@ cout_n OUTN 0 20f
 xdet VDD 0 OUTP OUTN det ib_det detector
 cdet det 0 0.15p
 xlatch OUTP OUTN VDDL 0 VDDL 0 cml_latch
+* ADAPTIVE LOOP LOADS, swing at its reset word 181 and comparator left out
+xap VDD 0 eq_p eq_n ap_p ap_n ib_ap adapt_preamp
+xrl VDD 0 OUTP OUTN rl_p rl_n VDD 0 VDD 0 VDD VDD 0 VDD 0 0 ib_rl reference_limiter
+cap_p ap_p 0 5f
+cap_n ap_n 0 5f
+crl_p rl_p 0 5f
+crl_n rl_n 0 5f
+xpdi VDD 0 ap_p ap_n in_hp in_hn in_lp in_ln ib_pdi power_detector
+xpdr VDD 0 rl_p rl_n ref_hp ref_hn ref_lp ref_ln ib_pdr power_detector
+xdcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends open_channel
