@@ -6,8 +6,8 @@ adapt_run: the adaptive loop on transistors from ADAPT_EN to ADAPT_DONE, logic i
 .include benches/lib/code.sp
 
 * Start code and light of the recorded run, from the channel model's closed loop at tt
-.param start_code = 3
-.param light_app = 30u
+.param start_code = 6
+.param light_app = 40u
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
@@ -45,9 +45,10 @@ save v(vdd) v(tck_a) v(adapt_a) v(adapt_done_a) v(band_a) v(swap_a) v(decide_a)
 + v(xrx.code0_b) v(xrx.code1_b) v(xrx.code2_b)
 + v(swing0_a) v(swing1_a) v(swing2_a) v(swing3_a) v(swing4_a) v(swing5_a) v(swing6_a) v(swing7_a) v(swing8_a) v(swing9_a)
 + v(xrx.in_hp) v(xrx.in_hn) v(xrx.in_lp) v(xrx.in_ln) v(xrx.ref_hp) v(xrx.ref_hn) v(xrx.ref_lp) v(xrx.ref_ln)
-* The run pauses once ADAPT_DONE is high, or at the 512 TCK limit after ADAPT_EN.
+* The run pauses once ADAPT_DONE is high, and ends 2.5 us after ADAPT_EN, about 125 TCK, to hold
+* its time near two hours on one thread.
 stop when v(adapt_done_a) > 0.9
-tran 10p 10.4u 0 10p
+tran 10p 2.6u 0 10p
 let supply_v = v(vdd)[0]
 let half = supply_v / 2
 echo "supply_v = $&supply_v"

@@ -37,4 +37,10 @@ XN2P A2P A1P A2P VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.2
 XN2N A2N A1N A2N VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
 XN3P OUTP A2P OUTP VSS sg13_lv_nmos w=6.3u l=0.13u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
 XN3N OUTN A2N OUTN VSS sg13_lv_nmos w=6.3u l=0.13u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
+* BALANCE TRIM
+* The output pole sets the input's high band against the reference copy's, and so the code at
+* which the adaptive loop balances. 1.0 GHz puts it between codes 3 and 4 at tt, beside the
+* largest eye of the channel model. Move it with these capacitors only.
+XCTP OUTP VSS cap_cmim w=6.4u l=6.4u
+XCTN OUTN VSS cap_cmim w=6.4u l=6.4u
 .ends adapt_preamp

@@ -148,6 +148,8 @@ module rx_ctrl #(
   logic                     stepped;     // swing has moved in this run
   logic                     rising;      // direction of the last swing step
   logic [1:0]               checks;      // light checks left, at SWING_MAX then at SWING_MIN
+  logic                     code_moved;  // the code has stepped in this run
+  logic                     code_rising; // direction of the last code step
 
   function automatic logic [9:0] swing_step(input logic [9:0] word, input gear_t size);
     logic [9:0] amount;
@@ -212,10 +214,14 @@ module rx_ctrl #(
   end
 
   // high-band end
+  // A step back against the last one means the balance lies between the two codes, so the loop
+  // takes the step and ends there instead of stepping back and forth until the decision count.
   logic finish;
+  logic turning;
 
-  assign finish = verdict == HOLD || (verdict == LESS && loop_code == 3'd7) ||
-                  (verdict == MORE && loop_code == 3'd0);
+  assign finish  = verdict == HOLD || (verdict == LESS && loop_code == 3'd7) ||
+                   (verdict == MORE && loop_code == 3'd0);
+  assign turning = code_moved && (code_rising != (verdict == LESS));
 
   // DECIDE is registered with the swap value it was taken with, so that the comparator's late output only
   // reaches one register and the decision is taken a TCK after the last comparison.
@@ -236,6 +242,8 @@ module rx_ctrl #(
       stepped    <= 1'b0;
       rising     <= 1'b0;
       checks     <= '0;
+      code_moved <= 1'b0;
+      code_rising <= 1'b0;
       adapt_done <= 1'b0;
       band       <= 1'b0;
       swap       <= 1'b0;
@@ -261,6 +269,7 @@ module rx_ctrl #(
             band      <= 1'b0;
             swap      <= 1'b0;
             checks    <= 2'd2;
+            code_moved <= 1'b0;
             swing     <= SWING_MAX;
           end
         SETTLING:
@@ -308,8 +317,13 @@ module rx_ctrl #(
                 loop       <= ADAPTED;
                 adapt_done <= 1'b1;
               end else begin
-                loop_code <= verdict == LESS ? loop_code + 3'd1 : loop_code - 3'd1;
-                if (last_decision) begin
+                loop_code   <= verdict == LESS ? loop_code + 3'd1 : loop_code - 3'd1;
+                code_moved  <= 1'b1;
+                code_rising <= verdict == LESS;
+                // The code's step moves the low band too, so the swing balances again first.
+                balanced    <= 1'b0;
+                stepped     <= 1'b0;
+                if (last_decision || turning) begin
                   loop       <= ADAPTED;
                   adapt_done <= 1'b1;
                 end

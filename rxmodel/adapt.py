@@ -159,7 +159,7 @@ class Outcome:
     word: int
     cycles: int
     decisions: int
-    ending: str  # hold, rail, count, or range when the light is outside the swing range
+    ending: str  # hold, rail, turn (a step back), count, or range when the light is outside the swing range
     codes: list  # code after every decision
 
 
@@ -179,7 +179,7 @@ def run_loop(loop, case, start_code):
         if decide(loop, case, code, word_checked, "low", rng) != wanted:
             return Outcome(code, word, cycles, len(history), "range", history)
 
-    balanced, starved, direction, band = False, False, 0, "low"
+    balanced, starved, direction, band, code_move = False, False, 0, "low", 0
     for decision in range(3, MAX_DECISIONS + 1):
         cycles += DECISION_CYCLES
         result = decide(loop, case, code, word, band, rng)
@@ -210,8 +210,13 @@ def run_loop(loop, case, start_code):
             if not 0 <= code + move <= 7:
                 history.append(code)
                 return Outcome(code, word, cycles, decision, "rail", history)
-            code += move
-            band = "low"
+            turning = code_move not in (0, move)
+            code, code_move = code + move, move
+            if turning:
+                history.append(code)
+                return Outcome(code, word, cycles, decision, "turn", history)
+            # The code's step moves the low band too, so the swing balances again first.
+            balanced, direction, band = False, 0, "low"
         history.append(code)
     return Outcome(code, word, cycles, MAX_DECISIONS, "count", history)
 

@@ -1,7 +1,8 @@
 """Command bench `adapt_model`: the adaptive boost loop closed on the channel model at signoff's
 corner. The channel and the loop's four blocks come from their block benches at the same corner.
 Each case starts the loop at code 0 and at code 7 with the detectors' offset at both signs of the
-offset row's limit, and compares the code it ends at with the code of the model's largest eye."""
+offset row's limit and the comparator's offset at that limit (a dead band, since SWAP turns its sign),
+and compares the code it ends at with the code of the model's largest eye."""
 
 import os
 import sys
@@ -145,6 +146,7 @@ def main():
             for start in STARTS:
                 for sign in (1, -1):
                     loop.detector_offset = offsets(loop, weakest, best, sign)
+                    loop.comparator_offset = offsets(loop, weakest, best, 1)
                     outcome = adapt.run_loop(loop, case, start)
                     ratio = case.eyes[outcome.code].height / case.eyes[best].height
                     distances.append(abs(outcome.code - best))
@@ -161,6 +163,7 @@ def main():
     for start in STARTS + (bench.default_code(),):
         for sign in (1, -1):
             loop.detector_offset = offsets(loop, reference, bench.default_code(), sign)
+            loop.comparator_offset = offsets(loop, reference, bench.default_code(), 1)
             outcome = adapt.run_loop(loop, dark, start)
             moves = max(moves, sum(1 for a, b in zip(outcome.codes, outcome.codes[1:]) if a != b))
             cycles.append(outcome.cycles)

@@ -99,3 +99,11 @@ def test_best_code_picks_the_largest_eye_in_either_order():
     second = adapt.Case({}, {}, {}, {}, {5: Eye(0.3), 2: Eye(0.4)})
     assert adapt.best_code(first) == 5
     assert adapt.best_code(second) == 2
+
+
+def test_a_step_back_ends_the_loop_between_the_two_codes():
+    loop = flat_loop()
+    outcome = adapt.run_loop(loop, synthetic_case(3.5), 0)
+    assert outcome.ending == "turn"
+    assert outcome.code in (3, 4)
+    assert outcome.codes[-3:] in ([3, 4, 3], [4, 3, 4], [3, 3, 4], [4, 4, 3]) or abs(outcome.codes[-1] - outcome.codes[-2]) == 1
