@@ -63,6 +63,16 @@ Pins
    * - DONE
      - output
      - high after the sixteenth step until TEST_EN falls
+   * - ADAPT_EN
+     - input
+     - a rise starts the adaptive loop from CFG_CODE (synchronised to TCK); low returns the code to
+       CFG_CODE
+   * - ADAPT_DONE
+     - output
+     - high from the loop's end until ADAPT_EN falls
+   * - EQ_CODE[2:0]
+     - output
+     - the boost code in use in every mode
 
 Operating conditions
 --------------------
@@ -497,6 +507,70 @@ boost. Each code is screened for oscillation (DET must stay low with the tone of
 risk) and for a broken chain (DET must rise with the tone on). The bank capacitors themselves are not
 observed by this test.
 
+Adaptive mode
+-------------
+
+With ADAPT_EN high and TEST_EN low the loop sets the boost code from the received data, clocked by
+TCK. A preamplifier of 16.3 dB (tt) off the limiter input feeds one power detector, and a six-stage
+reference limiter off OUTP/OUTN, whose last tail is a 10-bit current DAC (the swing word W), feeds a
+matched one. Each detector gives a high band (above about 1 GHz) and a low band (below about
+0.1 GHz). A clocked comparator weighs one band of the input against the same band of the copy once a
+TCK, with its operands swapped on every other comparison. A decision is 4 TCK of settling and
+8 comparisons, 13 TCK in all: 7 or 8 alike step, anything else holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - decisions
+     - action
+   * - light check
+     - 2
+     - low band at W = 1023 must be short of the copy, and at W = 32 ahead of it, or the loop ends with
+       the code held
+   * - swing balance
+     - until a hold or a reversal at the fine gear
+     - W steps by a quarter, a sixteenth, then 2.3 % of itself, one gear finer at every reversal
+   * - code steps
+     - high band, then the swing again
+     - the code steps up when the input's high band is short, down when it is ahead
+   * - end
+     - 
+     - at a high-band hold, a step back against the last one, a step demanded against a rail, or after
+       39 decisions (510 TCK)
+
+TEST_EN takes precedence and stops the loop. The comparator's clock is TCK gated by ADAPT_EN, so the
+loop draws no clock power in normal and test modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - source
+   * - load on the limiter input, a side
+     - 4.7 fF
+     - ``adapt_preamp`` at tt, transistors
+   * - load on OUTP/OUTN, a side
+     - 2.5 to 2.9 fF
+     - ``reference_limiter`` at every corner, transistors
+   * - channel bandwidth at ss_hot with the loop's loads
+     - 1.789 GHz (1.802 GHz without)
+     - ``ac``, transistors
+   * - copy's swing, W = 32 to 1023, a side
+     - 19 to 454 mV over the corners
+     - ``reference_limiter``, transistors
+   * - loop power at tt
+     - 1.76 mW
+     - ``adapt_power``, transistors
+   * - TCK to ADAPT_DONE
+     - at most 510 by construction
+     - ``logic`` bench (Icarus) and ``adapt_model`` (model)
+
+The detectors' and comparator's offset is far above its limit (``signoff/pending``), so the loop's
+accuracy on silicon is not yet shown. The closed-loop figures of the results table come from the
+channel model with the offset row's limit applied, not from the measured offsets.
+
 Area
 ----
 
@@ -509,8 +583,8 @@ Area
    * - equalizer core
      - 125.4 x 76.5 um (9597 um2)
      - ``signoff run signoff/equalizer.toml``, drawn in Magic
-   * - sequencer
-     - 2221 um2 of cells (131 cells) in a 109 x 106 um core
+   * - sequencer and adaptive loop logic
+     - 10769 um2 of cells (779 cells) in a 149.8 x 143.6 um core, 190 x 190 um die
      - ``flow`` bench, stock OpenROAD flow
    * - TIA, limiter, offset loop, bias, injector, detector
      - not drawn
@@ -522,4 +596,5 @@ Not drawn yet
 The TIA, the limiter and its offset loop, the bias, the injector and the detector are simulated from
 their schematics with estimated wire loads. Only the equalizer core is drawn and extracted, and the
 sequencer is placed and routed on its own. The top-level assembly, the pads and the supply network are
-not drawn. The adaptive loop that would set the boost code from high-frequency power is later work.
+not drawn. The adaptive loop's preamplifier, reference limiter, detectors and comparator are
+simulated from their schematics with estimated wire loads.

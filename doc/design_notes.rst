@@ -1089,3 +1089,116 @@ so its column gives the smaller of the two.
   1.2 dB less. The case is listed in ``signoff/pending``. A TIA load that tracks the reference, or an
   rhigh share in the load, is the fix still to try. The detector step (a stretch row) is 62 to 68 mV at the four hot
   crossed corners at 1.08 V.
+
+Adaptive boost loop
+-------------------
+
+The loop balances the power in a high band (above about 1 GHz) and a low band (below about 0.1 GHz)
+at the limiter input against a fully limited copy of the limiter output. A three-stage preamplifier
+(``adapt_preamp``) takes the limiter input to one ``power_detector``, a six-stage
+``reference_limiter`` whose last tail is a 10-bit current DAC takes OUTP/OUTN to a matched detector,
+and ``adapt_comparator`` weighs one band of each against the other on TCK. The logic in
+``rtl/rx_ctrl.sv`` first checks that there is light, then sets the copy's swing until the low bands
+balance, then steps the boost code toward high-band balance, rebalancing the swing after every step.
+
+Loads before the circuit
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before any block was designed, ``ac`` at ss_hot ran with 5 fF a side added on the limiter input and
+3 fF a side on OUTP/OUTN as plain capacitors (a scratch copy of the ``ac`` deck, ``signoff sim`` at
+ss_hot). The bandwidth went from 1.802 to 1.784 GHz, at 77.32 dBOhm. With the drawn blocks in
+``rx_analog`` the same bench gives 1.789 GHz (``signoff sim signoff/schooner_rx.toml ac --corner
+ss_hot``): the preamp puts 4.7 fF a side on the limiter input and the copy 2.5 to 2.9 fF a side on
+OUTP/OUTN, wires included. That leaves 0.089 GHz for the limiter's extraction.
+
+Resolution and the offset limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One code step moves the input's high-band power by the change of the equalizer's gain near
+1.25 GHz. ``eqboost`` prints every code's boost at 1.25 GHz over DC (``signoff sim`` at each corner,
+dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - steps 0-1 .. 6-7
+     - 4-5
+     - 5-6
+   * - tt
+     - 2.53, 1.89, 1.32, 1.06, 0.74, 0.57, 0.44
+     - 0.74
+     - 0.57
+   * - ss_hot
+     - 2.76, 1.86, 1.22, 0.94, 0.64, 0.49, 0.37
+     - 0.64
+     - 0.49
+   * - ss_cold
+     - 2.79, 1.92, 1.27, 0.98, 0.67, 0.51, 0.38
+     - 0.67
+     - 0.51
+   * - ff_hot
+     - 2.22, 1.80, 1.32, 1.11, 0.81, 0.64, 0.50
+     - 0.81
+     - 0.64
+   * - ff_cold
+     - 2.63, 2.01, 1.42, 1.12, 0.79, 0.61, 0.47
+     - 0.79
+     - 0.61
+
+The smallest step beside the default code 5 is 0.488 dB (5 to 6 at ss_hot). The detectors' and
+comparator's offset row (``adapt_offset``) is held to a quarter of it, 0.12 dB at 3 sigma, and the
+fine swing step to less than half of it: (W >> 6) + (W >> 7) is 2.3 % of the word, 0.20 dB, and one
+LSB is at most 0.21 dB from W = 42 up.
+
+Where the balance falls
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel model was closed over the loop with the blocks' bench figures at tt (``rxmodel/adapt.py``)
+before the balance was set. In power terms the balance does not depend on the light, because both
+detectors see equal low-band power, but it depends on how the two paths shape the high band. With the
+preamp's first 1.7 GHz band and the copy's 120 ps edge the balance fell between codes 1 and 2, while
+the model's largest eye is at code 4 (codes 2 to 4 within 0.1 %). We trimmed the preamp's output pole
+to 1.0 GHz with 6.4 um MIMs (``XCTP``/``XCTN``), which puts the balance between codes 3 and 4 at 20,
+40 and 200 uApp (-0.36 and +0.20 dB). The copy's own edge could not be slowed for the same purpose,
+because stages 1 to 5 already set most of it.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+* **Preamp bandwidth 0.5 GHz.** The first cut had an 11 kOhm first stage and a 150 fF MIM coupling
+  whose bottom plate sat on that node. A taper of three directly coupled stages (2.2, 2 and 4.5 um
+  pairs, 5.6, 5.6 and 2.1 kOhm) with gate-drain neutralization gave 16.3 dB at 1.98 GHz at tt within
+  5 fF. The detectors behind it are AC-coupled, so the preamp's offset does not matter.
+* **Copy not limited from 20 uApp.** Three stages gave 0.45 to 0.58 of the full swing at 0.1 Vpp,
+  because stage 1 is held to 0.8 um by the 3 fF input. Five gain stages on rhigh loads before the
+  DAC stage give 0.996 to 1.002 at every corner (``reference_limiter``), and the 20-80 % rise is the
+  same within 8 % at 0.1 and 1 Vpp (108 to 143 ps).
+* **No light.** With no light both detectors read their own offsets whatever the swing, so any one
+  comparison is decided by mismatch, and a low-band hold would let the code walk on offsets. The loop
+  now checks the light first: the input's low band must lose to the copy at the largest word and
+  beat it at the smallest. With no light one of the two checks fails for either sign of the offset,
+  and the code stays (``tests/test_adapt.py``, the logic bench's no-light case).
+* **Dithering to the decision count.** A noise-free comparison never holds, so the model's loop
+  stepped between two codes until the count (510 TCK). The loop now ends at a step back against the
+  last step. The first form of that rule ended two codes early, because the swing lagged the low band's
+  change after each code step. The swing now balances again after every code step before the next
+  high-band decision, and the model ends at code 3 or 4 from both ends.
+* **Self-test time-out.** With the comparator clocked by TCK the ``selftest`` bench ran past its 20
+  minutes at tt. TCK now reaches the comparator through a NAND with ADAPT_EN (``rx_analog``), so it
+  rests in evaluation in normal and test modes, and ``selftest`` took 8.4 minutes at tt.
+* **Detector and comparator offset, not fixed.** The first detector gave 2.5 to 2.8 mV per dB of
+  high-band power and the comparator 2 to 9 mV of offset, so three samples gave 0.08, 3.66 and
+  1.17 dB. The second cut added a static preamplifier to the comparator and amplifiers ahead of the
+  rectifiers, but the coupling into the rectifiers halved the slope to 1.0 mV per dB. Over 30 samples
+  at tt the combined offset is 10.3 dB at 3 sigma (detector pair 2.83 dB sigma, comparator 1.74 dB
+  sigma) against 0.12 dB. The swap at the comparator turns only the comparator's own offset into a
+  dead band. The detector pair's offset needs the same treatment: swapping which signal feeds which
+  detector, or sharing one detector between the two signals, at the cost of switches in the 2.5 Gb/s
+  path and a longer settling wait. That is a change to the plan and is listed in ``signoff/pending``.
+* **Comparator preamplifier tails below saturation, not fixed.** The pMOS tails of the comparator's
+  preamplifier keep -13 mV at tt against the 50 mV rule, because the detectors' outputs sit near
+  0.36 to 0.48 V and the pairs' Vsg stacks on them.
+* **Detector settling and ripple, not fixed.** A step settles to 1 % in 108 to 150 ns against the
+  loop's 80 ns wait, and PRBS7 ripples 6 to 24 % on the high band and 16 to 50 % on the low band. Two
+  real poles cannot give both, so a higher-order filter or a longer wait is needed.
