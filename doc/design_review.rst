@@ -517,3 +517,59 @@ record of the third round of attempts (``doc/attempts/transimpedance_third_round
      - minor
      - Fixed. ``tools/plot_eye.py`` takes the corner from the deck of the run that wrote the waveform.
      - ``tests/test_plot_eye.py``.
+
+Review of the adaptive boost loop
+---------------------------------
+
+The plan of the adaptive boost loop was read with the built channel's netlists and results before any
+circuit was designed. Five faults were shown by hand calculation, and the plan was fixed. No
+requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - A1
+     - OUTP is not a limited reference at 40 uApp (0.32 Vpp at tt, full limiting near 125 uApp), so
+       comparing the limiter's input and output spectra gives a constant offset at every code.
+     - serious
+     - Fixed. A reference limiter off OUTP/OUTN with a 10-bit DAC tail makes the limited copy. Six
+       stages were needed for full limiting from 0.1 Vpp within 3 fF a side.
+     - ``reference_limiting`` at every corner (0.996 to 1.002 of the full swing at 0.1 Vpp), and
+       ``adapt_model`` at 20, 40 and 200 uApp.
+   * - A2
+     - A share of the whole band moves 0.03 to 0.35 dB a code near the default code.
+     - serious
+     - Fixed. A high band against a low band, compared at equal low-band power. The low band sits
+       near 0.1 GHz, below the equalizer's zeros, so it moves little with the code. The resolution
+       budget comes from the smallest measured step beside code 5, 0.488 dB at ss_hot.
+     - ``eqboost`` at every corner (every code's boost), ``adapt_model``.
+   * - A3
+     - The rectifiers' offset against their replicas is 100 to 1000 times the signal at 40 uApp, and
+       with no light the mismatch decides every comparison.
+     - serious
+     - Partly fixed. A 16.3 dB preamp ahead of the input's detector, and a light check at both ends
+       of the swing range so that no light never moves the code. The combined offset of the detector
+       pair and the comparator is still 10.3 dB at 3 sigma at tt against 0.12 dB, because the swap at
+       the comparator cancels only the comparator's own offset. Open in ``signoff/pending``.
+     - ``adapt_offset`` (30 samples) at every corner, ``adapt_dark_moves``, the logic bench's no-light
+       case.
+   * - A4
+     - ADAPT_DONE never rises when the code holds or sits at a rail.
+     - serious
+     - Fixed. The loop ends at a high-band hold, a step back against the last step, a step demanded
+       against a rail, or after 39 decisions (510 TCK).
+     - Logic bench cases: stuck at 4 of 8, stuck at up from code 7, five ups then holds, no light,
+       reset in a decision (``adapt_logic_cycles``, at most 289 TCK), and ``adapt_cycles`` from the
+       model.
+   * - A5
+     - 10 fF a side on OUTP/OUTN and 5 fF on the equalizer output cost 0.065 to 0.084 GHz at ss_hot.
+     - minor
+     - Fixed. 3 fF a side on OUTP/OUTN and 5 fF on the limiter input, checked first as plain
+       capacitors (1.802 to 1.784 GHz at ss_hot), then with the blocks (1.789 GHz).
+     - ``ac`` at ss_hot, ``adapt_preamp`` (4.7 fF a side) and ``reference_limiter`` (2.5 to 2.9 fF).

@@ -24,6 +24,15 @@ SOURCES = {
     "logic_setup_slack": "routed sequencer",
     "logic_hold_slack": "routed sequencer",
     "logic_route": "routed sequencer",
+    "adapt_code_distance": "model, blocks from transistor benches",
+    "adapt_eye_ratio": "model, blocks from transistor benches",
+    "adapt_dark_moves": "model, blocks from transistor benches",
+    "adapt_cycles": "model, blocks from transistor benches",
+    "adapt_logic_cycles": "RTL in Icarus",
+    "reference_limiting": "transistors, block alone",
+    "adapt_comparator_select": "transistors, block alone",
+    "adapt_offset": "transistors, detectors and comparator",
+    "adapt_power": "transistors, loop's blocks alone",
 }
 NETLISTS = {"schematic": "transistors, equalizer extracted"}
 
