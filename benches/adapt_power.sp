@@ -24,7 +24,8 @@ vtck tck 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
 vband band 0 0
 vswap swap 0 pulse(0 {vdd} 15n 1n 1n 19n 40n)
 vadapt adapt 0 {vdd}
-xgate_tck cmp_clk tck adapt vloop 0 sg13g2_nand2_1
+xinv_adapt adapt_n adapt vloop 0 sg13g2_inv_1
+xgate_tck cmp_clk tck adapt_n vloop 0 sg13g2_nor2_1
 xbuf_band band_b band vloop 0 sg13g2_buf_1
 xbuf_swap swap_b swap vloop 0 sg13g2_buf_1
 vsw0 sw0 0 {vdd*code_bit(swing_reset, 0)}

@@ -58,9 +58,12 @@ xdet VDD VSS OUTP OUTN DET ib_det detector
 * the limiter input and 3 fF a side on OUTP/OUTN, wires included in each block.
 xbuf_band band_b BAND VDD VSS sg13g2_buf_1
 xbuf_swap swap_b SWAP VDD VSS sg13g2_buf_1
-* The comparator evaluates while TCK is low, and rests in evaluation with ADAPT_EN low, so it draws
-* no clock power in normal and test modes.
-xgate_tck cmp_clk TCK ADAPT_EN VDD VSS sg13g2_nand2_1
+* The comparator evaluates while TCK is low and ADAPT_EN high. With ADAPT_EN low it rests in reset, so
+* it draws no clock power in normal and test modes. Resting in evaluation instead left its latch
+* undecided at ff_hot, which stalled every channel transient there.
+xinv_adapt adapt_n ADAPT_EN VDD VSS sg13g2_inv_1
+xgate_tck cmp_clk TCK adapt_n VDD VSS sg13g2_nor2_1
+Cw_adapt_n adapt_n VSS 2f
 Cw_band band_b VSS 5f
 Cw_swap swap_b VSS 5f
 Cw_cmp_clk cmp_clk VSS 5f
