@@ -106,7 +106,7 @@ at 1.08 V (0.82 V at ss_hot) and a little lower at higher supplies, because the 
 with the supply (0.92 V at tt, 0.96 V at ff_hot, ``limiter_stage``). Once limited it swings about
 0.5 V a side at ss_hot and 0.7 V at ff_hot (stage 3's tail current in ``limiter_stage`` times its load), which keeps the
 latch's clock switch and tail in saturation at 1.08 V. The differential eye at 40 uApp is 274 to
-426 mV (table below). The offset loop holds the output's DC difference to zero with a low corner of
+426 mV (tables below). The offset loop holds the output's DC difference to zero with a low corner of
 189 to 429 kHz (``offset_loop_corner``). Unless another source is named, the figures in this datasheet
 come from the whole ``signoff run`` whose table follows.
 
@@ -116,14 +116,16 @@ unknown, and so is the code that reaches the equalizer. RST_N clears every outpu
 Results
 -------
 
-The table is the spec check of the whole ``signoff run signoff/schooner_rx_standin.toml`` in the
-fresh-clone ``.ci/run``, written by ``tools/results_table.py --rst`` from that run. The stand-in runs the
-channel's own benches, rows and faults, because signoff stops the spec check of
-``signoff/schooner_rx.toml`` on the locked ``out_of_reach`` entries (README, Running it). Every analog figure comes from transistors in ngspice 45,
-with the equalizer's extracted layout and the other blocks' schematics with estimated wire loads. The
-status is signoff's own, and "on the schematic" says that not every block is drawn yet. The missed
-rows stand in ``signoff/pending`` with their reasons. Offset is the mean plus and minus 3 sigma of 30
-fixed-seed mismatch samples.
+The table is the spec check of the whole ``signoff run signoff/schooner_rx.toml`` in a fresh-clone
+``.ci/run`` on commit ecc6818, written by ``tools/results_table.py --rst`` from that run. Every analog
+figure comes from transistors in ngspice 45, with the equalizer's extracted layout and the other blocks'
+schematics with estimated wire loads. The status is signoff's own, and "on the schematic" says that not
+every block is drawn yet. The missed rows stand in ``signoff/pending`` with their reasons. Offset is the
+mean plus and minus 3 sigma of 30 fixed-seed mismatch samples. In that run the eye at ff_hot, and the
+model's transistor eye there, did not finish within 30 minutes, because the adaptive loop's comparator
+rested in evaluation and stalled the channel's transient at ff_hot, so the eye rows and
+``model_agreement`` are missing. The comparator now rests in reset, and the eyes by corner follow the
+table.
 
 .. list-table::
    :header-rows: 1
@@ -145,64 +147,54 @@ fixed-seed mismatch samples.
      - 78.74
      - 77.32
      - 79.52
-     - 77.55
+     - 77.54
      - 81.21
      - missed on the schematic
    * - bandwidth
      - at least 1.7
      - GHz
      - transistors, equalizer extracted
-     - 1.977
-     - 1.802
-     - 1.869
-     - 2.092
-     - 2.241
+     - 1.962
+     - 1.789
+     - 1.852
+     - 2.078
+     - 2.222
      - met on the schematic
    * - input_noise
      - at most 0.9
      - uA rms
      - transistors, equalizer extracted
-     - 0.7366
-     - 0.7864
-     - 0.609
-     - 0.8812
-     - 0.6553
-     - met on the schematic
-   * - eye_height
-     - at least 250
-     - mV
-     - transistors, equalizer extracted
-     - 326.4
-     - 273.7
-     - 345
-     - 288.4
-     - 425.5
+     - 0.7369
+     - 0.7868
+     - 0.6094
+     - 0.8814
+     - 0.6555
      - met on the schematic
    * - boost_span
      - at least 8
      - dB
      - transistors, equalizer extracted
-     - 8.555
-     - 8.275
-     - 8.514
-     - 8.4
-     - 9.058
+     - 8.55
+     - 8.273
+     - 8.51
+     - 8.396
+     - 9.053
      - met on the schematic
    * - offset
      - at least -2, at most 2
      - uA
      - transistors, equalizer extracted
-     - -0.659 to 0.781
-     - -0.974 to 1.12
-     - -0.451 to 0.553
-     - -1.01 to 1.14
-     - -0.39 to 0.482
+     - -0.78 to 0.846
+     - -1.15 to 1.27
+     - -0.523 to 0.562
+     - -1.17 to 1.27
+     - -0.463 to 0.491
      - met on the schematic
    * - power
      - at most 30
      - mW
      - transistors, equalizer extracted
-     - 8.993
+     - 10.77
      -
      -
      -
@@ -212,22 +204,12 @@ fixed-seed mismatch samples.
      - at least 100
      - mV
      - transistors, equalizer extracted
-     - 128.8
-     - 79.94
+     - 128.7
+     - 79.91
      - 136.1
-     - 125.4
-     - 216.3
+     - 125.2
+     - 216.2
      - missed on the schematic (stretch)
-   * - eye_jitter
-     - at most 80
-     - ps pp
-     - transistors, equalizer extracted
-     - 58.7
-     - 76.23
-     - 73.25
-     - 46.44
-     - 52.34
-     - met on the schematic (stretch)
    * - function_typical
      - at most 0
      - bits
@@ -237,26 +219,16 @@ fixed-seed mismatch samples.
      -
      -
      -
-     - met on the schematic
-   * - function
-     - at most 0
-     - bits
-     - transistors, equalizer extracted
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - met on the schematic
+     - not measured
    * - nic_net_capacitance
      - at least 0
      - fF
      - transistors, equalizer extracted
-     - 60.49
-     - 40.54
-     - 27.95
-     - 88.43
-     - 39.23
+     - 64.85
+     - 44.92
+     - 32.49
+     - 92.75
+     - 43.6
      - met on the schematic
    * - nic_rhp_poles
      - at most 0
@@ -272,10 +244,10 @@ fixed-seed mismatch samples.
      - at least 60
      - deg
      - transistors, equalizer extracted
-     - 81.06
+     - 81.07
      - 85.78
      - 80.83
-     - 80.31
+     - 80.32
      - 70.36
      - met on the schematic
    * - offset_loop_corner
@@ -285,28 +257,18 @@ fixed-seed mismatch samples.
      - 276.9
      - 189.2
      - 209.7
-     - 399
-     - 428.9
+     - 398.8
+     - 428.8
      - met on the schematic
    * - bias_startup
      - at least 0.95, at most 1.05
      -
      - transistors, bias alone
-     - 0.9999
-     - 0.9996
-     - 0.9998
-     - 1
-     - 1
-     - met on the schematic
-   * - model_agreement
-     - at most 15
-     - %
-     - model against transistors
-     - 1.51
-     - 1.12
-     - 0.63
-     - 2.32
-     - 2.46
+     - 0.9939
+     - 0.9838
+     - 0.9909
+     - 0.996
+     - 0.9981
      - met on the schematic
    * - logic_bench
      - at most 0
@@ -332,7 +294,7 @@ fixed-seed mismatch samples.
      - at least 0
      - ns
      - routed sequencer
-     - 3.35
+     - 1.748
      -
      -
      -
@@ -342,7 +304,7 @@ fixed-seed mismatch samples.
      - at least 0
      - ns
      - routed sequencer
-     - 0.128
+     - 0.0936
      -
      -
      -
@@ -363,9 +325,9 @@ fixed-seed mismatch samples.
      - mV
      - transistors, equalizer extracted
      - 87 to 180
-     - 58.3 to 174
+     - 58.4 to 174
      - 70.8 to 198
-     - 63.6 to 97.5
+     - 63.7 to 97.5
      - 117 to 200
      - met on the schematic
    * - equalizer_headroom
@@ -373,20 +335,20 @@ fixed-seed mismatch samples.
      - mV
      - transistors, equalizer extracted
      - 218.4
-     - 81.46
+     - 81.49
      - 106.4
-     - 322.5
+     - 322.6
      - 344.9
      - met on the schematic
    * - nic_cancellation
      - at least 50
      - %
      - transistors, equalizer extracted
-     - 56.42
-     - 58.08
-     - 62.22
-     - 51.46
-     - 62.96
+     - 55.59
+     - 57.18
+     - 61.21
+     - 50.73
+     - 62.08
      - met on the schematic
    * - latch_tail
      - at least 0.35, at most 0.65
@@ -398,45 +360,35 @@ fixed-seed mismatch samples.
      - 0.5267
      - 0.5144
      - met on the schematic
-   * - eye_code
-     - at least 0, at most 0
-     -
-     - transistors, equalizer extracted
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - met on the schematic
    * - limiter_headroom
      - at least 50
      - mV
      - transistors, equalizer extracted
      - 196.7
-     - 84.06
+     - 84.08
      - 141.3
-     - 252.6
-     - 311.1
+     - 252.7
+     - 311.2
      - met on the schematic
    * - bias_headroom
      - at least 50
      - mV
      - transistors, bias alone
      - 223.1
-     - 67.37
+     - 67.38
      - 158
-     - 291.7
+     - 291.8
      - 386.1
      - met on the schematic
    * - bias_loop_margin
      - at least 60
      - deg
      - transistors, bias alone
-     - 81.57
-     - 83.17
-     - 87.28
-     - 77.28
-     - 84.41
+     - 71.7
+     - 74.36
+     - 77.31
+     - 67.46
+     - 74.01
      - met on the schematic
    * - injector_amplitude
      - at least 34, at most 46
@@ -445,8 +397,8 @@ fixed-seed mismatch samples.
      - 39.62
      - 35.46
      - 35.67
-     - 44.47
-     - 44.59
+     - 44.43
+     - 44.6
      - met on the schematic
    * - tia_cm_loop_margin
      - at least 60
@@ -458,6 +410,142 @@ fixed-seed mismatch samples.
      - 94.49
      - 90.74
      - met on the schematic
+   * - adapt_preamp_gain
+     - at least 14
+     - dB
+     - transistors, equalizer extracted
+     - 16.29
+     - 15.31
+     - 15.17
+     - 16.8
+     - 17.23
+     - met on the schematic
+   * - reference_limiting
+     - at least 0.95
+     -
+     - transistors, block alone
+     - 0.9973
+     - 0.9978
+     - 0.9962
+     - 1.002
+     - 0.9973
+     - met on the schematic
+   * - adapt_offset
+     - at least -0.12, at most 0.12
+     - dB
+     - transistors, detectors and comparator
+     - -11.4 to 10.4
+     -
+     -
+     -
+     -
+     - missed on the schematic
+   * - adapt_comparator_select
+     - at most 0
+     -
+     - transistors, block alone
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - adapt_code_distance
+     - at most 1
+     - codes
+     - model, blocks from transistor benches
+     - 2
+     - 3
+     - 2
+     - 4
+     - 2
+     - missed on the schematic
+   * - adapt_eye_ratio
+     - at least 0.9
+     -
+     - model, blocks from transistor benches
+     - 0.9971
+     - 0.9867
+     - 0.9771
+     - 0.9913
+     - 0.9985
+     - met on the schematic
+   * - adapt_dark_moves
+     - at most 0
+     - steps
+     - model, blocks from transistor benches
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - adapt_cycles
+     - at most 512
+     - TCK
+     - model, blocks from transistor benches
+     - 484
+     - 510
+     - 445
+     - 510
+     - 510
+     - met on the schematic
+   * - adapt_logic_cycles
+     - at most 512
+     - TCK
+     - RTL in Icarus
+     - 289
+     -
+     -
+     -
+     -
+     - met
+   * - adapt_power
+     - at most 2
+     - mW
+     - transistors, loop's blocks alone
+     - 1.763
+     -
+     -
+     -
+     -
+     - met on the schematic
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - eye (mV)
+     - jitter (ps)
+     - bit errors
+     - model against transistors (%)
+   * - tt
+     - 326.2
+     - 59.2
+     - 0
+     - 1.58
+   * - ss_hot
+     - 273.5
+     - 76.9
+     - 0
+     - 0.86
+   * - ss_cold
+     - 344.8
+     - 74.1
+     - 0
+     - 0.70
+   * - ff_hot
+     - 288.3
+     - 46.8
+     - 0
+     - 2.49
+   * - ff_cold
+     - 425.5
+     - 52.8
+     - 0
+     - 2.02
+
+The eyes at tt, ss_hot, ss_cold and ff_cold are from the run above, and ff_hot from ``signoff sim`` of ``eye`` and ``model`` at ff_hot on commit 8faf324, after the comparator change.
 
 The model's long runs (``make model-long``, model with noise from ``.noise``) give a sensitivity at a
 bit error rate of 1e-12 of 14.5 uApp at tt and 17.4 uApp at ff_hot, the poorest corner, and every

@@ -1154,8 +1154,8 @@ LSB is at most 0.21 dB from W = 42 up.
 Where the balance falls
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The channel model was closed over the loop with the blocks' bench figures at tt (``rxmodel/adapt.py``)
-before the balance was set. In power terms the balance does not depend on the light, because both
+The channel model was closed over the loop with the blocks' bench figures at tt (``rxmodel/adapt.py``,
+in scratch runs on the model fitted at tt, not committed) before the balance was set. In power terms the balance does not depend on the light, because both
 detectors see equal low-band power, but it depends on how the two paths shape the high band. With the
 preamp's first 1.7 GHz band and the copy's 120 ps edge the balance fell between codes 1 and 2, while
 the model's largest eye is at code 4 (codes 2 to 4 within 0.1 %). We trimmed the preamp's output pole
@@ -1185,14 +1185,24 @@ Failures and fixes
   change after each code step. The swing now balances again after every code step before the next
   high-band decision, and the model ends at code 3 or 4 from both ends.
 * **Self-test time-out.** With the comparator clocked by TCK the ``selftest`` bench ran past its 20
-  minutes at tt. TCK now reaches the comparator through a NAND with ADAPT_EN (``rx_analog``), so it
-  rests in evaluation in normal and test modes, and ``selftest`` took 8.4 minutes at tt.
+  minutes at tt. TCK now reaches the comparator only while ADAPT_EN is high (``rx_analog``), so it
+  rests in normal and test modes, and ``selftest`` took 8.4 minutes at tt (first with a NAND gate that
+  left it resting in evaluation, see the next entry).
+* **Eye at ff_hot stalled.** In the whole run the PRBS7 eye at ff_hot, and the model's transistor eye
+  there, did not finish within 30 minutes while the other corners took about 20. 8 ns of the eye at
+  ff_hot finished in 58 to 70 s without the comparator, or without the reference limiter, and had not
+  finished after 150 s with every block in (scratch copies of ``rx_analog``). The comparator rested in
+  evaluation with ADAPT_EN low, with its latch's inputs equal. It now rests in reset: TCK reaches it
+  through a NOR with ADAPT_EN inverted, and the same 8 ns took 108 s. The whole eye at ff_hot then
+  finished in 20.4 minutes with 288.3 mV and no bit error, and the model's eye there agreed within
+  2.49 % (``signoff sim`` of ``eye`` and ``model`` at ff_hot).
 * **Detector and comparator offset, not fixed.** The first detector gave 2.5 to 2.8 mV per dB of
   high-band power and the comparator 2 to 9 mV of offset, so three samples gave 0.08, 3.66 and
   1.17 dB. The second cut added a static preamplifier to the comparator and amplifiers ahead of the
   rectifiers, but the coupling into the rectifiers halved the slope to 1.0 mV per dB. Over 30 samples
   at tt the combined offset is 10.3 dB at 3 sigma (detector pair 2.83 dB sigma, comparator 1.74 dB
-  sigma) against 0.12 dB. The swap at the comparator turns only the comparator's own offset into a
+  sigma, a scratch run of ``adapt_offset`` with ``--samples 30``) against 0.12 dB, and -11.4 to 10.4 dB
+  (mean and 3 sigma) in the whole run. The swap at the comparator turns only the comparator's own offset into a
   dead band. The detector pair's offset needs the same treatment: swapping which signal feeds which
   detector, or sharing one detector between the two signals, at the cost of switches in the 2.5 Gb/s
   path and a longer settling wait. That is a change to the plan and is listed in ``signoff/pending``.
@@ -1202,3 +1212,51 @@ Failures and fixes
 * **Detector settling and ripple, not fixed.** A step settles to 1 % in 108 to 150 ns against the
   loop's 80 ns wait, and PRBS7 ripples 6 to 24 % on the high band and 16 to 50 % on the low band. Two
   real poles cannot give both, so a higher-order filter or a longer wait is needed.
+
+Transistor run
+~~~~~~~~~~~~~~
+
+``make adapt-run`` runs the channel at tt with the logic in d_cosim, PRBS7 at 40 uApp around the 20 uA
+mean, the 0.25 pF photodiode and the latch clock held. It starts from CFG_CODE 6, two codes above the
+model's end code 4 for this case, at a light where the swing's reset word 181 lies within a fine step
+of the model's balance at code 6 (176). The run stops 2.5 us after ADAPT_EN (about 125 TCK, nine
+decisions) to hold it near two hours on one thread.
+
+The model's decisions for the same case (``rxmodel.adapt.run_loop`` on the model fitted at tt, with the
+block figures of the ``adapt_model`` bench at tt and no offsets) are: the light checks pass at TCK 16
+and 29 (W = 1023 short, W = 32 ahead), then the swing goes 181, 136, 144, 153, 162, 172, 182, 179,
+176 by TCK 146, the first high-band decision steps the code to 5 at TCK 159, and the loop ends at code
+4 at TCK 406 by a step back from 3. Within the run's 125 TCK the model therefore takes no code step.
+
+The run (``make adapt-run`` on commit e45756e, before the comparator's resting state changed, 2.6 us
+of transient in 2 hours 9 minutes on one thread) gave the decisions below, read from the logic's
+SWING, BAND and code outputs. TCK counts from ADAPT_EN's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - TCK
+     - transistors
+     - model
+   * - 3 to 16
+     - light check at W = 1023: short, passed
+     - the same
+   * - 16 to 29
+     - light check at W = 32: ahead, passed
+     - the same
+   * - 29 to 120
+     - swing 181, 226, 282, 265, 249, 234, 238, 234, low band balanced at the fine reversal
+     - swing 181, 136, 144, 153, 162, 172, 182, 179 by TCK 133
+   * - 120 to 125
+     - first high-band decision under way when the run stops, code still 6
+     - first high-band decision at TCK 146 to 159, code 6 to 5
+
+* The light checks and the logic's timing match the model exactly, and the swing search takes the
+  gears as designed (coarse, then a sixteenth, then 2.3 % steps).
+* The transistors balance the low bands at W = 234 to 238, where the model balances at 176 to 182,
+  2.4 dB apart. The model's detectors are fitted to one detector's bench at equal inputs, so it leaves
+  out the two detectors' systematic difference on the low band, which the transistors include. The
+  model's closed-loop cases apply the offset row's limit instead.
+* ADAPT_DONE did not rise within the run, and the code did not move, as the model also predicts for
+  the first 125 TCK. The model ends this case at code 4 after 406 TCK. That end has not been shown on
+  transistors, and ``signoff/pending`` says so.

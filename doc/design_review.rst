@@ -555,7 +555,7 @@ requirement was eased.
      - serious
      - Partly fixed. A 16.3 dB preamp ahead of the input's detector, and a light check at both ends
        of the swing range so that no light never moves the code. The combined offset of the detector
-       pair and the comparator is still 10.3 dB at 3 sigma at tt against 0.12 dB, because the swap at
+       pair and the comparator is still -11.4 to 10.4 dB at 3 sigma at tt against 0.12 dB, because the swap at
        the comparator cancels only the comparator's own offset. Open in ``signoff/pending``.
      - ``adapt_offset`` (30 samples) at every corner, ``adapt_dark_moves``, the logic bench's no-light
        case.

@@ -84,7 +84,7 @@ def model_eye(model, code, bits=EYE_BITS):
 
 def transistor_eye(folder, result):
     try:
-        figures = spice.run(spice.ROOT / "benches" / "eye.sp", folder, minutes=25)
+        figures = spice.run(spice.ROOT / "benches" / "eye.sp", folder, minutes=40)
         time, value = eye.read_waveform(folder / "eye.txt")
         result["eye"] = eye.measure(time, value, prbs7(EYE_BITS), channel.BIT_TIME)
         result["code"] = int(float(figures["code_applied"]))

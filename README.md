@@ -7,7 +7,8 @@ signal pseudo-differential. Its outputs are AC-coupled into a capacitively degen
 cross-coupled negative-capacitance (NIC) load cancels most of its output capacitance, so the degeneration
 zero is realized as boost. A three-stage CML limiter with an offset-cancellation loop drives the latch. A
 switched-mirror injector, a swing detector and a small sequencer form a wafer-sort test mode that needs no
-light.
+light. An adaptive loop sets the boost code from the data, by balancing the high-band power at the
+limiter input against a fully limited copy of the limiter output at equal low-band power.
 
 ```
           IN (photodiode + pad)
@@ -16,98 +17,138 @@ light.
      ^                                                                                  ^ FBP/FBN                 |   to CDR latch
      |                                                                                  +---- offset_loop <-------+
      |                                                                                            detector <------+--> DET
- rx_ctrl (TCK/16, code mux, sequencer) --> injector SWA/SWB, equalizer CODE[2:0], STROBE, DONE
+     |                 adapt_preamp (3 stages) -> power_detector --+ limiter input   reference_limiter <-----+ OUTP/OUTN
+     |                                               high, low     +--> adapt_comparator <-- power_detector <--+ (6 stages, 10-bit DAC tail)
+     |                                                                      | DECIDE
+ rx_ctrl (TCK/16, code mux, sequencer, adaptive loop) --> SWA/SWB, CODE[2:0], SWING[9:0], BAND, SWAP, STROBE, DONE, ADAPT_DONE
  bias (PTAT core + Vbe loop, start-up) --> 20 uA reference to every analog block
 ```
 
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V supply and ground |
+| IN | input | photodiode current into the TIA |
+| OUTP, OUTN | output | limited differential output to the CDR latch, OUTP high for light |
+| DET | analog output | swing detector, read by the tester at each STROBE |
+| TCK | input | tester clock, and the adaptive loop's clock, 50 MHz or more |
+| RST_N | input | asynchronous reset, released synchronously |
+| TEST_EN | input | starts the test sequence, and takes precedence over ADAPT_EN |
+| ADAPT_EN | input | a rise starts the adaptive loop from CFG_CODE |
+| CFG_CODE[2:0] | input | boost code from the host, and the loop's start code |
+| EQ_CODE[2:0] | output | the boost code in use in every mode |
+| STROBE, DONE | output | test-mode strobe of each step, and the end of the sequence |
+| ADAPT_DONE | output | the adaptive loop has ended, until ADAPT_EN falls |
+
 The bias reference holds each block's load drop (I x R_rppd) flat over process and lets it rise about
 1700 ppm/K, half of PTAT. The equalizer core is drawn in Magic (`layout/equalizer.tcl`), clean in DRC and
-LVS, and the channel simulates its extracted netlist. The other blocks are simulated from their
-schematics with estimated wire loads. RST_N must be asserted at power-up, because the sequencer's
+LVS, and the channel simulates its extracted netlist. The other blocks, the adaptive loop's among them,
+are simulated from their schematics with estimated wire loads. RST_N must be asserted at power-up, because the sequencer's
 registers and the code multiplexer are otherwise unknown. The limiter output rests at 0.82 V at ss_hot
 and 0.92 V at tt, and swings about 0.5 V a side when limited at ss_hot, into a CML latch with a
 current-source tail. The limiter's tails rise 10 to 20 % at 1.32 V, where ff_hot needs the gain.
 
 ## Results
 
-The table below is the spec check of `signoff run signoff/schooner_rx_standin.toml` in the fresh-clone
-`.ci/run` on commit 371f6f7 (ngspice 45, every analog block as transistors, the equalizer extracted
-from its layout and the rest on the schematic with estimated wire loads), written by
-`tools/results_table.py` from that run's `spec/values.csv`. The stand-in configuration runs the
-channel's own benches, rows and faults, because signoff stops the spec check of
-`signoff/schooner_rx.toml` on the locked `out_of_reach` entries (see Running it). The run ends SIGNOFF
-OPEN: the one row that misses, the transimpedance, is out of reach and is listed in `signoff/pending`
-with its figure. Offset is the mean plus and minus 3 sigma of 30 fixed-seed mismatch samples.
-`model_agreement` compares the channel model with the transistors, the `logic` rows come from the
-sequencer's RTL in Icarus and its routed netlist, and the rows after `logic_route` are the project's own.
+The table below is the spec check of `signoff run signoff/schooner_rx.toml` in a fresh-clone `.ci/run`
+with an empty HOME on commit ecc6818 (ngspice 45, every analog block as transistors, the equalizer
+extracted from its layout and the rest on the schematic with estimated wire loads), written by
+`tools/results_table.py` from that run's `spec/values.csv`. Offset is the mean plus and minus 3 sigma
+of 30 fixed-seed mismatch samples, and `adapt_offset` the range of 30 samples at tt. The `logic` rows
+come from the RTL in Icarus and its routed netlist, and the rows after `logic_route` are the project's
+own.
+
+In that run the PRBS7 eye at ff_hot, and the model's own transistor eye there, did not finish within
+the eye bench's 30 minutes, so the spec check ended SIGNOFF ERROR and the eye rows, `function`,
+`eye_code` and `model_agreement` are missing from the table. The comparator's clock rested in
+evaluation with ADAPT_EN low, and at ff_hot that stalled the channel's transients. It now rests in
+reset. After that change the eye at ff_hot gave 288.3 mV with no bit error in 20.4 minutes (`signoff sim` of `eye` at
+ff_hot on commit 8faf324), and the whole `.ci/run` was not run again.
 
 | row | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| transimpedance | dBOhm | 78.74 | 77.32 | 79.52 | 77.55 | 81.21 |
-| bandwidth | GHz | 1.977 | 1.802 | 1.869 | 2.092 | 2.241 |
-| input_noise | uA rms | 0.7366 | 0.7864 | 0.609 | 0.8812 | 0.6553 |
-| eye_height | mV | 326.4 | 273.7 | 345 | 288.4 | 425.5 |
-| boost_span | dB | 8.555 | 8.275 | 8.514 | 8.4 | 9.058 |
-| offset | uA | -0.659 to 0.781 | -0.974 to 1.12 | -0.451 to 0.553 | -1.01 to 1.14 | -0.39 to 0.482 |
-| power | mW | 8.993 |  |  |  |  |
-| detector_step | mV | 128.8 | 79.94 | 136.1 | 125.4 | 216.3 |
-| eye_jitter | ps pp | 58.7 | 76.23 | 73.25 | 46.44 | 52.34 |
+| transimpedance | dBOhm | 78.74 | 77.32 | 79.52 | 77.54 | 81.21 |
+| bandwidth | GHz | 1.962 | 1.789 | 1.852 | 2.078 | 2.222 |
+| input_noise | uA rms | 0.7369 | 0.7868 | 0.6094 | 0.8814 | 0.6555 |
+| boost_span | dB | 8.55 | 8.273 | 8.51 | 8.396 | 9.053 |
+| offset | uA | -0.78 to 0.846 | -1.15 to 1.27 | -0.523 to 0.562 | -1.17 to 1.27 | -0.463 to 0.491 |
+| power | mW | 10.77 |  |  |  |  |
+| detector_step | mV | 128.7 | 79.91 | 136.1 | 125.2 | 216.2 |
 | function_typical | bits | 0 |  |  |  |  |
-| function | bits | 0 | 0 | 0 | 0 | 0 |
-| nic_net_capacitance | fF | 60.49 | 40.54 | 27.95 | 88.43 | 39.23 |
+| nic_net_capacitance | fF | 64.85 | 44.92 | 32.49 | 92.75 | 43.6 |
 | nic_rhp_poles | poles | 0 | 0 | 0 | 0 | 0 |
-| offset_loop_margin | deg | 81.06 | 85.78 | 80.83 | 80.31 | 70.36 |
-| offset_loop_corner | kHz | 276.9 | 189.2 | 209.7 | 399 | 428.9 |
-| bias_startup |  | 0.9999 | 0.9996 | 0.9998 | 1 | 1 |
-| model_agreement | % | 1.51 | 1.12 | 0.63 | 2.32 | 2.46 |
+| offset_loop_margin | deg | 81.07 | 85.78 | 80.83 | 80.32 | 70.36 |
+| offset_loop_corner | kHz | 276.9 | 189.2 | 209.7 | 398.8 | 428.8 |
+| bias_startup |  | 0.9939 | 0.9838 | 0.9909 | 0.996 | 0.9981 |
 | logic_bench |  | 0 |  |  |  |  |
 | logic_reset |  | 0 |  |  |  |  |
-| logic_setup_slack | ns | 3.35 |  |  |  |  |
-| logic_hold_slack | ns | 0.128 |  |  |  |  |
+| logic_setup_slack | ns | 1.748 |  |  |  |  |
+| logic_hold_slack | ns | 0.0936 |  |  |  |  |
 | logic_route |  | 0 |  |  |  |  |
-| tia_headroom | mV | 87 to 180 | 58.3 to 174 | 70.8 to 198 | 63.6 to 97.5 | 117 to 200 |
-| equalizer_headroom | mV | 218.4 | 81.46 | 106.4 | 322.5 | 344.9 |
-| nic_cancellation | % | 56.42 | 58.08 | 62.22 | 51.46 | 62.96 |
+| tia_headroom | mV | 87 to 180 | 58.4 to 174 | 70.8 to 198 | 63.7 to 97.5 | 117 to 200 |
+| equalizer_headroom | mV | 218.4 | 81.49 | 106.4 | 322.6 | 344.9 |
+| nic_cancellation | % | 55.59 | 57.18 | 61.21 | 50.73 | 62.08 |
 | latch_tail | mA | 0.4731 | 0.3702 | 0.3922 | 0.5267 | 0.5144 |
-| eye_code |  | 0 | 0 | 0 | 0 | 0 |
-| limiter_headroom | mV | 196.7 | 84.06 | 141.3 | 252.6 | 311.1 |
-| bias_headroom | mV | 223.1 | 67.37 | 158 | 291.7 | 386.1 |
-| bias_loop_margin | deg | 81.57 | 83.17 | 87.28 | 77.28 | 84.41 |
-| injector_amplitude | uApp | 39.62 | 35.46 | 35.67 | 44.47 | 44.59 |
+| limiter_headroom | mV | 196.7 | 84.08 | 141.3 | 252.7 | 311.2 |
+| bias_headroom | mV | 223.1 | 67.38 | 158 | 291.8 | 386.1 |
+| bias_loop_margin | deg | 71.7 | 74.36 | 77.31 | 67.46 | 74.01 |
+| injector_amplitude | uApp | 39.62 | 35.46 | 35.67 | 44.43 | 44.6 |
 | tia_cm_loop_margin | deg | 94.08 | 100.9 | 93.61 | 94.49 | 90.74 |
+| adapt_preamp_gain | dB | 16.29 | 15.31 | 15.17 | 16.8 | 17.23 |
+| reference_limiting |  | 0.9973 | 0.9978 | 0.9962 | 1.002 | 0.9973 |
+| adapt_offset | dB | -11.4 to 10.4 |  |  |  |  |
+| adapt_comparator_select |  | 0 | 0 | 0 | 0 | 0 |
+| adapt_code_distance | codes | 2 | 3 | 2 | 4 | 2 |
+| adapt_eye_ratio |  | 0.9971 | 0.9867 | 0.9771 | 0.9913 | 0.9985 |
+| adapt_dark_moves | steps | 0 | 0 | 0 | 0 | 0 |
+| adapt_cycles | TCK | 484 | 510 | 445 | 510 | 510 |
+| adapt_logic_cycles | TCK | 289 |  |  |  |  |
+| adapt_power | mW | 1.763 |  |  |  |  |
 
-- Every binding row but the transimpedance is met at every corner. The eye opens 274 mV at ss_hot to
-  426 mV at ff_cold, the noise is 0.881 uA at ff_hot, the offset stays within 1.14 uA at 3 sigma and
-  the bandwidth is 1.80 GHz at ss_hot, 0.1 GHz above its limit.
-- The transimpedance is out of reach for the specified blocks and is marked so in the locked limits.
-  Its best figure is 77.3 dBOhm at ss_hot (77.5 at ff_hot, 81.2 at ff_cold). The budget and the
-  attempts are in `doc/design_notes.rst`.
-- The default boost code is 5, chosen by the worst corner's bandwidth (`benches/lib/code.sp`). It gives
-  1.80 GHz at ss_hot, and code 4 gives 1.78 GHz (`signoff sim` of `codes` at ss_hot).
+| corner | eye (mV) | jitter (ps) | bit errors | model against transistors (%) |
+|---|---|---|---|---|
+| tt | 326.2 | 59.2 | 0 | 1.58 |
+| ss_hot | 273.5 | 76.9 | 0 | 0.86 |
+| ss_cold | 344.8 | 74.1 | 0 | 0.70 |
+| ff_hot | 288.3 | 46.8 | 0 | 2.49 |
+| ff_cold | 425.5 | 52.8 | 0 | 2.02 |
+
+- Every binding row but the transimpedance is met at every corner where it ran. The eye opens 274 mV at
+  ss_hot, the noise is 0.881 uA at ff_hot, the offset stays within 1.27 uA at 3 sigma and the bandwidth
+  is 1.789 GHz at ss_hot with the adaptive loop's loads (1.802 GHz without them).
+- The transimpedance is out of reach for the specified blocks and is marked so in the locked limits,
+  with the three records of attempts in `doc/attempts/`. Its best figure is 77.3 dBOhm at ss_hot.
+- The power at tt (10.77 mW) now includes the adaptive loop's blocks, which draw 1.76 mW
+  (`adapt_power`).
+- The adaptive loop's offset row misses by two orders of magnitude and its code-distance row by 1 to 3
+  codes; both stand in `signoff/pending` with their analysis (below, Adaptive boost loop).
+- The default boost code is 5, chosen by the worst corner's bandwidth (`benches/lib/code.sp`).
 - The detector step is a stretch row and misses at ss_hot only (79.9 mV). The jitter, also a stretch
-  row, is 76.2 ps at ss_hot against 80 ps.
+  row, is 76.9 ps at ss_hot against 80 ps.
 - `signoff run signoff/equalizer.toml` ends SIGNOFF PASS: DRC clean, LVS matched, and the extracted
-  core alone spans 8.20 dB at ff_hot (`boost`, the worst corner).
-- Crossed corners (process against supply, temperature and passives) were run once outside CI by
-  `make crossed`, with the eye added at the two weakest, and the results are in `doc/design_notes.rst`.
-  The NIC's cancellation (49.2 %) and the eye (194 and 207 mV) miss at the crossed hot corners at
-  1.08 V with the passives at bcs, and both cases are listed in `signoff/pending`.
-- A 20 mV supply step in the middle of a PRBS7 eye costs no opening at tt (322.6 mV) or ss_hot
-  (270.9 mV), from `make supply-eye`.
+  core alone spans 8.20 dB at ff_hot.
+- Crossed corners were run once outside CI by `make crossed` on the circuit before the adaptive loop,
+  and the results are in `doc/design_notes.rst`. The NIC's cancellation and the eye miss at the crossed
+  hot corners at 1.08 V with the passives at bcs, and both cases are listed in `signoff/pending`.
 - The datasheet is `doc/datasheet.rst`.
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
-The eye above is the tt eye of that run, plotted by `tools/plot_eye.py` (`make eye` makes the same from
-a `signoff sim` of the `eye` bench). Long runs settle onto the low-frequency gain while isolated bits
-reach further, so the low-frequency transimpedance sets the opening. The fresh-clone `.ci/run` with an
-empty HOME on 8 cores took 4309 s (72 min), with other simulations running beside it for most of its
-first hour. The spec check of `signoff/schooner_rx.toml` ran its benches for 2159 s before it stopped,
-that of the stand-in took 1992 s and its faults check 42 s, and `signoff run signoff/equalizer.toml`
-about 45 s. In the stand-in's run the eye bench took 662 to 765 s a corner and the model bench, which
-simulates its own transistor eye, 780 to 865 s. The two channel configurations run the same benches,
-so the whole of `.ci/run` will stay near twice the 30 minutes aimed at until the lock names its
-records as files.
+The eye above is the tt eye of the run before the adaptive loop, plotted by `tools/plot_eye.py`
+(`make eye` makes the same from a `signoff sim` of the `eye` bench). Long runs settle onto the
+low-frequency gain while isolated bits reach further, so the low-frequency transimpedance sets the
+opening.
+
+The fresh-clone `.ci/run` with an empty HOME on 8 cores took 85 minutes (5114 s), with the adaptive
+loop's transistor run (`make adapt-run`) and a few single-bench checks beside it. The spec check of
+`signoff/schooner_rx.toml` took 3984 s, its faults 1068 s, and `signoff/equalizer.toml` about 45 s.
+That is well over the 30 minutes aimed at. By bench, from the run folders' file times, the longest runs
+a corner were `selftest` 29.8 minutes, `model` 25.1 (it simulates its own transistor eye), `eye` 23.2
+(and ff_hot stopped at its 30-minute limit), `nic` 19.0, `adapt_model` 9.8 and `flow` 9.4. The 30
+mismatch samples of `adapt_offset` took 18 CPU minutes and the 150 of `offset` 33. The adaptive loop's
+blocks make every transient of the channel about 1.6 times slower (8 ns of the eye at tt: 93 s without
+them, 145 s with them), and the selftest and ff_hot runs were slowest while the comparator rested in
+evaluation. Powering the loop's blocks down while ADAPT_EN is low would return the channel's transients
+to their former speed.
 
 ## Channel model
 
@@ -118,21 +159,22 @@ poles and static limiting curve, the offset loop's two-pole response in stage 1,
 input-referred `.noise` density. The
 `model` bench also simulates the transistors' PRBS7 eye at the same corner, bits and default code, and
 prints the difference of the two vertical openings (`model_agreement`, at most 15 %). The table is from
-the `model` bench of the stand-in's whole run above.
+the `model` bench of the whole run above, and ff_hot from `signoff sim` of `model` at ff_hot on commit
+8faf324, after the comparator change.
 
 | corner | model eye (mV) | transistor eye (mV) | difference (%) | worst fit, 1 MHz to 5 GHz (dB) |
 |---|---|---|---|---|
-| tt | 331.3 | 326.4 | 1.51 | 0.47 |
-| ss_hot | 276.7 | 273.7 | 1.12 | 0.47 |
-| ss_cold | 347.1 | 345.0 | 0.63 | 0.66 |
-| ff_hot | 295.1 | 288.4 | 2.32 | 0.42 |
-| ff_cold | 436.0 | 425.5 | 2.46 | 0.70 |
+| tt | 331.4 | 326.3 | 1.58 | 0.48 |
+| ss_hot | 275.9 | 273.6 | 0.86 | 0.47 |
+| ss_cold | 347.2 | 344.8 | 0.70 | 0.65 |
+| ff_hot | 295.5 | 288.3 | 2.49 | 0.42 |
+| ff_cold | 434.1 | 425.5 | 2.02 | 0.64 |
 
 The longer runs are not in CI. `make model-long` fits the model at each corner and runs PRBS7 over
 10160 bits and PRBS15 over 32767 bits at 40 uApp with noise drawn from the `.noise` density (fixed
 seeds), the bathtub over the sampling delay, and the sensitivity at a bit error rate of 1e-12. Every
 noise figure is therefore an estimate from `.noise`. The last `make model-long` (one `signoff sim` of
-bench `model_long` at each corner, on the final circuit) gave the table below, and `doc/model_long.rst`
+bench `model_long` at each corner, on the circuit before the adaptive loop was added) gave the table below, and `doc/model_long.rst`
 holds it in full with the worst fit and the output noise.
 
 | corner | PRBS7 eye, clean / with noise (mV) | PRBS15 eye, clean / with noise (mV) | width at 1e-12, PRBS7 (ps) | sensitivity at 1e-12 (uApp) |
@@ -153,16 +195,67 @@ holds it in full with the worst fit and the output noise.
 
 ![Bathtub at tt](doc/model_bathtub_tt.png)
 
-## Sequencer
+## Adaptive boost loop
 
-`rtl/rx_ctrl.sv` is checked by a self-checking SystemVerilog testbench and a reset test in Icarus
-(`benches/logic/`, bench `logic`): 217 checks and no failure, and no output unknown during or after
-reset (the bench's logs in the whole run above). The stock OpenROAD flow for ihp-sg13g2 takes it from RTL to a routed layout by
+With ADAPT_EN high the loop first checks that there is light (the input's low band must lose to the
+copy at the largest swing word and beat it at the smallest), then sets the copy's swing until the low
+bands balance, then steps the boost code toward high-band balance, balancing the swing again after each
+step. It ends at a high-band hold, at a step back against the last step, at a step demanded against a
+rail, or after 39 decisions (510 TCK). The blocks, their figures and the failures met are in
+`doc/design_notes.rst` (Adaptive boost loop) and `doc/datasheet.rst` (Adaptive mode).
+
+The `adapt_model` bench closes the loop on the channel model, whose blocks come from their own benches
+at the same corner. Each corner runs 36 cases: start codes 0 and 7, 0.15, 0.25 and 0.40 pF of
+photodiode, 20, 40 and 200 uApp, and the detectors' offset at plus and minus the offset row's limit.
+
+| corner | largest distance from the best-eye code | smallest adapted eye over the best eye | code steps with no light | most TCK to ADAPT_DONE |
+|---|---|---|---|---|
+| tt | 2 | 0.997 | 0 | 484 |
+| ss_hot | 3 | 0.987 | 0 | 510 |
+| ss_cold | 2 | 0.977 | 0 | 445 |
+| ff_hot | 4 | 0.991 | 0 | 510 |
+| ff_cold | 2 | 0.999 | 0 | 510 |
+
+The table is from the `adapt_model` bench of the whole run above (limits: at most 1 code, at least 0.9,
+0 steps, at most 512 TCK).
+
+- The loop's balance is set between codes 3 and 4 at tt, beside the model's largest eye, by the preamp's
+  output pole. Over the corners the preamp's pole and the copy's edge move apart, so the balance drifts
+  and the distance row misses (listed in `signoff/pending`). The model's eye is nearly flat over codes 2
+  to 7, so the adapted eye stays within 2.3 % of the best eye in every case. Several cases end at the
+  decision count (510 TCK), within 2 TCK of the 512 allowed.
+- The detectors' and comparator's offset is -11.4 to 10.4 dB (mean and 3 sigma) at tt against 0.12 dB, because the swap
+  at the comparator cancels only the comparator's own offset. The model's cases apply the row's limit,
+  not the measured offset, so they show the loop as it would be with the offset row met.
+- With no light the light check ends the loop with the code held, for either sign of the offsets.
+- The loop's blocks put 4.7 fF a side on the limiter input and 2.5 to 2.9 fF a side on OUTP/OUTN, and
+  the channel's bandwidth at ss_hot went from 1.802 to 1.789 GHz. They draw 1.76 mW at tt.
+- `make adapt-run` runs the loop on transistors at tt with the logic in d_cosim. Its record against the
+  model's codes is in the design notes.
+
+## Sequencer and adaptive loop logic
+
+`rtl/rx_ctrl.sv` holds the test sequencer and the adaptive loop's logic. It is checked by a
+self-checking SystemVerilog testbench and a reset test in Icarus (`benches/logic/`, bench `logic`),
+with a behavioural model of the channel and comparator in the testbench: 422 checks and no failure,
+and no output unknown after reset (`python3 benches/logic/run.py`). Its adaptive cases and their TCK
+counts from ADAPT_EN to ADAPT_DONE are below.
+
+| case | end | TCK |
+|---|---|---|
+| balanced light, from code 0 and 7, at two levels | code 4, the model's balance at 4.2 | 185 to 263 |
+| no light | light check fails, code held | 29 |
+| comparator stuck at 4 of 8 | first decision holds, code held | 16 |
+| high band always short from code 7 | rail, code 7 | 133 |
+| five ups then holds, from code 1 | hold at code 6 | 289 |
+| reset in a decision, TEST_EN during the loop | reset values, no unknown; test mode takes over | 185 to 250 |
+
+The stock OpenROAD flow for ihp-sg13g2 takes the logic from RTL to a routed layout by
 `flow/run_flow.py` (bench `flow`, or `make flow` into `build/flow`), at a 10 ns TCK period, twice the
-50 MHz tester clock. In the `flow` bench of the whole run above the routed block has no routing violation,
-and with a 5 % derate and the flow's extracted parasitics the worst setup slack is 3.35 ns (slow corner)
-and the worst hold slack 0.128 ns (fast corner). It takes 2221 um2 of cells (131 cells) in a
-109 x 106 um core. The flow takes about 2 minutes on 2 cores.
+50 MHz tester clock. In `make flow` on the final RTL the routed block has no routing violation, and with
+a 5 % derate and the flow's extracted parasitics the worst setup slack is 1.75 ns (slow corner, DECIDE
+into its register, timed from TCK's fall) and the worst hold slack 0.094 ns (fast corner). It takes
+10769 um2 of cells (779 cells) in a 149.8 x 143.6 um core. The flow takes about 6 minutes on 8 cores.
 
 ![Sequencer layout](doc/sequencer_layout.png)
 
@@ -170,14 +263,15 @@ and the worst hold slack 0.128 ns (fast corner). It takes 2221 um2 of cells (131
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project in its `faults`
 check. Each must turn a passing item into a failing one. The figures in the last column are from the
-`faults` checks of the fresh-clone CI run (the stand-in's for the channel's three faults).
+`faults` checks of the fresh-clone CI run above.
 
 | fault | slip | caught by |
 |---|---|---|
 | `tia_load_bend` | both TIA loads given one bend with the unbent length, so each load doubles | `bandwidth` (1.11 to 1.42 GHz at every corner) |
 | `offset_loop_sign` | the offset loop's first gain pair takes the opposite filter nodes, so the loop feeds back with the wrong sign | `offset_loop_margin` (no unity crossing at ss_hot, -99 to -110 degrees at the other corners) |
 | `nic_drains_swapped` | the NIC row drawn with the input pair's drain straps, so both NIC devices are diode loads | `lvs` of `signoff/equalizer.toml` |
-| `tone_divider_bit` | the tone taken from the divider's bit 2, so SWA and SWB switch at TCK/8 | `logic_bench` (24 failed checks) |
+| `tone_divider_bit` | the tone taken from the divider's bit 2, so SWA and SWB switch at TCK/8 | `logic_bench` (32 failed checks on the grown logic) |
+| `comparator_bands_swapped` | the input detector's high and low bands wired crosswise at the comparator's band select | `adapt_comparator_select` (8 of 8 comparisons wrong at tt) |
 
 The TIA fault also moves the model. On the circuit before the last round of changes, run through
 `model_long` at tt on a patched copy, the model's TIA pole falls from 0.86 to 0.48 GHz and its PRBS7 eye grows from 238 to 329 mV, because the fault doubles
@@ -207,27 +301,25 @@ make test                   # unit tests of the model, the eye measurement, the 
 
 `signoff run signoff/schooner_rx.toml` runs every bench at every corner and holds each figure to the
 specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on
-the list in `signoff/pending`, which CI prints. signoff 1.6c stops that run's spec check after the
-benches, because it reads the locked transimpedance row's `out_of_reach` sentences as file paths, and
-the stop stands in `signoff/pending` as a fault of the tool. Until the lock names record files,
-`signoff/schooner_rx_standin.toml` judges the same benches, rows and faults (`signoff/common/channel.toml`)
-against a copy of the locked limits that lacks only `out_of_reach`, and `tests/test_standin.py` holds the
-copy equal otherwise. `make signoff` runs both, and `make layout` draws the equalizer core first. `make crossed` runs each block's shortest bench at the crossed corners,
-`make supply-eye` the PRBS7 eye with a 20 mV supply step at tt and ss_hot, `make model-long` the
-model's long runs and `make flow` the sequencer's flow.
+the list in `signoff/pending`, which CI prints. The locked transimpedance row names its three records of
+attempts in `doc/attempts/`, and the row is judged, printed and pending. `make signoff` runs the channel's
+configuration, and `make layout` draws the equalizer core first. `make crossed` runs each block's shortest
+bench at the crossed corners, `make supply-eye` the PRBS7 eye with a 20 mV supply step at tt and ss_hot,
+`make model-long` the model's long runs, `make adapt-run` the adaptive loop on transistors at tt and
+`make flow` the sequencer's flow.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `circuits/` | one hand-written subcircuit a block, and `rx_analog.sp`, which joins them with wire loads |
-| `rtl/rx_ctrl.sv` | tone divider, code multiplexer and test sequencer |
+| `rtl/rx_ctrl.sv` | tone divider, code multiplexer, test sequencer and the adaptive loop |
 | `benches/` | ngspice decks, one a figure group, the model's block benches in `benches/model/`, the logic bench in `benches/logic/` and bench parts in `benches/lib/` |
 | `rxmodel/` | channel model, its block-bench runner, noise and bit error rates, PRBS patterns and the eye measurement |
 | `flow/` | the sequencer's OpenROAD configuration, constraints and flow script |
 | `layout/` | Magic Tcl script of the equalizer core and the GDS post-processing |
-| `signoff/` | sign-off configurations, the locked limits, the channel's shared body (`common/`), the stand-in limits (`standin/`) and the pending list |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `corners/` | crossed-corner and supply-step configurations run by `make crossed` and `make supply-eye` |
-| `doc/` | datasheet, design notes, design review table, the model's long runs and plots |
+| `doc/` | datasheet, design notes, the records of the transimpedance attempts (`attempts/`), design review table, the model's long runs and plots |
 | `tests/` | unit tests, own test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `tools/` | generators of committed files (`benches/lib/prbs7.sp`, tables, plots) |
