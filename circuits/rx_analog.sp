@@ -53,14 +53,15 @@ Cw_fb_n fb_n VSS 5f
 Cw_outp OUTP VSS 20f             $ wire, limiter to latch, loop and detector
 Cw_outn OUTN VSS 20f
 xdet VDD VSS OUTP OUTN DET ib_det detector
+
 * ADAPTIVE LOOP
 * The preamp and the reference limiter are the only loads on the data path: at most 5 fF a side on
 * the limiter input and 3 fF a side on OUTP/OUTN, wires included in each block.
 xbuf_band band_b BAND VDD VSS sg13g2_buf_1
 xbuf_swap swap_b SWAP VDD VSS sg13g2_buf_1
 * The comparator evaluates while TCK is low and ADAPT_EN high. With ADAPT_EN low it rests in reset, so
-* it draws no clock power in normal and test modes. Resting in evaluation instead left its latch
-* undecided at ff_hot, which stalled every channel transient there.
+* it draws no clock power in normal and test modes. Resting in evaluation stalled every channel
+* transient at ff_hot.
 xinv_adapt adapt_n ADAPT_EN VDD VSS sg13g2_inv_1
 xgate_tck cmp_clk TCK adapt_n VDD VSS sg13g2_nor2_1
 Cw_adapt_n adapt_n VSS 2f
