@@ -1111,6 +1111,10 @@ ss_hot). The bandwidth went from 1.802 to 1.784 GHz, at 77.32 dBOhm. With the dr
 ss_hot``): the preamp puts 4.7 fF a side on the limiter input and the copy 2.5 to 2.9 fF a side on
 OUTP/OUTN, wires included. That leaves 0.089 GHz for the limiter's extraction.
 
+The bias cell has five more 20 uA outputs for the loop's blocks. They lower the margin of its Vbe loop
+from 77 to 87 degrees to 67 to 77 degrees, and its start-up ratio from 0.9996 to 1.0000 to 0.984 to
+0.998, both still within their rows (whole run).
+
 Resolution and the offset limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
