@@ -62,7 +62,9 @@ the eye bench's 30 minutes, so the spec check ended SIGNOFF ERROR and the eye ro
 `eye_code` and `model_agreement` are missing from the table. The comparator's clock rested in
 evaluation with ADAPT_EN low, and at ff_hot that stalled the channel's transients. It now rests in
 reset. After that change the eye at ff_hot gave 288.3 mV with no bit error in 20.4 minutes (`signoff sim` of `eye` at
-ff_hot on commit 8faf324), and the whole `.ci/run` was not run again.
+ff_hot on commit 8faf324). The eye at the other four corners and `selftest` at tt, ss_cold and ff_hot,
+each rerun by `signoff sim` after the change, gave the figures of the whole run. The whole `.ci/run`
+was not run again.
 
 | row | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
