@@ -101,7 +101,7 @@ model-long: rtl layout
 	  xargs -P 5 -n 1 sh -c 'signoff sim $(CONFIG) model_long --corner $$0 --out build/model_long/$$0 > build/model_long/$$0.log 2>&1'
 	$(PYTHON) tools/model_long_report.py build/model_long doc
 
-# The adaptive loop on transistors at tt from ADAPT_EN to ADAPT_DONE, outside CI: one to two hours on
+# The adaptive loop on transistors at tt from ADAPT_EN to ADAPT_DONE, outside CI: about three hours on
 # one thread. The start code and light are set in benches/adapt_run.sp from the model's closed loop.
 adapt-run: rtl layout
 	rm -rf build/adapt_run
