@@ -1,10 +1,11 @@
 .subckt adapt_comparator VDD VSS CLK BAND SWAP IN_HIGHP IN_HIGHN IN_LOWP IN_LOWN REF_HIGHP REF_HIGHN REF_LOWP REF_LOWN DECIDE IB
 
 * BIAS
-* The pMOS devices are wide for a low Vdsat, because the tails sit above inputs at 0.36 V at ss_cold.
+* The pMOS mirror and tails are wide and short for a low Vdsat, because the tails sit above inputs
+* near 0.36 V at ss_hot and ss_cold.
 XMB IB IB VSS VSS sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 XMBM PBIAS IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ half of IB
-XMPB PBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=35u pd=35u
+XMPB PBIAS PBIAS VDD VDD sg13_lv_pmos w=48u l=0.5u ng=12 as=16.3p ad=16.3p ps=104u pd=104u
 
 * CONTROL INVERTERS
 XMIBANDN BAND_B BAND VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -54,17 +55,20 @@ XPSSNX IN_SELN SWAP_B SECONDN VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.3
 * Two pMOS pairs on shared resistive loads, so PAL falls when FIRSTP - FIRSTN exceeds
 * SECONDP - SECONDN. The latch's offset divides by the gain of about 2, and the pairs are
 * large because their own Vth mismatch is now the comparator's offset.
-XMTA TA PBIAS VDD VDD sg13_lv_pmos w=48u l=2u ng=12 as=16.3p ad=16.3p ps=104u pd=104u  $ 1.5 IB
-XMTB TB PBIAS VDD VDD sg13_lv_pmos w=48u l=2u ng=12 as=16.3p ad=16.3p ps=104u pd=104u
-XMA1 PAL FIRSTP TA VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=35u pd=35u
-XMA2 PAR FIRSTN TA VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=35u pd=35u
-XMB1 PAL SECONDN TB VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=35u pd=35u
-XMB2 PAR SECONDP TB VDD sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=5.44p ps=35u pd=35u
-XRPL PAL VSS VSS rhigh w=2u l=16.3u  $ 12 kohm
-XRPR PAR VSS VSS rhigh w=2u l=16.3u
+* Each pair device has 16 um2 of gate area at a short length for a low Vsg, which leaves the tails
+* about 65 mV above Vdsat at ss_hot. Wider pairs or larger loads add gate and Miller capacitance,
+* and the inputs then settle too slowly after each swap at ss_cold.
+XMTA TA PBIAS VDD VDD sg13_lv_pmos w=144u l=0.5u ng=36 as=49p ad=49p ps=312u pd=312u  $ 1.5 IB
+XMTB TB PBIAS VDD VDD sg13_lv_pmos w=144u l=0.5u ng=36 as=49p ad=49p ps=312u pd=312u
+XMA1 PAL FIRSTP TA VDD sg13_lv_pmos w=24u l=0.67u ng=6 as=8.16p ad=8.16p ps=52.1u pd=52.1u
+XMA2 PAR FIRSTN TA VDD sg13_lv_pmos w=24u l=0.67u ng=6 as=8.16p ad=8.16p ps=52.1u pd=52.1u
+XMB1 PAL SECONDN TB VDD sg13_lv_pmos w=24u l=0.67u ng=6 as=8.16p ad=8.16p ps=52.1u pd=52.1u
+XMB2 PAR SECONDP TB VDD sg13_lv_pmos w=24u l=0.67u ng=6 as=8.16p ad=8.16p ps=52.1u pd=52.1u
+XRPL PAL VSS VSS rhigh w=2u l=12u  $ 8.6 kohm
+XRPR PAR VSS VSS rhigh w=2u l=12u
 
 * STRONGARM
-* pMOS inputs on the preamplifier's outputs near 0.36 V. PAL drives the right branch, so OUTR
+* pMOS inputs on the preamplifier's outputs near 0.3 V. PAL drives the right branch, so OUTR
 * wins when the first operand's difference is the larger.
 XMT TAIL CLK_B VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 XMI1 DL PAR TAIL VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
