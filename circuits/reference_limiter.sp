@@ -59,18 +59,20 @@ XN5P A5P A4P A5P VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XN5N A5N A4N A5N VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * STAGE 6
-* XCTP/XCTN trim the edge, by only about 1.6 ps per fF at tt because stages 1 to 5 still set most of
-* it. Never move the edge with R6, which also scales the swing of every code.
-XR6P VDD OUTN VSS rppd w=1u l=7.4u  $ 2.1 kohm, 0.34 V at W = 1023
-XR6N VDD OUTP VSS rppd w=1u l=7.4u
+* R6 with XCTP/XCTN sets most of the edge, so that it follows the preamp's rppd-and-MIM output
+* pole over the corners. XCTP/XCTN move it by about 2.2 ps per fF at tt. R6 sets the top of the
+* swing range: 2.3 kohm leaves about 0.5 dB above the 200 uApp light at ss_cold in the channel
+* model, and more would lift the smallest word's swing above the 20 uApp light at ff_hot.
+XR6P VDD OUTN VSS rppd w=1u l=8u  $ 2.3 kohm, 0.39 V at W = 1023
+XR6N VDD OUTP VSS rppd w=1u l=8u
 XM6P OUTN A5P TAIL6 VSS sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 XM6N OUTP A5N TAIL6 VSS sg13_lv_nmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 * XN6P/XN6N cancel the pair's gate-drain feedthrough, which otherwise kicks the output past VDD on
 * every edge at 1 Vpp and inflates the large-signal swing.
 XN6P OUTP A5P OUTP VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XN6N OUTN A5N OUTN VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCTP OUTP VSS cap_cmim w=1.5u l=1.5u  $ pole trim, 3.6 fF
-XCTN OUTN VSS cap_cmim w=1.5u l=1.5u
+XCTP OUTP VSS cap_cmim w=4u l=4u  $ edge, 24 fF
+XCTN OUTN VSS cap_cmim w=4u l=4u
 
 * SWING DAC
 * Bit 7 copies the diode. Bits 1 and 0 are too narrow for width scaling and use length instead,
