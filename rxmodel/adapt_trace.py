@@ -11,6 +11,7 @@ from rxmodel import spice
 
 ADAPT_EN_RISE = 100.5e-9  # midpoint of the bench's ADAPT_EN edge
 TCK_PERIOD = 20e-9
+GLITCH = 1e-9
 COLUMNS = ["code_applied", "word", "done_level", "band_level"]
 
 
@@ -24,11 +25,23 @@ def read(path):
 
 
 def codes_in_order(time, code):
-    """Each code held by the equalizer in turn, with the time it was first applied."""
+    """Each code held by the equalizer in turn, with the time it was first applied.
+
+    The three code bits switch a few picoseconds apart, so a step can pass through another code in
+    the table. A code held for less than GLITCH is left out.
+    """
     held = np.rint(code).astype(int)
     changes = np.flatnonzero(np.diff(held)) + 1
     starts = np.concatenate([[0], changes])
-    return [(float(time[index]), int(held[index])) for index in starts]
+    ends = np.concatenate([changes, [held.size - 1]])
+    sequence = []
+    for start, end in zip(starts, ends):
+        if end < held.size - 1 and time[end] - time[start] < GLITCH:
+            continue
+        if sequence and sequence[-1][1] == held[start]:
+            continue
+        sequence.append((float(time[start]), int(held[start])))
+    return sequence
 
 
 def summary(time, columns, supply):

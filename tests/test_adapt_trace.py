@@ -37,3 +37,15 @@ def test_garbled_time_fails():
     time, columns = trace([(0, 2)], 1e-6)
     with pytest.raises(adapt_trace.TraceError):
         adapt_trace.summary(time[::-1], columns, 1.2)
+
+
+def test_bit_skew_glitch_is_left_out():
+    time = np.arange(0, 2e-6, 1e-11)
+    code = np.full(time.shape, 6.0)
+    code[time >= 500e-9] = 7.0
+    code[time >= 500.05e-9] = 5.0
+    done = np.zeros(time.shape)
+    columns = {"code_applied": code, "word": np.full(time.shape, 181.0), "done_level": done,
+               "band_level": np.zeros(time.shape)}
+    sequence, code_end, _, _ = adapt_trace.summary(time, columns, 1.2)
+    assert [value for _, value in sequence] == [6, 5] and code_end == 5
