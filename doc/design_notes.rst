@@ -1158,14 +1158,62 @@ LSB is at most 0.21 dB from W = 42 up.
 Where the balance falls
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The channel model was closed over the loop with the blocks' bench figures at tt (``rxmodel/adapt.py``,
-in scratch runs on the model fitted at tt, not committed) before the balance was set. In power terms the balance does not depend on the light, because both
+The channel model was closed over the loop with the blocks' bench figures at tt (``rxmodel/adapt.py``)
+before the balance was set. In power terms the balance does not depend on the light, because both
 detectors see equal low-band power, but it depends on how the two paths shape the high band. With the
 preamp's first 1.7 GHz band and the copy's 120 ps edge the balance fell between codes 1 and 2, while
-the model's largest eye is at code 4 (codes 2 to 4 within 0.1 %). We trimmed the preamp's output pole
-to 1.0 GHz with 6.4 um MIMs (``XCTP``/``XCTN``), which puts the balance between codes 3 and 4 at 20,
-40 and 200 uApp (-0.36 and +0.20 dB). The copy's own edge could not be slowed for the same purpose,
-because stages 1 to 5 already set most of it.
+the model's largest eye is at code 4 (codes 2 to 4 within 0.1 %). The first cut trimmed the preamp's
+output pole to 1.0 GHz with 6.4 um MIMs (``XCTP``/``XCTN``), which put the balance between codes 3
+and 4 at tt. Over the corners the adapted code then lay 2 (tt) to 4 (ff_hot) codes from the best eye
+(``adapt_model`` in the whole run), with every adapted eye within 2.3 % of the best.
+
+The second cut made the copy's last stage set its edge with an rppd-and-MIM pole like the preamp's
+output: 24 fF MIMs on stage 6 and 2.3 kOhm loads, which also restore 0.5 dB of swing range above the
+200 uApp light at ss_cold. The edge over the preamp's pole now spans 0.96 to 1.04 of its tt ratio,
+against 0.92 to 1.07. The preamp's trim went to 6.8 um (0.95 GHz) to centre the balance at tt again.
+``adapt_model`` then gives a distance of 1 (tt), 2 (ss_hot), 3 (ss_cold), 4 (ff_hot) and 2 (ff_cold),
+with eye ratios of 0.982 to 0.999. To find what moves the balance, the model was rebuilt from the
+saved bench folders with one corner's figures swapped in at a time. The change of the input's
+high-band power over the copy's at low-band balance, mean of codes 3 and 4, is in dB against tt,
+where one code is 0.4 to 0.6 dB and a negative value moves the balance to higher codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figures from
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - detector
+     - 0.36
+     - 0.57
+     - -1.97
+     - -0.29
+   * - channel
+     - -0.09
+     - 0.42
+     - -0.39
+     - 0.76
+   * - preamp bandwidth
+     - -0.80
+     - -0.87
+     - 0.65
+     - 0.23
+   * - copy's edge
+     - 0.28
+     - 0.51
+     - -0.23
+     - -0.23
+
+* The preamp and the copy move the balance least, and partly cancel the other terms, so tracking
+  them alone cannot meet the row.
+* At ff_hot the model's fit of the detector's high band sits on its bounds (its zero at 10 MHz, its
+  poles at 100 GHz), because the ``power_detector`` bench's tones stop at 2 GHz. With tt's detector
+  figures at ff_hot the distance is 1. The fit needs tones up to 5 GHz and a form with the band's
+  two high-pass corners.
+* The model's eye is within 0.1 to 0.5 % over codes 2 to 7 in most cases, so the best-eye code moves
+  between 2 and 4 between cases whose balances differ by a third of a code.
 
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
@@ -1200,22 +1248,71 @@ Failures and fixes
   through a NOR with ADAPT_EN inverted, and the same 8 ns took 108 s. The whole eye at ff_hot then
   finished in 20.4 minutes with 288.3 mV and no bit error, and the model's eye there agreed within
   2.49 % (``signoff sim`` of ``eye`` and ``model`` at ff_hot).
-* **Detector and comparator offset, not fixed.** The first detector gave 2.5 to 2.8 mV per dB of
-  high-band power and the comparator 2 to 9 mV of offset, so three samples gave 0.08, 3.66 and
-  1.17 dB. The second cut added a static preamplifier to the comparator and amplifiers ahead of the
-  rectifiers, but the coupling into the rectifiers halved the slope to 1.0 mV per dB. Over 30 samples
-  at tt the combined offset is 10.3 dB at 3 sigma (detector pair 2.83 dB sigma, comparator 1.74 dB
-  sigma, a scratch run of ``adapt_offset`` with ``--samples 30``) against 0.12 dB, and -11.4 to 10.4 dB
-  (mean and 3 sigma) in the whole run. The swap at the comparator turns only the comparator's own offset into a
-  dead band. The detector pair's offset needs the same treatment: swapping which signal feeds which
-  detector, or sharing one detector between the two signals, at the cost of switches in the 2.5 Gb/s
-  path and a longer settling wait. That is a change to the plan and is listed in ``signoff/pending``.
-* **Comparator preamplifier tails below saturation, not fixed.** The pMOS tails of the comparator's
-  preamplifier keep -13 mV at tt against the 50 mV rule, because the detectors' outputs sit near
-  0.36 to 0.48 V and the pairs' Vsg stacks on them.
-* **Detector settling and ripple, not fixed.** A step settles to 1 % in 108 to 150 ns against the
-  loop's 80 ns wait, and PRBS7 ripples 6 to 24 % on the high band and 16 to 50 % on the low band. Two
-  real poles cannot give both, so a higher-order filter or a longer wait is needed.
+* **Detector and comparator offset, not fixed.** Three cuts are recorded, each run with
+  ``adapt_offset`` at tt (mean and 3 sigma, referred to high-band power at 20 uApp):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - cut
+       - change
+       - slope, mV per dB
+       - offset, dB
+     * - first
+       - rectifiers straight on the preamp, latch alone
+       - 2.5 to 2.8
+       - 0.08, 3.66 and 1.17 in three samples
+     * - second
+       - band amplifiers ahead of the rectifiers, static preamplifier in the comparator
+       - 1.0
+       - -11.4 to 10.4 (detector pair 2.83 dB sigma, comparator 1.74 dB sigma)
+     * - third
+       - low band's sense resistors off its loads, high band's tails at 7.5 uA, 40 kOhm degeneration
+       - 1.16 high, 2.13 low
+       - -14.4 to 12.7 (detector pair 3.24 dB sigma, comparator 2.59 dB sigma)
+
+  The third cut raised the slope by 11 % on the high band, but the detector pair's offset is 3.6 mV
+  sigma in both cuts (100 to 150 seeds of the bench's own netlist at the operating point), so the
+  first 30 seeds of the second cut were a low draw, and a 30-sample sigma is only good to about
+  25 %. The row needs 0.04 dB sigma, which is 46 uV of detector output at 1.16 mV per dB, 80 times
+  below the pair's offset. More gain ahead of the rectifiers does not close it: the offset referred
+  to power falls with the square of the gain, but two gain stages must then match to 0.46 % in
+  amplitude (0.04 dB of power), and the high band's amplifier is already at its gain-bandwidth limit
+  at 1.25 GHz (its gm of 1.2 mS is close to omega C with the tails' junctions). Only cancellation
+  reaches the row: the two detectors' inputs swapped between two balances whose words are averaged,
+  or one detector and one comparator measured against each other with the same input before the
+  loop starts. Either needs switches on the preamp's and the copy's outputs and more decisions, and
+  the decision count already fills the 512 TCK. That is a change to the plan, and the row stands in
+  ``signoff/pending``.
+* **Comparator preamplifier tails below saturation.** The pMOS tails kept -13 mV above Vdsat at tt
+  and -49 mV at ss_hot (``adapt_comparator``, margin_min_mv). At ss_hot the inputs sit at 0.39 V, and
+  the budget on 1.08 V was pair Vsg 0.535 V, tail Vds 0.155 V against a Vdsat of 0.206 V. The pairs
+  went from 16/1 um to 24/0.67 um at the same 16 um2 of gate area, so their mismatch does not grow,
+  and the tails from 48/2 um to 144/0.5 um at the same current. Vsg fell to 0.490 V and the tail
+  Vdsat to 0.136 V, and the loads went from 11.6 to 8.6 kOhm to keep the gain near 2. The margin is
+  now 66 mV (ss_hot) to 137 mV (ff_cold), with no select error and decisions within 1.64 ns at
+  ss_cold (``signoff sim`` of ``adapt_comparator`` at every corner).
+* **Comparator inputs settle partly after each swap.** The pairs load each detector output with about
+  180 fF, against the 150 fF of the detector's last filter section behind 60 kOhm. SWAP toggles on every
+  comparison, so the pair gates share charge between the two detectors each TCK and settle with a
+  time constant near 30 ns against the 20 ns period. In the ``adapt_comparator`` bench, 13 to 27 %
+  of a 1 mV difference reaches the pairs by the decision (4 to 12 % at ss_cold). The decisions there
+  are still right, but the comparator's offset referred to the detectors grows by the same factor.
+  A larger last filter capacitor behind a smaller resistor would keep the time constant and settle
+  the pairs within a period.
+* **Detector settling and ripple, part fixed.** Two rhigh filter sections settled a step to 1 % in
+  108 to 198 ns, and PRBS7 rippled 6 to 24 % on the high band and 16 to 50 % on the low band. Three
+  rppd sections (3 kOhm and 0.8 pF, 20 kOhm and 0.27 pF, 147 kOhm and 89 fF) spread 0.82 to 1.22 times
+  their tt RC over the corners, against 0.59 to 1.6 for rhigh. They settle in 106 to 143 ns and ripple
+  5 to 11 % and 14 to 26 % (``power_detector`` at every corner). PRBS7 repeats at 19.7 MHz, only about
+  twice the bandwidth that 143 ns of settling leaves, and three equal real poles attenuate it at best
+  to 0.11, so the ripple is the pattern's own power swing and cannot be filtered much further. The
+  logic still waits 4 TCK (80 ns) before the first counted comparison at about 100 ns. A wait of 8 TCK
+  makes a decision 17 TCK long, and with the 29 decisions that then fit in 512 TCK the model ends 23
+  of its 36 cases at tt on the decision count (a scratch run of ``rxmodel.adapt.run_loop`` with the
+  wait and count changed). The wait therefore stays, and the settling stands in ``signoff/pending``.
+  The bench takes its final value from 160 to 200 ns, so at ss_hot it reads about 10 ns short against
+  a 300 ns final value.
 
 Transistor run
 ~~~~~~~~~~~~~~
@@ -1223,18 +1320,18 @@ Transistor run
 ``make adapt-run`` runs the channel at tt with the logic in d_cosim, PRBS7 at 40 uApp around the 20 uA
 mean, the 0.25 pF photodiode and the latch clock held. It starts from CFG_CODE 6, two codes above the
 model's end code 4 for this case, at a light where the swing's reset word 181 lies within a fine step
-of the model's balance at code 6 (176). The run stops 2.5 us after ADAPT_EN (about 125 TCK, nine
-decisions) to hold it near two hours on one thread.
+of the model's balance at code 6 (176). The run pauses every 500 ns to write its table, so a time-out
+still leaves the decisions it reached. It runs at RELTOL 1e-3 with a 50 ps step limit, 2.4 times
+faster than at the channel's RELTOL 1e-4 and 10 ps. Over the first 400 ns the two settings gave the
+detectors' high-band and low-band differences within 0.4 % of each other, and over the first 120 TCK
+the same decisions as the run at 1e-4 on commit e45756e.
 
-The model's decisions for the same case (``rxmodel.adapt.run_loop`` on the model fitted at tt, with the
-block figures of the ``adapt_model`` bench at tt and no offsets) are: the light checks pass at TCK 16
-and 29 (W = 1023 short, W = 32 ahead), then the swing goes 181, 136, 144, 153, 162, 172, 182, 179,
-176 by TCK 146, the first high-band decision steps the code to 5 at TCK 159, and the loop ends at code
-4 at TCK 406 by a step back from 3. Within the run's 125 TCK the model therefore takes no code step.
-
-The run (``make adapt-run`` on commit e45756e, before the comparator's resting state changed, 2.6 us
-of transient in 2 hours 9 minutes on one thread) gave the decisions below, read from the logic's
-SWING, BAND and code outputs. TCK counts from ADAPT_EN's edge.
+The recorded run is ``make adapt-run`` on commit 434de75 with the checkpointed deck. It reached
+ADAPT_DONE after 6.65 us of transient in 2 hours 22 minutes on one thread. Its blocks are those of
+434de75, before the comparator's preamplifier, the detectors' filters and the copy's last stage
+changed, so it is a record of the loop on the earlier blocks. The model's decisions for the same case
+come from ``rxmodel.adapt.run_loop`` on the model fitted at tt with those blocks' bench figures and
+no offsets. TCK counts from ADAPT_EN's edge, and the code steps are read from the logic's outputs.
 
 .. list-table::
    :header-rows: 1
@@ -1242,25 +1339,31 @@ SWING, BAND and code outputs. TCK counts from ADAPT_EN's edge.
    * - TCK
      - transistors
      - model
-   * - 3 to 16
-     - light check at W = 1023: short, passed
-     - the same
-   * - 16 to 29
-     - light check at W = 32: ahead, passed
+   * - 3 to 29
+     - light checks at W = 1023 (short) and W = 32 (ahead), passed
      - the same
    * - 29 to 120
-     - swing 181, 226, 282, 265, 249, 234, 238, 234, low band balanced at the fine reversal
-     - swing 181, 136, 144, 153, 162, 172, 182, 179 by TCK 133
-   * - 120 to 125
-     - first high-band decision under way when the run stops, code still 6
-     - first high-band decision at TCK 146 to 159, code 6 to 5
+     - swing 181, 226, 282, 265, 249, 234, 238, 234, low bands balanced
+     - swing 181, 136, 144, 153, 162, 172, 182, 179, 176 by TCK 146
+   * - 133
+     - code 6 to 5
+     - code 6 to 5 at TCK 159
+   * - 172
+     - code 5 to 4, after one swing step (238, 234)
+     - code 5 to 4 at TCK 250
+   * - 250
+     - code 4 to 3, after the swing fell 234 to 218 and rose to 222
+     - code 4 to 3 at TCK 328
+   * - 328
+     - high-band hold at code 3, swing 210, ADAPT_DONE
+     - code 3 to 4, a step back, ADAPT_DONE at TCK 406 with code 4
 
-* The light checks and the logic's timing match the model exactly, and the swing search takes the
-  gears as designed (coarse, then a sixteenth, then 2.3 % steps).
-* The transistors balance the low bands at W = 234 to 238, where the model balances at 176 to 182,
-  2.4 dB apart. The model's detectors are fitted to one detector's bench at equal inputs, so it leaves
-  out the two detectors' systematic difference on the low band, which the transistors include. The
-  model's closed-loop cases apply the offset row's limit instead.
-* ADAPT_DONE did not rise within the run, and the code did not move, as the model also predicts for
-  the first 125 TCK. The model ends this case at code 4 after 406 TCK. That end has not been shown on
-  transistors, and ``signoff/pending`` says so.
+* The light checks, the decision timing and the swing's gears behave as the model does.
+* The transistors balance the low bands at W = 234 at code 6, where the model balances at 176, 2.4 dB
+  apart. The model fits its detectors to one detector's bench with equal inputs, so it leaves out the
+  two detectors' systematic difference, which the transistors include.
+* The transistors end at code 3 by a hold after 328 TCK, and the model at code 4 by a step back
+  after 406 TCK. The model's eye at code 3 is 0.07 % below its eye at code 4 in this case (331.7 against
+  331.9 mV), so the two ends are one code apart on a flat eye.
+* The transistors hold where the model steps back because a hold needs two to six of the eight
+  comparisons to differ, which the model's noise-free comparator never gives near balance.
