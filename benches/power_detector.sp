@@ -172,6 +172,23 @@ let low_2g_mv = 1e3 * avg_l
 echo "high_2g_mv = $&high_2g_mv"
 echo "low_2g_mv = $&low_2g_mv"
 
+* The high band above the data's main lobe, so that the model's fit has its upper poles
+alterparam freq=3g
+reset
+tran 5p 200n 0 5p
+let outh = v(highp) - v(highn) - $idle_h
+meas tran avg_h avg outh from=160n to=200n
+let high_3g_mv = 1e3 * avg_h
+echo "high_3g_mv = $&high_3g_mv"
+
+alterparam freq=5g
+reset
+tran 5p 200n 0 5p
+let outh = v(highp) - v(highn) - $idle_h
+meas tran avg_h avg outh from=160n to=200n
+let high_5g_mv = 1e3 * avg_h
+echo "high_5g_mv = $&high_5g_mv"
+
 let settle_high_ns = 1e9 * $settle_high
 let settle_low_ns = 1e9 * $settle_low
 let settle_ns = settle_high_ns

@@ -39,11 +39,9 @@ XN3P OUTP A2P OUTP VSS sg13_lv_nmos w=6.3u l=0.13u ng=1 as=2.142p ad=2.142p ps=1
 XN3N OUTN A2N OUTN VSS sg13_lv_nmos w=6.3u l=0.13u ng=1 as=2.142p ad=2.142p ps=13.28u pd=13.28u
 * BALANCE TRIM
 * The output pole sets the input's high band against the reference copy's, and so the code at
-* which the adaptive loop balances. 0.95 GHz puts it between codes 3 and 4 at tt, beside the
-* largest eye of the channel model, against the copy's 167 ps edge. Move it with these capacitors
-* only, and in small steps: the model meets the code-distance row at tt only from 0.94 to 0.96 GHz,
-* because its eye is within 0.3 % over codes 2 to 4. The window follows the detectors' high band,
-* so it must be found again whenever their band filters change.
-XCTP OUTP VSS cap_cmim w=6.8u l=6.8u
-XCTN OUTN VSS cap_cmim w=6.8u l=6.8u
+* which the adaptive loop balances. 0.82 GHz keeps the model's adapted code within two codes of its
+* best eye at every corner, against the copy's 167 ps edge. The balance follows the detectors' high band too, so it
+* must be found again whenever their band filters change. Move it with these capacitors only.
+XCTP OUTP VSS cap_cmim w=7.8u l=7.8u
+XCTN OUTN VSS cap_cmim w=7.8u l=7.8u
 .ends adapt_preamp

@@ -59,9 +59,12 @@ def edge_block(figures):
     return blocks.Block(1.0, [("pole", np.log(4) / (2 * np.pi * rise))])
 
 
-BAND_FREQUENCIES = {"100m": 0.1e9, "300m": 0.3e9, "1g25": 1.25e9, "2g": 2e9}
+BAND_FREQUENCIES = {"100m": 0.1e9, "300m": 0.3e9, "1g25": 1.25e9, "2g": 2e9, "3g": 3e9, "5g": 5e9}
+# The high band has two high-pass corners (degeneration and coupling) and its poles above 2 GHz,
+# which the tones at 3 and 5 GHz pin. The low band is read up to 2 GHz.
+BAND_TONES = {"high": ("100m", "300m", "1g25", "2g", "3g", "5g"), "low": ("100m", "300m", "1g25", "2g")}
 BAND_FORMS = {
-    "high": (["zero", "pole", "pole"], [0.3e9, 1.2e9, 3e9]),
+    "high": (["highpass", "highpass", "pole", "pole"], [0.2e9, 0.5e9, 3e9, 5e9]),
     "low": (["pole", "pole"], [0.1e9, 1e9]),
 }
 
@@ -93,7 +96,7 @@ def detector(figures):
     bands = {}
     for band in ("high", "low"):
         law = number(figures, f"{band}_law", "power_detector")
-        outputs = {name: number(figures, f"{band}_{name}_mv", "power_detector") * 1e-3 for name in BAND_FREQUENCIES}
+        outputs = {name: number(figures, f"{band}_{name}_mv", "power_detector") * 1e-3 for name in BAND_TONES[band]}
         shape = band_filter(outputs, law, band)
         reference = "1g25" if band == "high" else "100m"
         response = abs(shape.response(np.array([BAND_FREQUENCIES[reference]]))[0])

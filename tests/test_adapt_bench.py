@@ -16,10 +16,10 @@ def detector_figures(high, low, law=2.0, tone_mv=120.0, gain=5.0):
 
 
 def test_band_filters_and_gains_are_recovered():
-    high = blocks.Block(1.0, [("zero", 0.2e9), ("pole", 0.9e9), ("pole", 3e9)])
+    high = blocks.Block(1.0, [("highpass", 0.15e9), ("highpass", 0.5e9), ("pole", 2.5e9), ("pole", 4e9)])
     low = blocks.Block(1.0, [("pole", 0.12e9), ("pole", 2e9)])
     found = adapt_bench.detector(detector_figures(high, low, law=1.8))
-    for frequency in (0.1e9, 0.3e9, 1.25e9, 2e9):
+    for frequency in (0.1e9, 0.3e9, 1.25e9, 2e9, 3e9, 5e9):
         f = np.array([frequency])
         assert abs(found.high.response(f)[0]) / abs(found.high.response(np.array([1.25e9]))[0]) == pytest.approx(
             abs(high.response(f)[0]) / abs(high.response(np.array([1.25e9]))[0]), rel=0.02)
