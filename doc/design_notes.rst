@@ -1215,6 +1215,53 @@ where one code is 0.4 to 0.6 dB and a negative value moves the balance to higher
 * The model's eye is within 0.1 to 0.5 % over codes 2 to 7 in most cases, so the best-eye code moves
   between 2 and 4 between cases whose balances differ by a third of a code.
 
+The third cut mended the model. ``power_detector`` now also drives the high band at 3 and 5 GHz, and
+``rxmodel/adapt_bench.py`` fits it with two high-pass corners and two poles, so no corner's fit sits on
+its bounds (at ff_hot the poles fall at 2.2 and 40 GHz). With the mended fit the balance fell 1 to 1.5
+codes below the best eye at every corner and no longer ran away at ff_hot. Sweeping the preamp's
+bandwidth in the model from the saved bench folders put the balance nearest the best eye at 0.85 of
+its former value, so the trim went to 7.8 um (0.82 GHz at tt). ``adapt_model`` (``signoff sim`` at
+each corner on commit 2b3f322) then gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - distance, codes
+     - eye ratio
+     - dark moves
+     - most TCK
+   * - tt
+     - 2
+     - 0.999
+     - 0
+     - 484
+   * - ss_hot
+     - 2
+     - 0.991
+     - 0
+     - 510
+   * - ss_cold
+     - 2
+     - 0.996
+     - 0
+     - 510
+   * - ff_hot
+     - 1
+     - 0.997
+     - 0
+     - 510
+   * - ff_cold
+     - 2
+     - 0.994
+     - 0
+     - 510
+
+Within one corner the balance now spans 1.0 to 2.2 codes over the cases (0.15 to 0.40 pF, 20 to 200
+uApp), while the best-eye code moves between 2 and 4 on eyes that differ by less than 0.5 %. No trim
+brings every case within one code, so the row stands in ``signoff/pending`` after three cuts. The
+adapted eye is at least 0.991 of the best in every case.
+
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
 
