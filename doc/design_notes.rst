@@ -1216,8 +1216,9 @@ where one code is 0.4 to 0.6 dB and a negative value moves the balance to higher
   between 2 and 4 between cases whose balances differ by a third of a code.
 
 The third cut mended the model. ``power_detector`` now also drives the high band at 3 and 5 GHz, and
-``rxmodel/adapt_bench.py`` fits it with two high-pass corners and two poles, so no corner's fit sits on
-its bounds (at ff_hot the poles fall at 2.2 and 40 GHz). With the mended fit the balance fell 1 to 1.5
+``rxmodel/adapt_bench.py`` fits it with two high-pass corners and two poles. The corners and the
+first pole (2.2 to 3.1 GHz) are now pinned at every corner, and the second pole goes to its 100 GHz
+bound only at tt and ff_cold, where the band shows no second pole below 5 GHz. With the mended fit the balance fell 1 to 1.5
 codes below the best eye at every corner and no longer ran away at ff_hot. Sweeping the preamp's
 bandwidth in the model from the saved bench folders put the balance nearest the best eye at 0.85 of
 its former value, so the trim went to 7.8 um (0.82 GHz at tt). ``adapt_model`` (``signoff sim`` at
