@@ -654,10 +654,16 @@ loop draws no clock power in normal and test modes.
    * - TCK to ADAPT_DONE
      - at most 510 by construction
      - ``logic`` bench (Icarus) and ``adapt_model`` (model)
+   * - adapted code against the best-eye code
+     - within 2 codes, adapted eye at least 0.991 of the best
+     - ``adapt_model`` at every corner (model)
+   * - from code 6 at 40 uApp, tt
+     - code 6, 5, 4, 3, ADAPT_DONE after 328 TCK (model: code 4 after 406 TCK)
+     - ``make adapt-run``, transistors with the blocks of commit 434de75
 
 The detectors' and comparator's offset is far above its limit (``signoff/pending``), so the loop's
-accuracy on silicon is not yet shown. The closed-loop figures of the results table come from the
-channel model with the offset row's limit applied, not from the measured offsets.
+accuracy on silicon is not yet shown. The closed-loop figures above come from the channel model with
+the offset row's limit applied, not from the measured offsets.
 
 Area
 ----

@@ -555,8 +555,10 @@ requirement was eased.
      - serious
      - Partly fixed. A 16.3 dB preamp ahead of the input's detector, and a light check at both ends
        of the swing range so that no light never moves the code. The combined offset of the detector
-       pair and the comparator is still -11.4 to 10.4 dB at 3 sigma at tt against 0.12 dB, because the swap at
-       the comparator cancels only the comparator's own offset. Open in ``signoff/pending``.
+       pair and the comparator is still about 13 dB at 3 sigma against 0.12 dB after three recorded
+       cuts, because the detector pair's own offset is 80 times what the limit allows and the swap at
+       the comparator cancels only the comparator's. Only cancelling the pair's offset would reach it.
+       Open in ``signoff/pending``.
      - ``adapt_offset`` (30 samples) at every corner, ``adapt_dark_moves``, the logic bench's no-light
        case.
    * - A4

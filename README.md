@@ -121,8 +121,8 @@ was not run again.
   with the three records of attempts in `doc/attempts/`. Its best figure is 77.3 dBOhm at ss_hot.
 - The power at tt (10.77 mW) now includes the adaptive loop's blocks, which draw 1.76 mW
   (`adapt_power`).
-- The adaptive loop's offset row misses by two orders of magnitude and its code-distance row by 1 to 3
-  codes; both stand in `signoff/pending` with their analysis (below, Adaptive boost loop).
+- The adaptive loop's offset row misses by two orders of magnitude and its code-distance row by one
+  code; both stand in `signoff/pending` with three recorded cuts each (below, Adaptive boost loop).
 - The default boost code is 5, chosen by the worst corner's bandwidth (`benches/lib/code.sp`).
 - The detector step is a stretch row and misses at ss_hot only (79.9 mV). The jitter, also a stretch
   row, is 76.9 ps at ss_hot against 80 ps.
@@ -212,28 +212,34 @@ photodiode, 20, 40 and 200 uApp, and the detectors' offset at plus and minus the
 
 | corner | largest distance from the best-eye code | smallest adapted eye over the best eye | code steps with no light | most TCK to ADAPT_DONE |
 |---|---|---|---|---|
-| tt | 2 | 0.997 | 0 | 484 |
-| ss_hot | 3 | 0.987 | 0 | 510 |
-| ss_cold | 2 | 0.977 | 0 | 445 |
-| ff_hot | 4 | 0.991 | 0 | 510 |
-| ff_cold | 2 | 0.999 | 0 | 510 |
+| tt | 2 | 0.999 | 0 | 484 |
+| ss_hot | 2 | 0.991 | 0 | 510 |
+| ss_cold | 2 | 0.996 | 0 | 510 |
+| ff_hot | 1 | 0.997 | 0 | 510 |
+| ff_cold | 2 | 0.994 | 0 | 510 |
 
-The table is from the `adapt_model` bench of the whole run above (limits: at most 1 code, at least 0.9,
-0 steps, at most 512 TCK).
+The table is from `signoff sim signoff/schooner_rx.toml adapt_model` at each corner on commit 2b3f322,
+after the model's detector fit was mended (limits: at most 1 code, at least 0.9, 0 steps, at most
+512 TCK).
 
-- The loop's balance is set between codes 3 and 4 at tt, beside the model's largest eye, by the preamp's
-  output pole. Over the corners the preamp's pole and the copy's edge move apart, so the balance drifts
-  and the distance row misses (listed in `signoff/pending`). The model's eye is nearly flat over codes 2
-  to 7, so the adapted eye stays within 2.3 % of the best eye in every case. Several cases end at the
-  decision count (510 TCK), within 2 TCK of the 512 allowed.
-- The detectors' and comparator's offset is -11.4 to 10.4 dB (mean and 3 sigma) at tt against 0.12 dB, because the swap
-  at the comparator cancels only the comparator's own offset. The model's cases apply the row's limit,
+- The balance is set by the preamp's output pole against the copy's edge, which now comes from an
+  rppd-and-MIM pole like the preamp's, so the two track within 4 % over the corners. Within one corner
+  the balance still spans 1.0 to 2.2 codes over the photodiode and light cases, while the model's eye
+  is flat within 0.5 % over codes 2 to 7, so the distance row misses by one code after three recorded
+  cuts (`signoff/pending`). The adapted eye stays within 0.9 % of the best eye in every case. Several
+  cases end at the decision count (510 TCK), within 2 TCK of the 512 allowed.
+- The detectors' and comparator's offset misses its 0.12 dB limit by about two orders of magnitude
+  after three recorded cuts, because the detector pair's offset is 80 times the 46 uV that the limit
+  allows. Only cancellation would reach it (design notes). The model's cases apply the row's limit,
   not the measured offset, so they show the loop as it would be with the offset row met.
 - With no light the light check ends the loop with the code held, for either sign of the offsets.
 - The loop's blocks put 4.7 fF a side on the limiter input and 2.5 to 2.9 fF a side on OUTP/OUTN, and
-  the channel's bandwidth at ss_hot went from 1.802 to 1.789 GHz. They draw 1.76 mW at tt.
-- `make adapt-run` runs the loop on transistors at tt with the logic in d_cosim. Its record against the
-  model's codes is in the design notes.
+  the channel's bandwidth at ss_hot went from 1.802 to 1.789 GHz.
+- `make adapt-run` runs the loop on transistors at tt with the logic in d_cosim, from code 6 at
+  40 uApp. On the blocks of commit 434de75 it stepped 6, 5, 4, 3 and held, with ADAPT_DONE after
+  328 TCK, where the model for the same case ends at code 4 after 406 TCK. The run took 2 hours
+  22 minutes on one thread. The comparator, detectors and copy changed after it, and the loop has not
+  been run on transistors with them (`signoff/pending`).
 
 ## Sequencer and adaptive loop logic
 
