@@ -646,7 +646,7 @@ loop draws no clock power in normal and test modes.
      - 1.789 GHz (1.802 GHz without)
      - ``ac``, transistors
    * - copy's swing, W = 32 to 1023, a side
-     - 19 to 454 mV over the corners
+     - 18 to 477 mV over the corners
      - ``reference_limiter``, transistors
    * - loop power at tt
      - 1.76 mW

@@ -540,7 +540,7 @@ requirement was eased.
      - serious
      - Fixed. A reference limiter off OUTP/OUTN with a 10-bit DAC tail makes the limited copy. Six
        stages were needed for full limiting from 0.1 Vpp within 3 fF a side.
-     - ``reference_limiting`` at every corner (0.996 to 1.002 of the full swing at 0.1 Vpp), and
+     - ``reference_limiting`` at every corner (0.995 to 0.999 of the full swing at 0.1 Vpp), and
        ``adapt_model`` at 20, 40 and 200 uApp.
    * - A2
      - A share of the whole band moves 0.03 to 0.35 dB a code near the default code.
