@@ -1319,9 +1319,11 @@ Failures and fixes
        - 1.16 high, 2.13 low
        - -14.4 to 12.7 (detector pair 3.24 dB sigma, comparator 2.59 dB sigma)
 
-  The row now runs at every corner. In the fresh-clone run on commit aeaaa42 it gave -15.7 to 13.8 dB
+  In the fresh-clone run on commit aeaaa42 the row ran at every corner once and gave -15.7 to 13.8 dB
   at ss_hot, -7.0 to 5.6 at ss_cold, -33.1 to 29.0 at ff_hot and -11.5 to 10.2 at ff_cold. It is worst
   at ff_hot, where the high band's slope is lowest (0.52 mV per dB), and best at ss_cold (2.14).
+  Three of the 30 ss_cold samples stopped there with no operating point, so the row runs at tt only
+  until the bench converges at every sample (``signoff/pending``).
   The third cut raised the slope by 11 % on the high band, but the detector pair's offset is 3.6 mV
   sigma in both cuts (100 to 150 seeds of the bench's own netlist at the operating point), so the
   first 30 seeds of the second cut were a low draw, and a 30-sample sigma is only good to about

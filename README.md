@@ -146,9 +146,9 @@ loop's transistor run (`make adapt-run`) and a few single-bench checks beside it
 That is well over the 30 minutes aimed at. By bench, from the run folders' file times, the longest runs
 a corner were `selftest` 29.8 minutes, `model` 25.1 (it simulates its own transistor eye), `eye` 23.2
 (and ff_hot stopped at its 30-minute limit), `nic` 19.0, `adapt_model` 9.8 and `flow` 9.4. The 30
-mismatch samples of `adapt_offset` took 18 CPU minutes and the 150 of `offset` 33. `adapt_offset`
-now runs at every corner, and its 150 samples took 108 CPU minutes and 20 minutes on 8 cores in a later
-fresh-clone run (commit aeaaa42). The adaptive loop's
+mismatch samples of `adapt_offset` took 18 CPU minutes and the 150 of `offset` 33. At every corner,
+in a later fresh-clone run (commit aeaaa42), `adapt_offset`'s 150 samples took 108 CPU minutes, and
+three ss_cold samples found no operating point, so the row runs at tt only (`signoff/pending`). The adaptive loop's
 blocks make every transient of the channel about 1.6 times slower (8 ns of the eye at tt: 93 s without
 them, 145 s with them), and the selftest and ff_hot runs were slowest while the comparator rested in
 evaluation. Powering the loop's blocks down while ADAPT_EN is low would return the channel's transients
