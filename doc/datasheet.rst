@@ -647,7 +647,7 @@ loop draws no clock power in normal and test modes.
      - ``ac``, transistors
    * - copy's swing, W = 32 to 1023, a side
      - 18 to 477 mV over the corners
-     - ``reference_limiter``, transistors
+     - ``reference_limiter`` in the fresh-clone run on commit aeaaa42, transistors
    * - loop power at tt
      - 1.76 mW
      - ``adapt_power``, transistors

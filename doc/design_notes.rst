@@ -1367,6 +1367,15 @@ Failures and fixes
   The bench takes its final value from 160 to 200 ns, so at ss_hot it reads about 10 ns short against
   a 300 ns final value.
 
+* **Eye and self-test at ff_hot past their time-outs, cause not confirmed.** In the fresh-clone run on
+  commit aeaaa42 the PRBS7 eye at ff_hot passed 45 minutes and the self-test there 20 minutes, while
+  about ten model and block runs shared the 8 cores. The model's own transistor eye at ff_hot finished
+  in the same run, and the eye alone took 20.4 minutes before. The time-outs are now 60 and 40
+  minutes. Whether the load alone slowed them has not been shown by an unloaded run.
+* **adapt_offset at ss_cold found no operating point, not fixed.** With the row at every corner, 3 of
+  the 30 ss_cold samples stopped with "timestep too small" in the operating point (same run). The
+  cause has not been found, so the row runs at tt only again (``signoff/pending``).
+
 Transistor run
 ~~~~~~~~~~~~~~
 
