@@ -7,7 +7,7 @@ xpd in 0 photodiode
 iin 0 in dc 20u ac 1
 
 .control
-save v(outp) v(outn) v(in) v(xrx.tia_p) v(xrx.tia_n) v(vdd) v(xrx.code0_b) v(xrx.code1_b) v(xrx.code2_b)
+save v(outp) v(outn) v(in) v(xrx.tia_p) v(xrx.tia_n) v(xrx.eq_p) v(xrx.eq_n) v(vdd) v(xrx.code0_b) v(xrx.code1_b) v(xrx.code2_b)
 op
 * CODE AND SUPPLY AT THE CHANNEL'S PINS
 let half = v(vdd) / 2
@@ -40,5 +40,15 @@ let pole_in_ghz = f_in / 1e9
 let pole_tia_ghz = f_tia / 1e9
 echo "pole_in_ghz = $&pole_in_ghz"
 echo "pole_tia_ghz = $&pole_tia_ghz"
+
+* GAIN BY STAGE AT 100 MHZ
+let zeq = db(v(xrx.eq_p) - v(xrx.eq_n))
+meas ac zeq_low find zeq at=100e6
+let tia_dbohm = ztia_low
+let equalizer_db = zeq_low - ztia_low
+let limiter_db = zt_dbohm - zeq_low
+echo "tia_dbohm = $&tia_dbohm"
+echo "equalizer_db = $&equalizer_db"
+echo "limiter_db = $&limiter_db"
 .endc
 .end

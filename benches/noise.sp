@@ -7,6 +7,8 @@ xpd in 0 photodiode
 iin 0 in dc 20u ac 1
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 * CODE AND SUPPLY AT THE CHANNEL'S PINS
 let half = v(vdd) / 2
@@ -15,11 +17,9 @@ let supply_v = v(vdd)
 echo "code_applied = $&code_applied"
 echo "supply_v = $&supply_v"
 
-noise v(outp,outn) iin dec 50 1meg 1.9g
-setplot noise2
-let in_rms_ua = inoise_total * 1e6
-let out_rms_mv = onoise_total * 1e3
-echo "in_rms_ua = $&in_rms_ua"
-echo "out_rms_mv = $&out_rms_mv"
+* The sweep runs past 1.9 GHz, so that the post's integral can end exactly at the band's edge.
+noise v(outp,outn) iin dec 50 1meg 2g
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -1,7 +1,13 @@
-"""Noise drawn from a spectral density, and bit error rates through the Gaussian Q function."""
+"""Noise drawn from a spectral density, band noise of a .noise run, and bit error rates through the Gaussian Q function."""
+
+import argparse
+import os
+import sys
 
 import numpy as np
 from scipy import special
+
+BAND = (1e6, 1.9e9)  # input noise band of the specification, Hz
 
 
 class NoiseError(Exception):
@@ -93,3 +99,71 @@ def opening(delays, rates, target):
         run = run + 1 if flag else 0
         longest = max(longest, run)
     return longest * (delays[1] - delays[0])
+
+
+def band_rms(frequency, density, low, high):
+    """Root of the integral of density^2 from `low` to `high`.
+
+    Between points the power density is taken as a power law (a straight line in log-log), which is
+    exact for one pole's roll-off and for flat or 1/f stretches. The band's edges are interpolated the
+    same way, so the points need not fall on them, but they must cover the band.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise NoiseError("noise frequencies and densities differ in shape or are too few")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise NoiseError("noise frequencies must rise from above zero")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise NoiseError("the noise density holds non-positive or non-finite values")
+    if not 0 < low < high:
+        raise NoiseError(f"a band from {low:g} to {high:g} Hz is empty")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise NoiseError(f"points from {frequency[0]:g} to {frequency[-1]:g} Hz do not cover "
+                         f"{low:g} to {high:g} Hz")
+
+    log_f = np.log(frequency)
+    log_p = 2 * np.log(density)
+    edges = np.log([low, high])
+    inside = (log_f > edges[0]) & (log_f < edges[1])
+    log_f_band = np.concatenate(([edges[0]], log_f[inside], [edges[1]]))
+    log_p_band = np.interp(log_f_band, log_f, log_p)
+
+    f1, f2 = np.exp(log_f_band[:-1]), np.exp(log_f_band[1:])
+    p1 = np.exp(log_p_band[:-1])
+    slope = np.diff(log_p_band) / np.diff(log_f_band)
+    ratio = f2 / f1
+    # integral of p1 (f/f1)^slope from f1 to f2
+    near_one = np.abs(slope + 1) < 1e-9
+    rise = np.where(near_one, 1.0, slope + 1)
+    power = np.where(near_one, p1 * f1 * np.log(ratio), p1 * f1 * (ratio ** rise - 1) / rise)
+    return float(np.sqrt(power.sum()))
+
+
+def main(argv=None):
+    """Print the input- and output-referred noise of a .noise table over the specified band."""
+    from rxmodel import spice
+
+    parser = argparse.ArgumentParser(description="band noise of a wrdata table of .noise densities")
+    parser.add_argument("table", nargs="?", help="default: $SIGNOFF_DIR/noise.txt")
+    args = parser.parse_args(argv)
+
+    path = args.table
+    if path is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            parser.error("no table given and SIGNOFF_DIR is not set")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "noise.txt")
+    try:
+        frequency, columns = spice.read_table(path, ["inoise_spectrum", "onoise_spectrum"])
+        input_rms = band_rms(frequency, np.real(columns["inoise_spectrum"]), *BAND)
+        output_rms = band_rms(frequency, np.real(columns["onoise_spectrum"]), *BAND)
+    except (spice.SpiceError, NoiseError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 2
+    print(f"in_rms_ua = {input_rms * 1e6:.5g}")
+    print(f"out_rms_mv = {output_rms * 1e3:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
