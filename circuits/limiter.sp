@@ -1,11 +1,12 @@
 .subckt limiter VDD VSS INP INN OUTP OUTN IB FBP FBN
 
 * BIAS
-* A third of the diode current comes from VDD through XRSUP, so the mirror stays where it was at
-* 1.08 V and the tails rise 10 to 20 % at 1.32 V, where the stages have spare headroom and ff_hot
-* needs the gain.
+* About a third of the diode current comes from VDD through XRSUP. It is rhigh, 25 % low at bcs and
+* 13 % low at 85 C where the rppd is 10 % low and 1 % high, so the tails rise where the TIA's rppd
+* load is lowest and the thresholds leave headroom (tt and ff, hot), and hold at ss_hot. They also
+* rise with the supply, and fall about 6 % at ss_cold, where the channel has gain to spare.
 XMB IB IB VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ 4 um fingers, as in every tail
-XRSUP VDD IB VSS rppd w=0.5u l=128u  $ 67 kohm, 10 uA at ss_hot
+XRSUP VDD IB VSS rhigh w=0.5u l=18.5u  $ 55 kohm; shorter left a tail 49 mV at ff, 85 C, 1.08 V
 
 * STAGE 1
 * The loads also carry the offset loop's 60 uA, so 556 ohm drops 0.253 V, close to stage 2.
