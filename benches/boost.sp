@@ -46,7 +46,8 @@ xeq vdd 0 inp inn outp outn ib_eq code0 code1 code2 equalizer
 
 * LIMITER STAGE 1 AS THE LOAD
 xmb ib_la ib_la 0 0 sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
-xrsup vdd ib_la 0 rppd w=0.5u l=128u
+xrsup vdd supply_branch 0 rppd w=0.5u l=34u
+xmsup supply_branch supply_branch ib_la 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr1p vdd fbp 0 rppd w=2u l=4.02u
 xr1n vdd fbn 0 rppd w=2u l=4.02u
 xm1p fbn outp tail1 0 sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u pd=32.4u

@@ -52,8 +52,8 @@ xmkick ncas kick VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68
 * as PTAT. IB_INJ is weighted for a current flat with temperature instead.
 xmo1 IB_TIA ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u    ; 2.67 I1, PTAT share 0.68 of 20 uA at tt
 xmo1_vbe IB_TIA fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u    ; 1.18 I2
-xmo2 IB_EQ ptat_gate VDD VDD sg13_lv_pmos w=22.83u l=4u ng=5 as=4.65p ad=4.65p ps=29.43u pd=29.43u    ; 7 % above the others, for the NIC's cancellation and the equalizer's gain; the NIC tail keeps 64 mV at ss_hot
-xmo2_vbe IB_EQ fold VDD VDD sg13_lv_pmos w=10.07u l=2u ng=2 as=3.42p ad=1.71p ps=21.51u pd=10.75u
+xmo2 IB_EQ ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
+xmo2_vbe IB_EQ fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
 xmo3 IB_LA ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u
 xmo3_vbe IB_LA fold VDD VDD sg13_lv_pmos w=9.41u l=2u ng=2 as=3.2p ad=1.6p ps=20.19u pd=10.09u
 xmo4 IB_OL ptat_gate VDD VDD sg13_lv_pmos w=21.34u l=4u ng=5 as=4.35p ad=4.35p ps=27.64u pd=27.64u

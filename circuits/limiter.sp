@@ -1,12 +1,13 @@
 .subckt limiter VDD VSS INP INN OUTP OUTN IB FBP FBN
 
 * BIAS
-* About a third of the diode current comes from VDD through XRSUP. It is rhigh, 25 % low at bcs and
-* 13 % low at 85 C where the rppd is 10 % low and 1 % high, so the tails rise where the TIA's rppd
-* load is lowest and the thresholds leave headroom (tt and ff, hot), and hold at ss_hot. They also
-* rise with the supply, and fall about 6 % at ss_cold, where the channel has gain to spare.
+* About a third of the diode current comes from VDD through XRSUP and the diode XMSUP, so it follows
+* VDD - 2 Vgs. The tails rise where low thresholds leave headroom (tt and ff when hot, and at 1.32 V)
+* and hold at ss with the passives at either end, which makes up for the TIA's lower rppd load at tt
+* and ff.
 XMB IB IB VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ 4 um fingers, as in every tail
-XRSUP VDD IB VSS rhigh w=0.5u l=18.5u  $ 55 kohm; shorter left a tail 49 mV at ff, 85 C, 1.08 V
+XRSUP VDD supply_branch VSS rppd w=0.5u l=34u  $ 17.5 kohm, 11 uA at ss_hot
+XMSUP supply_branch supply_branch IB VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * STAGE 1
 * The loads also carry the offset loop's 60 uA, so 556 ohm drops 0.253 V, close to stage 2.

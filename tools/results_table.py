@@ -77,9 +77,9 @@ def read_table(path):
     return rows
 
 
-def cells_of(by_corner):
+def cells_of(by_corner, corners):
     cells = []
-    for corner in CORNERS:
+    for corner in corners:
         found = by_corner.get(corner)
         if not found:
             cells.append("")
@@ -95,16 +95,18 @@ def main():
     parser.add_argument("values", nargs="?", type=Path, default=Path("build/signoff/schooner_rx/spec/values.csv"))
     parser.add_argument("--rst", action="store_true")
     parser.add_argument("--config", type=Path, default=Path("signoff/schooner_rx.toml"))
+    parser.add_argument("--corners", default=",".join(CORNERS), help="columns, comma-separated")
     args = parser.parse_args()
+    corners = args.corners.split(",")
     if not args.values.is_file():
         sys.exit(f"results_table: {args.values} is missing; run signoff first")
     values, units, netlists = read_values(args.values)
 
     if not args.rst:
-        print("| row | unit | " + " | ".join(CORNERS) + " |")
-        print("|---|---|" + "---|" * len(CORNERS))
+        print("| row | unit | " + " | ".join(corners) + " |")
+        print("|---|---|" + "---|" * len(corners))
         for row, by_corner in values.items():
-            print(f"| {row} | {units[row]} | " + " | ".join(cells_of(by_corner)) + " |")
+            print(f"| {row} | {units[row]} | " + " | ".join(cells_of(by_corner, corners)) + " |")
         return
 
     table_path = args.values.parent / "table.md"
@@ -115,14 +117,14 @@ def main():
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
-    for cell in ["row", "limit", "unit", "from"] + CORNERS + ["status"]:
+    for cell in ["row", "limit", "unit", "from"] + corners + ["status"]:
         print(f"   {'* -' if cell == 'row' else '  -'} {cell}")
     for row, by_corner in values.items():
         record = table.get(about.get(row, row))
         if record is None:
             sys.exit(f"results_table: row {row} is not in {table_path}")
         source = SOURCES.get(row) or NETLISTS.get(netlists[row], netlists[row])
-        cells = [row, record.get("Limit", ""), units[row], source] + cells_of(by_corner) + [record.get("Status", "")]
+        cells = [row, record.get("Limit", ""), units[row], source] + cells_of(by_corner, corners) + [record.get("Status", "")]
         for index, cell in enumerate(cells):
             print(f"   {'* -' if index == 0 else '  -'} {cell}".rstrip())
 
