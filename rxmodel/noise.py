@@ -26,20 +26,26 @@ def q_for_ber(ber):
     return float(np.sqrt(2) * special.erfcinv(2 * ber))
 
 
-def draw(frequency, density, count, step, seed):
-    """`count` samples every `step` seconds of Gaussian noise whose one-sided density is `density`.
-
-    The density (unit/sqrt(Hz)) is interpolated on a log-frequency scale and taken as zero outside
-    the given frequencies. The same seed gives the same samples.
-    """
+def checked(frequency, density, positive=False):
+    """Frequencies and densities as arrays, refused where they can't describe a spectrum."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
         raise NoiseError("noise frequencies and densities differ in shape or are too few")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise NoiseError("noise frequencies must rise from above zero")
-    if not np.all(np.isfinite(density)) or np.any(density < 0):
-        raise NoiseError("the noise density holds negative or non-finite values")
+    if not np.all(np.isfinite(density)) or np.any(density < 0) or (positive and np.any(density == 0)):
+        raise NoiseError("the noise density holds negative, zero or non-finite values")
+    return frequency, density
+
+
+def draw(frequency, density, count, step, seed):
+    """`count` samples every `step` seconds of Gaussian noise whose one-sided density is `density`.
+
+    The density (unit/sqrt(Hz)) is interpolated on a log-frequency scale and taken as zero outside
+    the given frequencies. The same seed gives the same samples.
+    """
+    frequency, density = checked(frequency, density)
 
     white = np.random.default_rng(seed).standard_normal(count)
     bins = np.fft.rfftfreq(count, step)
@@ -108,14 +114,7 @@ def band_rms(frequency, density, low, high):
     exact for one pole's roll-off and for flat or 1/f stretches. The band's edges are interpolated the
     same way, so the points need not fall on them, but they must cover the band.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
-        raise NoiseError("noise frequencies and densities differ in shape or are too few")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise NoiseError("noise frequencies must rise from above zero")
-    if not np.all(np.isfinite(density)) or np.any(density <= 0):
-        raise NoiseError("the noise density holds non-positive or non-finite values")
+    frequency, density = checked(frequency, density, positive=True)
     if not 0 < low < high:
         raise NoiseError(f"a band from {low:g} to {high:g} Hz is empty")
     if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
