@@ -101,13 +101,14 @@ Normal operation
 ----------------
 
 The host sets CFG_CODE, which reaches the equalizer unchanged while TEST_EN is low. Code 5 is the
-default, chosen for the bandwidth at the slow, hot corner. The limiter output rests at VDD - 0.26 V
-at 1.08 V (0.82 V at ss_hot) and a little lower at higher supplies, because the limiter's tails rise
-with the supply (0.92 V at tt, 0.96 V at ff_hot, ``limiter_stage``). Once limited it swings about
-0.5 V a side at ss_hot and 0.7 V at ff_hot (stage 3's tail current in ``limiter_stage`` times its load), which keeps the
-latch's clock switch and tail in saturation at 1.08 V. The differential eye at 40 uApp is 274 to
-426 mV (tables below). The offset loop holds the output's DC difference to zero with a low corner of
-189 to 429 kHz (``offset_loop_corner``). Unless another source is named, the figures in this datasheet
+default, chosen for the bandwidth at the slow, hot corner. The limiter output rests at 0.82 V at
+ss_hot and 0.75 to 0.78 V at tt and ff at 1.08 V and 85 C, because the limiter's tails rise where the
+thresholds are low, and at 0.89 V at tt and ff_hot (``limiter_stage``). Once limited it swings about
+0.5 V a side at ss_hot and 0.9 V at ff_hot (stage 3's tail current in ``limiter_stage`` times its
+load), and the latch's tail stays within 0.365 to 0.509 mA (``latch_tail``). The differential eye
+at 40 uApp is 254 to 613 mV over the five corners and the two crossings at 1.08 V and 85 C (tables
+below). The offset loop holds the output's DC difference to zero with a low corner of 191 to 491 kHz
+(``offset_loop_corner``). Unless another source is named, the figures in this datasheet
 come from the whole ``signoff run`` whose table follows.
 
 RST_N must be asserted at power-up. Until it is, the sequencer's registers and the code multiplexer are
@@ -117,15 +118,12 @@ Results
 -------
 
 The table is the spec check of the whole ``signoff run signoff/schooner_rx.toml`` in a fresh-clone
-``.ci/run`` on commit ecc6818, written by ``tools/results_table.py --rst`` from that run. Every analog
+``.ci/run`` on commit 8d699da, written by ``tools/results_table.py --rst`` from that run. Every analog
 figure comes from transistors in ngspice 45, with the equalizer's extracted layout and the other blocks'
 schematics with estimated wire loads. The status is signoff's own, and "on the schematic" says that not
 every block is drawn yet. The missed rows stand in ``signoff/pending`` with their reasons. Offset is the
-mean plus and minus 3 sigma of 30 fixed-seed mismatch samples. In that run the eye at ff_hot, and the
-model's transistor eye there, did not finish within 30 minutes, because the adaptive loop's comparator
-rested in evaluation and stalled the channel's transient at ff_hot, so the eye rows and
-``model_agreement`` are missing. The comparator now rests in reset, and the eyes by corner follow the
-table.
+mean plus and minus 3 sigma of 30 fixed-seed mismatch samples. The input noise is the input-referred
+``.noise`` density integrated from 1 MHz to exactly 1.9 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -144,57 +142,67 @@ table.
      - at least 80
      - dBOhm
      - transistors, equalizer extracted
-     - 78.74
-     - 77.32
-     - 79.52
-     - 77.54
-     - 81.21
+     - 80.64
+     - 77.76
+     - 78.87
+     - 80.36
+     - 84.48
      - missed on the schematic
    * - bandwidth
      - at least 1.7
      - GHz
      - transistors, equalizer extracted
-     - 1.962
-     - 1.789
-     - 1.852
-     - 2.078
-     - 2.222
+     - 1.943
+     - 1.785
+     - 1.858
+     - 2.052
+     - 2.183
      - met on the schematic
    * - input_noise
      - at most 0.9
      - uA rms
      - transistors, equalizer extracted
-     - 0.7369
-     - 0.7868
-     - 0.6094
-     - 0.8814
-     - 0.6555
+     - 0.7461
+     - 0.7995
+     - 0.6203
+     - 0.8904
+     - 0.6628
+     - met on the schematic
+   * - eye_height
+     - at least 250
+     - mV
+     - transistors, equalizer extracted
+     - 403.3
+     - 287.5
+     - 320.7
+     - 397.8
+     - 613.2
      - met on the schematic
    * - boost_span
      - at least 8
      - dB
      - transistors, equalizer extracted
-     - 8.55
-     - 8.273
+     - 8.552
+     - 8.274
      - 8.51
      - 8.396
-     - 9.053
+     - 9.054
      - met on the schematic
    * - offset
      - at least -2, at most 2
      - uA
      - transistors, equalizer extracted
-     - -0.78 to 0.846
-     - -1.15 to 1.27
-     - -0.523 to 0.562
-     - -1.17 to 1.27
-     - -0.463 to 0.491
+     - -0.706 to 0.65
+     - -1.18 to 1.08
+     - -0.57 to 0.532
+     - -1.04 to 0.964
+     - -0.372 to 0.345
      - met on the schematic
    * - power
      - at most 30
      - mW
      - transistors, equalizer extracted
-     - 10.77
+     - 11.16
      -
      -
      -
@@ -204,12 +212,22 @@ table.
      - at least 100
      - mV
      - transistors, equalizer extracted
-     - 128.7
-     - 79.91
-     - 136.1
-     - 125.2
-     - 216.2
+     - 170.3
+     - 86.55
+     - 124.5
+     - 197.8
+     - 258.7
      - missed on the schematic (stretch)
+   * - eye_jitter
+     - at most 80
+     - ps pp
+     - transistors, equalizer extracted
+     - 59.64
+     - 77.1
+     - 73.93
+     - 47.25
+     - 53.38
+     - met on the schematic (stretch)
    * - function_typical
      - at most 0
      - bits
@@ -219,16 +237,26 @@ table.
      -
      -
      -
-     - not measured
+     - met on the schematic
+   * - function
+     - at most 0
+     - bits
+     - transistors, equalizer extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met on the schematic
    * - nic_net_capacitance
      - at least 0
      - fF
      - transistors, equalizer extracted
-     - 64.85
-     - 44.92
-     - 32.49
-     - 92.75
-     - 43.6
+     - 67.92
+     - 45.55
+     - 31.57
+     - 97.44
+     - 49.78
      - met on the schematic
    * - nic_rhp_poles
      - at most 0
@@ -244,21 +272,21 @@ table.
      - at least 60
      - deg
      - transistors, equalizer extracted
-     - 81.07
-     - 85.78
-     - 80.83
-     - 80.32
-     - 70.36
+     - 79.47
+     - 85.54
+     - 81.34
+     - 77.92
+     - 65.21
      - met on the schematic
    * - offset_loop_corner
      - at most 1000
      - kHz
      - transistors, equalizer extracted
-     - 276.9
-     - 189.2
-     - 209.7
-     - 398.8
-     - 428.8
+     - 296.4
+     - 191.1
+     - 204.2
+     - 430.4
+     - 491.1
      - met on the schematic
    * - bias_startup
      - at least 0.95, at most 1.05
@@ -269,6 +297,16 @@ table.
      - 0.9909
      - 0.996
      - 0.9981
+     - met on the schematic
+   * - model_agreement
+     - at most 15
+     - %
+     - model against transistors
+     - 1.88
+     - 1.04
+     - 0.61
+     - 2.3
+     - 2.3
      - met on the schematic
    * - logic_bench
      - at most 0
@@ -344,31 +382,41 @@ table.
      - at least 50
      - %
      - transistors, equalizer extracted
-     - 55.59
-     - 57.18
-     - 61.21
-     - 50.73
-     - 62.08
+     - 55.11
+     - 57.07
+     - 61.36
+     - 50.06
+     - 61.05
      - met on the schematic
    * - latch_tail
      - at least 0.35, at most 0.65
      - mA
      - transistors, equalizer extracted
-     - 0.4731
-     - 0.3702
-     - 0.3922
-     - 0.5267
-     - 0.5144
+     - 0.4616
+     - 0.3648
+     - 0.3976
+     - 0.5085
+     - 0.4978
+     - met on the schematic
+   * - eye_code
+     - at least 0, at most 0
+     -
+     - transistors, equalizer extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - met on the schematic
    * - limiter_headroom
      - at least 50
      - mV
      - transistors, equalizer extracted
-     - 196.7
-     - 84.08
-     - 141.3
-     - 252.7
-     - 311.2
+     - 153.6
+     - 75.11
+     - 151.1
+     - 157.9
+     - 224.3
      - met on the schematic
    * - bias_headroom
      - at least 50
@@ -397,7 +445,7 @@ table.
      - 39.62
      - 35.46
      - 35.67
-     - 44.43
+     - 44.44
      - 44.6
      - met on the schematic
    * - tia_cm_loop_margin
@@ -414,27 +462,27 @@ table.
      - at least 14
      - dB
      - transistors, equalizer extracted
-     - 16.29
-     - 15.31
-     - 15.17
-     - 16.8
-     - 17.23
+     - 16.26
+     - 15.28
+     - 15.13
+     - 16.78
+     - 17.2
      - met on the schematic
    * - reference_limiting
      - at least 0.95
      -
      - transistors, block alone
-     - 0.9973
-     - 0.9978
-     - 0.9962
-     - 1.002
-     - 0.9973
+     - 0.9991
+     - 0.9977
+     - 0.9951
+     - 0.9993
+     - 0.9994
      - met on the schematic
    * - adapt_offset
      - at least -0.12, at most 0.12
      - dB
      - transistors, detectors and comparator
-     - -11.4 to 10.4
+     - -14.4 to 12.7
      -
      -
      -
@@ -455,20 +503,20 @@ table.
      - codes
      - model, blocks from transistor benches
      - 2
-     - 3
      - 2
-     - 4
+     - 2
+     - 1
      - 2
      - missed on the schematic
    * - adapt_eye_ratio
      - at least 0.9
      -
      - model, blocks from transistor benches
-     - 0.9971
-     - 0.9867
-     - 0.9771
-     - 0.9913
-     - 0.9985
+     - 0.9982
+     - 0.9907
+     - 0.9955
+     - 0.9967
+     - 0.9966
      - met on the schematic
    * - adapt_dark_moves
      - at most 0
@@ -484,9 +532,9 @@ table.
      - at most 512
      - TCK
      - model, blocks from transistor benches
-     - 484
+     - 471
      - 510
-     - 445
+     - 510
      - 510
      - 510
      - met on the schematic
@@ -504,7 +552,7 @@ table.
      - at most 2
      - mW
      - transistors, loop's blocks alone
-     - 1.763
+     - 1.754
      -
      -
      -
@@ -520,32 +568,89 @@ table.
      - bit errors
      - model against transistors (%)
    * - tt
-     - 326.2
-     - 59.2
+     - 403.3
+     - 59.6
      - 0
-     - 1.58
+     - 1.88
    * - ss_hot
-     - 273.5
-     - 76.9
+     - 287.5
+     - 77.1
      - 0
-     - 0.86
+     - 1.04
    * - ss_cold
-     - 344.8
-     - 74.1
+     - 320.7
+     - 73.9
      - 0
-     - 0.70
+     - 0.61
    * - ff_hot
-     - 288.3
-     - 46.8
+     - 397.8
+     - 47.3
      - 0
-     - 2.49
+     - 2.30
    * - ff_cold
-     - 425.5
-     - 52.8
+     - 613.2
+     - 53.4
      - 0
-     - 2.02
+     - 2.30
 
-The eyes at tt, ss_hot, ss_cold and ff_cold are from the run above, and ff_hot from ``signoff sim`` of ``eye`` and ``model`` at ff_hot on commit 8faf324, after the comparator change.
+The eyes are from the run above. The same run's ``signoff run signoff/low_supply.toml`` holds the
+channel's rows at typical transistors and passives at 1.08 V and 85 C (``tt_hot_low``) and at fast
+transistors with the passives at bcs at 1.08 V and 85 C (``ff_hot_low``), two crossings of the
+specified range that the corners above leave out. The noise there misses by 2.8 % and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - from
+     - tt_hot_low
+     - ff_hot_low
+     - status
+   * - transimpedance
+     - at least 80
+     - dBOhm
+     - transistors, equalizer extracted
+     - 76.74
+     - 76.43
+     - missed on the schematic
+   * - bandwidth
+     - at least 1.7
+     - GHz
+     - transistors, equalizer extracted
+     - 1.857
+     - 1.951
+     - met on the schematic
+   * - input_noise
+     - at most 0.9
+     - uA rms
+     - transistors, equalizer extracted
+     - 0.858
+     - 0.9255
+     - missed on the schematic
+   * - eye_height
+     - at least 250
+     - mV
+     - transistors, equalizer extracted
+     - 261.2
+     - 254.1
+     - met on the schematic
+   * - function
+     - at most 0
+     - bits
+     - transistors, equalizer extracted
+     - 0
+     - 0
+     - met on the schematic
+   * - eye_jitter
+     - at most 80
+     - ps pp
+     - transistors, equalizer extracted
+     - 61.8
+     - 47.54
+     - met on the schematic (stretch)
 
 The model's long runs (``make model-long``, model with noise from ``.noise``) give a sensitivity at a
 bit error rate of 1e-12 of 14.5 uApp at tt and 17.4 uApp at ff_hot, the poorest corner, and every
@@ -643,19 +748,19 @@ loop draws no clock power in normal and test modes.
      - 2.5 to 2.9 fF
      - ``reference_limiter`` at every corner, transistors
    * - channel bandwidth at ss_hot with the loop's loads
-     - 1.789 GHz (1.802 GHz without)
+     - 1.785 GHz
      - ``ac``, transistors
    * - copy's swing, W = 32 to 1023, a side
      - 18 to 477 mV over the corners
      - ``reference_limiter`` in the fresh-clone run on commit aeaaa42, transistors
    * - loop power at tt
-     - 1.76 mW
+     - 1.75 mW
      - ``adapt_power``, transistors
    * - TCK to ADAPT_DONE
      - at most 510 by construction
      - ``logic`` bench (Icarus) and ``adapt_model`` (model)
    * - adapted code against the best-eye code
-     - within 2 codes, adapted eye at least 0.991 of the best
+     - within 2 codes, adapted eye at least 0.990 of the best
      - ``adapt_model`` at every corner (model)
    * - from code 6 at 40 uApp, tt
      - code 6, 5, 4, 3, ADAPT_DONE after 328 TCK (model: code 4 after 406 TCK)

@@ -864,6 +864,11 @@ Benches and tools
   899 s against its 15-minute limit, and the model's benches started 12 minutes into the run behind
   the shorter ones. The eye and model benches now come first in the configuration, with 30 minutes
   each.
+* **Noise band ended at 1.82 GHz.** ``noise`` swept 50 points a decade from 1 MHz and read ngspice's
+  ``inoise_total``, whose last point is 1.82 GHz. The bench now sweeps to 2 GHz and writes the
+  densities, and ``rxmodel.noise`` integrates the power density as power-law pieces from 1 MHz to
+  exactly 1.9 GHz (``tests/test_noise_band.py``). ff_hot read 0.881 uA before and 0.898 uA after, on
+  the same circuit.
 
 Channel model
 -------------
@@ -1022,11 +1027,14 @@ names all three:
 Crossed corners
 ---------------
 
-Each block's shortest bench ran once at six crossed corners with ``make crossed``
-(``corners/crossed.toml``, the channel's own configuration and rows at other corners, outside CI). The
-passives are typical at sf and fs. Every figure below is from that run on the final circuit of the
-third round, with the equalizer extracted. ``tia_headroom`` runs at 1.08 and 1.32 V at every corner,
-so its column gives the smaller of the two.
+Each block's shortest bench runs at six crossed corners through ``corners/crossed.toml`` (the channel's
+own configuration and rows at other corners, outside CI), by ``make crossed`` or by ``signoff sim`` one
+bench at a time. The passives are typical at sf and fs. The figures below are from ``signoff sim`` of
+``ac``, ``tia_op``, ``nic``, ``limiter_stage``, ``loop``, ``cmloop``, ``bias_loop`` and
+``startup`` at each crossed corner on commit 8d699da, with the equalizer extracted, and the injector's
+tone from ``make crossed`` on commit 227934c, whose TIA, injector and bias outputs for them are the
+same.
+``tia_headroom`` runs at 1.08 and 1.32 V at every corner, so its column gives the smaller of the two.
 
 .. list-table::
    :header-rows: 1
@@ -1037,58 +1045,299 @@ so its column gives the smaller of the two.
      - NIC cancellation (%), least net capacitance (fF)
      - latch tail (mA), injector (uApp)
    * - ss, -40 C, 1.32 V, passives wcs
-     - 83.8, 2.00
-     - 71, 276, 288
-     - 66.7, 13.1
-     - 0.473, 36.3
+     - 85.6, 1.96
+     - 71, 276, 252
+     - 65.2, 20.1
+     - 0.467, 36.3
    * - ff, 85 C, 1.08 V, passives bcs
-     - 74.6, 1.98
-     - 64, 136, 108
-     - **49.2**, 96.1
-     - 0.447, 43.9
+     - 76.4, 1.95
+     - 64, 136, 62
+     - **48.1**, 103.6
+     - 0.423, 43.9
    * - ss, 85 C, 1.08 V, passives bcs
-     - 74.0, 1.99
+     - 74.0, 1.98
      - 63, 54, 64
-     - 51.2, 84.4
+     - 50.4, 89.0
      - 0.371, 43.8
    * - ff, 85 C, 1.32 V, passives wcs
-     - 80.9, 1.89
-     - 60, 321, 270
-     - 58.5, 43.2
-     - 0.525, 35.9
+     - 84.0, 1.86
+     - 60, 321, 162
+     - 56.9, 52.5
+     - 0.503, 35.9
    * - sf, 85 C, 1.08 V
-     - 75.5, 1.88
-     - 64, 90, 86
-     - 53.9, 67.1
-     - 0.391, 39.3
+     - 76.3, 1.86
+     - 64, 90, 70
+     - 52.9, 72.7
+     - 0.381, 39.3
    * - fs, 85 C, 1.08 V
-     - 76.1, 1.90
-     - 66, 129, 107
-     - 53.0, 72.8
-     - 0.428, 39.2
+     - 77.7, 1.87
+     - 66, 129, 68
+     - 51.8, 79.9
+     - 0.406, 39.2
 
-* The offset loop (74.6 to 85.5 degrees, low corner 238 to 351 kHz), the TIA's common-mode loop (91 to
-  103 degrees), the bias loop (77 to 87 degrees) and start-up (ratio 0.9998 to 0.9999) hold at every
+* The offset loop (72.6 to 85.2 degrees, low corner 247 to 367 kHz), the TIA's common-mode loop (91 to
+  103 degrees), the bias loop (68 to 77 degrees) and start-up (ratio 0.989 to 0.996) hold at every
   crossed corner, and the NIC has no right-half-plane pole at any code.
-* The equalizer's NIC tail keeps 54 mV at ss, 85 C, 1.08 V with the passives at bcs, against 28 mV in
-  the second round, so that case is closed.
-* The NIC cancels 49.2 % at ff, 85 C and 1.08 V with the passives at bcs, below the 50 % of
-  ``nic_cancellation``. It was 50.5 % in the second round. The NIC pair grew from 36 to 52 um for its
-  tail's headroom at the slow corner, and its own capacitance counts in the node. The case is listed in
-  ``signoff/pending``.
-* The first gain pair of the offset loop keeps 34 mV above saturation at ff, 85 C and 1.08 V (``loop``
-  prints it), where the low ff threshold lifts its source. The pair is not a current source, so the 50 mV
-  rule does not bind it, and the loop gain there is 38.
-* The transimpedance misses at the four crossed corners at 1.08 V (74.0 to 76.1 dBOhm), and meets 80 at
+* The NIC cancels 48.1 % at ff, 85 C and 1.08 V with the passives at bcs, below the 50 % of
+  ``nic_cancellation``. The NIC pair is 52 um for its tail's headroom at the slow corner, and its own
+  capacitance counts in the node. The case is listed in ``signoff/pending``.
+* The first gain pair of the offset loop keeps 63 mV above saturation at ff, 85 C and 1.08 V (``loop``
+  prints it), where the low ff threshold lifts its source.
+* The transimpedance misses at the four crossed corners at 1.08 V (74.0 to 77.7 dBOhm), and meets 80 at
   both crossed corners at 1.32 V.
-* The eye is not one of ``make crossed``'s benches. Run once with ``signoff sim corners/crossed.toml eye``
-  at the two lowest transimpedances, it opens 193.8 mV at ss, 85 C, 1.08 V with the passives at bcs
-  and 206.9 mV at ff, 85 C, 1.08 V with the passives at bcs, against 250 mV. There the TIA's rppd load
-  is about 18 % low (1.7 dB at the TIA's output against ss_hot), because the reference holds the
-  stages' drops flat over the rppd corners but not the TIA's transimpedance, and the limiter gives
-  1.2 dB less. The case is listed in ``signoff/pending``. A TIA load that tracks the reference, or an
-  rhigh share in the load, is the fix still to try. The detector step (a stretch row) is 62 to 68 mV at the four hot
-  crossed corners at 1.08 V.
+* ff, 85 C and 1.08 V with the passives at bcs runs in CI as ``ff_hot_low`` of
+  ``signoff/low_supply.toml`` (next section). At ss, 85 C and 1.08 V with the passives at bcs the PRBS7
+  eye opens 193.6 mV (``signoff sim corners/crossed.toml eye`` on commit 8d699da), against 250 mV.
+  There the TIA's rppd load is about 18 % low (1.7 dB at the TIA's output against ss_hot), and the
+  limiter's tails (64 mV) and the latch tail (0.371 mA) leave no room for more limiter current. The
+  case is listed in ``signoff/pending``. Only gain that needs no headroom at ss is left, such as a
+  longer TIA load, which costs about 8 MHz at ss_hot for each 1 % (``ac``), so the 2.2 dB needed
+  would take ss_hot below 1.7 GHz.
+
+Channel at 1.08 V and 85 C
+--------------------------
+
+The locked corners pair slow transistors with the passives at wcs at 1.08 V, and fast transistors
+with the passives at bcs at 1.32 V. ``signoff/low_supply.toml`` runs ``eye``, ``ac`` and ``noise`` at
+two crossings between them, typical transistors and passives at 1.08 V and 85 C (``tt_hot_low``) and
+fast transistors with the passives at bcs at 1.08 V and 85 C (``ff_hot_low``). The first runs there
+gave a 227.0 mV eye at ``tt_hot_low`` and 0.932 uA of noise at ``ff_hot_low``.
+
+Budget before the change
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Gains are at 100 MHz and code 5, printed by ``ac`` for each stage, with the eye from ``eye`` and the
+noise from ``noise``, all by ``signoff sim`` on the circuit of commit fa0e6fb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - TIA (dBOhm)
+     - equalizer (dB)
+     - limiter (dB)
+     - channel (dBOhm)
+     - bandwidth (GHz)
+     - eye (mV)
+     - noise (uA)
+   * - tt
+     - 61.82
+     - -7.04
+     - 23.96
+     - 78.74
+     - 1.962
+     - 326.3
+     - 0.750
+   * - ss_hot
+     - 62.49
+     - -7.04
+     - 21.87
+     - 77.32
+     - 1.789
+     - 273.5
+     - 0.801
+   * - ss_cold
+     - 62.90
+     - -6.25
+     - 22.88
+     - 79.52
+     - 1.852
+     - 344.8
+     - 0.619
+   * - ff_hot
+     - 60.55
+     - -7.65
+     - 24.65
+     - 77.54
+     - 2.078
+     - 288.3
+     - 0.898
+   * - ff_cold
+     - 61.21
+     - -6.60
+     - 26.59
+     - 81.21
+     - 2.222
+     - 425.5
+     - 0.667
+   * - tt_hot_low
+     - 61.38
+     - -7.49
+     - 21.63
+     - 75.52
+     - 1.867
+     - **227.0**
+     - 0.862
+   * - ff_hot_low
+     - 60.18
+     - -7.67
+     - 22.11
+     - 74.62
+     - 1.967
+     - 206.8
+     - **0.932**
+
+* The TIA gives its rppd load times the share of the signal current that reaches it, 0.62 to 0.69.
+  The reference holds I x R_rppd flat, not R, so the TIA sits 1.1 dB below ss_hot at ``tt_hot_low``
+  and 2.3 dB below at ``ff_hot_low``.
+* The limiter's supply branch, a plain rppd from VDD into its mirror, raised the tails only with the
+  supply, which held ff_hot near ss_hot. At 1.08 V the limiter gave 21.6 to 22.1 dB at every process.
+* The eye runs at 0.95 of 40 uA times the 100 MHz transimpedance, so 250 mV needs 76.4 dBOhm at
+  ``tt_hot_low``.
+* Headroom sets what each stage can take. ``limiter_stage`` gave the least tail margin as 84 mV
+  (ss_hot), 96 mV (``tt_hot_low``) and 108 mV (``ff_hot_low``), with the latch tail at 0.370 mA at
+  ss_hot. ``nic`` gave the NIC tail 81 mV at ss_hot. At the crossed corner of ss transistors, 85 C and
+  1.08 V with the passives at bcs, the limiter's tails kept 64 mV, the latch tail 0.371 mA and the NIC
+  tail 54 mV.
+
+The noise at ``ff_hot_low``, by block and device, is ngspice's noise summary from a scratch copy of
+``noise`` with one point a summary (integrated to the sweep's last point, 1.82 GHz, 0.915 uA against
+0.932 uA to exactly 1.9 GHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - uA rms
+     - largest devices (uA rms)
+   * - TIA
+     - 0.658
+     - bleed pMOS 0.343, sink 0.330, bleed resistor 0.263, load 0.240, CG 0.190, cascode 0.165
+   * - equalizer
+     - 0.565
+     - loads 0.235 and 0.230, pair tails 0.254 and NIC tails 0.208 together, Rn 0.175, Rs 0.118
+   * - limiter
+     - 0.259
+     - stage 1 pair 0.136 a side, stage 1 loads 0.088 a side
+   * - offset loop
+     - 0.132
+     - gain pair 0.061 a side, correction pair 0.057 a side
+
+* The TIA's share is the thermal noise of its rppd, which is highest at bcs and 85 C. Each of those
+  resistors already takes the headroom that 1.08 V leaves: the bleed keeps 64 mV at ff, 85 C and
+  1.08 V, the least figure of ``tia_headroom``, and the CG 58 mV at ss_hot.
+* With the TIA as it is, 0.9 uA leaves the equalizer, the limiter and the offset loop 0.35 against
+  their 0.40 uA squared in the summary's band, about 13 % less noise power.
+* The equalizer's share is referred through the TIA's gain, and above the TIA's drain pole through
+  its drain capacitance, so a longer TIA load lowers it less than it raises the gain.
+
+The change
+~~~~~~~~~~
+
+The limiter's supply branch is now 17.5 kOhm of rppd and a 2/1 um nMOS diode into the mirror, so it
+carries VDD - 2 Vgs over the resistor, about 11 uA at ss_hot. Its current follows the thresholds
+several times as strongly as the plain resistor's did. The tails rise where low thresholds leave
+headroom, at tt and ff when hot and at 1.32 V, and hold at ss with the passives at either end. Every
+other block is unchanged. The figures below are from ``signoff sim`` on commit 8d699da.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - limiter (dB)
+     - channel (dBOhm)
+     - bandwidth (GHz)
+     - eye (mV)
+     - noise (uA)
+     - limiter tails (mA), least margin (mV)
+     - latch tail (mA)
+   * - tt
+     - 25.86
+     - 80.64
+     - 1.943
+     - 403.3
+     - 0.746
+     - 2.95, 154
+     - 0.462
+   * - ss_hot
+     - 22.30
+     - 77.76
+     - 1.785
+     - 287.5
+     - 0.799
+     - 2.22, 75
+     - 0.365
+   * - ss_cold
+     - 22.22
+     - 78.87
+     - 1.858
+     - 320.7
+     - 0.620
+     - 1.68, 151
+     - 0.398
+   * - ff_hot
+     - 27.46
+     - 80.36
+     - 2.052
+     - 397.8
+     - 0.890
+     - 4.47, 158
+     - 0.509
+   * - ff_cold
+     - 29.87
+     - 84.48
+     - 2.183
+     - 613.2
+     - 0.663
+     - 3.91, 224
+     - 0.498
+   * - tt_hot_low
+     - 22.85
+     - 76.74
+     - 1.857
+     - 261.2
+     - 0.858
+     - 2.76, 69
+     - 0.394
+   * - ff_hot_low
+     - 23.91
+     - 76.43
+     - 1.951
+     - 254.1
+     - **0.926**
+     - 3.40, 62
+     - 0.423
+
+* The TIA and the equalizer give the same gains as before at every corner.
+* The eye is met at both crossings. The eye at ``ff_hot_low`` has 1.6 % of margin and the one at
+  ``tt_hot_low`` 4.5 %.
+* At ss, 85 C and 1.08 V with the passives at bcs the tails keep 64 mV and the latch tail 0.371 mA,
+  as before, and the eye there stays at 193.6 mV (``signoff/pending``).
+* The NIC cancels 50.06 % at ff_hot against 50.73 % before, because stage 1's higher gain adds
+  Miller capacitance to the equalizer's output. The offset loop keeps 65.2 degrees at ff_cold against
+  70.4 degrees, and its low corner there is 491 kHz.
+* The noise at ``ff_hot_low`` still misses, after the three attempts below.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+* **Supply branch in rhigh starved ss with the passives at bcs.** An rhigh branch (55 kOhm), with the
+  equalizer's bias output 7 % above the others, gave 76.8 dBOhm at both crossings and kept ss_hot,
+  because rhigh is 25 % low at bcs and 13 % low at 85 C. At ss, 85 C and 1.08 V with the passives at
+  bcs, though, the limiter's tails kept 24 mV, the latch tail fell to 0.346 mA and the NIC tail to
+  36 mV (``make crossed`` on commit 227934c), because rhigh follows the passives and not the
+  thresholds. The branch now takes a Vgs off the supply, and the equalizer's bias is back to the
+  others' weighting.
+* **Noise at ff_hot_low, not fixed.** Each attempt was a scratch copy of the circuits run through
+  ``noise`` at ``ff_hot_low`` and ``ac``, ``nic`` and ``limiter_stage`` at the locked corners.
+
+  1. The TIA load 10 % and 20 % longer gave 0.918 and 0.908 uA, but 1.713 and 1.640 GHz at ss_hot.
+  2. The equalizer's bias 10 %, 15 % and 20 % higher gave 0.927, 0.925 and 0.922 uA. At 10 % the
+     NIC tail kept 57 mV at ss_hot, and at 15 % it kept 44 mV even with the equalizer's input common
+     mode raised by 20 mV.
+  3. The limiter's plain supply branch 25 % and 50 % shorter gave 0.927 and 0.920 uA. At 25 % the
+     tails kept 56 mV and the latch tail 0.353 mA at ss_hot.
+
+  The three together (load 10 % longer, equalizer bias 10 % higher, branch 14 % shorter) gave
+  0.911 uA with 1.738 GHz at ss_hot, and the rhigh branch and 7 % more equalizer bias with a 5 %
+  longer load gave 0.915 uA with 1.770 GHz. None was kept. The change above gives 0.926 uA, and the
+  row stands in ``signoff/pending``. Meeting it needs about 13 % less noise power from the equalizer, the limiter
+  and the offset loop, or a quieter TIA at the same headroom.
+* **NIC operating point lost at ff_hot.** With the equalizer's bias 15 % higher, and with the rhigh
+  branch of 17 um beside 7 % more equalizer bias, ``nic`` at ff_hot lost its operating point after
+  the bench's first ``reset`` (gmin and source stepping failed, with a singular matrix at nodes of
+  the bias cell's resistor chains), though the first operating point of the same run converged. The
+  circuit as kept converges at every corner. The cause was not found.
 
 Adaptive boost loop
 -------------------

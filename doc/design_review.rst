@@ -517,6 +517,11 @@ record of the third round of attempts (``doc/attempts/transimpedance_third_round
      - minor
      - Fixed. ``tools/plot_eye.py`` takes the corner from the deck of the run that wrote the waveform.
      - ``tests/test_plot_eye.py``.
+   * - C9
+     - Eye 227 mV at tt, 1.08 V, 85 C and noise 0.932 uA at ff, 1.08 V, 85 C, passives bcs.
+     - minor
+     - Limiter supply branch through an nMOS diode. Eye met, noise open.
+     - ``signoff/low_supply.toml``
 
 Review of the adaptive boost loop
 ---------------------------------

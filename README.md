@@ -44,43 +44,40 @@ The bias reference holds each block's load drop (I x R_rppd) flat over process a
 LVS, and the channel simulates its extracted netlist. The other blocks, the adaptive loop's among them,
 are simulated from their schematics with estimated wire loads. RST_N must be asserted at power-up, because the sequencer's
 registers and the code multiplexer are otherwise unknown. The limiter output rests at 0.82 V at ss_hot
-and 0.92 V at tt, and swings about 0.5 V a side when limited at ss_hot, into a CML latch with a
-current-source tail. The limiter's tails rise 10 to 20 % at 1.32 V, where ff_hot needs the gain.
+and 0.89 V at tt, and swings about 0.5 V a side when limited at ss_hot, into a CML latch with a
+current-source tail. The limiter's mirror takes about a third of its current through a resistor and an
+nMOS diode from VDD, so its tails rise where low thresholds leave headroom (tt and ff when hot, and
+1.32 V) and hold at ss, which makes up for the TIA's lower rppd load at tt and ff.
 
 ## Results
 
 The table below is the spec check of `signoff run signoff/schooner_rx.toml` in a fresh-clone `.ci/run`
-with an empty HOME on commit ecc6818 (ngspice 45, every analog block as transistors, the equalizer
+with an empty HOME on commit 8d699da (ngspice 45, every analog block as transistors, the equalizer
 extracted from its layout and the rest on the schematic with estimated wire loads), written by
 `tools/results_table.py` from that run's `spec/values.csv`. Offset is the mean plus and minus 3 sigma
 of 30 fixed-seed mismatch samples, and `adapt_offset` the range of 30 samples at tt. The `logic` rows
 come from the RTL in Icarus and its routed netlist, and the rows after `logic_route` are the project's
-own.
-
-In that run the PRBS7 eye at ff_hot, and the model's own transistor eye there, did not finish within
-the eye bench's 30 minutes, so the spec check ended SIGNOFF ERROR and the eye rows, `function`,
-`eye_code` and `model_agreement` are missing from the table. The comparator's clock rested in
-evaluation with ADAPT_EN low, and at ff_hot that stalled the channel's transients. It now rests in
-reset. After that change the eye at ff_hot gave 288.3 mV with no bit error in 20.4 minutes (`signoff sim` of `eye` at
-ff_hot on commit 8faf324). The eye at the other four corners and `selftest` at tt, ss_cold and ff_hot,
-each rerun by `signoff sim` after the change, gave the figures of the whole run. The whole `.ci/run`
-was not run again.
+own. The spec check ended SIGNOFF OPEN, with every failure on the list in `signoff/pending`.
 
 | row | unit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| transimpedance | dBOhm | 78.74 | 77.32 | 79.52 | 77.54 | 81.21 |
-| bandwidth | GHz | 1.962 | 1.789 | 1.852 | 2.078 | 2.222 |
-| input_noise | uA rms | 0.7369 | 0.7868 | 0.6094 | 0.8814 | 0.6555 |
-| boost_span | dB | 8.55 | 8.273 | 8.51 | 8.396 | 9.053 |
-| offset | uA | -0.78 to 0.846 | -1.15 to 1.27 | -0.523 to 0.562 | -1.17 to 1.27 | -0.463 to 0.491 |
-| power | mW | 10.77 |  |  |  |  |
-| detector_step | mV | 128.7 | 79.91 | 136.1 | 125.2 | 216.2 |
+| transimpedance | dBOhm | 80.64 | 77.76 | 78.87 | 80.36 | 84.48 |
+| bandwidth | GHz | 1.943 | 1.785 | 1.858 | 2.052 | 2.183 |
+| input_noise | uA rms | 0.7461 | 0.7995 | 0.6203 | 0.8904 | 0.6628 |
+| eye_height | mV | 403.3 | 287.5 | 320.7 | 397.8 | 613.2 |
+| boost_span | dB | 8.552 | 8.274 | 8.51 | 8.396 | 9.054 |
+| offset | uA | -0.706 to 0.65 | -1.18 to 1.08 | -0.57 to 0.532 | -1.04 to 0.964 | -0.372 to 0.345 |
+| power | mW | 11.16 |  |  |  |  |
+| detector_step | mV | 170.3 | 86.55 | 124.5 | 197.8 | 258.7 |
+| eye_jitter | ps pp | 59.64 | 77.1 | 73.93 | 47.25 | 53.38 |
 | function_typical | bits | 0 |  |  |  |  |
-| nic_net_capacitance | fF | 64.85 | 44.92 | 32.49 | 92.75 | 43.6 |
+| function | bits | 0 | 0 | 0 | 0 | 0 |
+| nic_net_capacitance | fF | 67.92 | 45.55 | 31.57 | 97.44 | 49.78 |
 | nic_rhp_poles | poles | 0 | 0 | 0 | 0 | 0 |
-| offset_loop_margin | deg | 81.07 | 85.78 | 80.83 | 80.32 | 70.36 |
-| offset_loop_corner | kHz | 276.9 | 189.2 | 209.7 | 398.8 | 428.8 |
+| offset_loop_margin | deg | 79.47 | 85.54 | 81.34 | 77.92 | 65.21 |
+| offset_loop_corner | kHz | 296.4 | 191.1 | 204.2 | 430.4 | 491.1 |
 | bias_startup |  | 0.9939 | 0.9838 | 0.9909 | 0.996 | 0.9981 |
+| model_agreement | % | 1.88 | 1.04 | 0.61 | 2.3 | 2.3 |
 | logic_bench |  | 0 |  |  |  |  |
 | logic_reset |  | 0 |  |  |  |  |
 | logic_setup_slack | ns | 1.748 |  |  |  |  |
@@ -88,71 +85,92 @@ was not run again.
 | logic_route |  | 0 |  |  |  |  |
 | tia_headroom | mV | 87 to 180 | 58.4 to 174 | 70.8 to 198 | 63.7 to 97.5 | 117 to 200 |
 | equalizer_headroom | mV | 218.4 | 81.49 | 106.4 | 322.6 | 344.9 |
-| nic_cancellation | % | 55.59 | 57.18 | 61.21 | 50.73 | 62.08 |
-| latch_tail | mA | 0.4731 | 0.3702 | 0.3922 | 0.5267 | 0.5144 |
-| limiter_headroom | mV | 196.7 | 84.08 | 141.3 | 252.7 | 311.2 |
+| nic_cancellation | % | 55.11 | 57.07 | 61.36 | 50.06 | 61.05 |
+| latch_tail | mA | 0.4616 | 0.3648 | 0.3976 | 0.5085 | 0.4978 |
+| eye_code |  | 0 | 0 | 0 | 0 | 0 |
+| limiter_headroom | mV | 153.6 | 75.11 | 151.1 | 157.9 | 224.3 |
 | bias_headroom | mV | 223.1 | 67.38 | 158 | 291.8 | 386.1 |
 | bias_loop_margin | deg | 71.7 | 74.36 | 77.31 | 67.46 | 74.01 |
-| injector_amplitude | uApp | 39.62 | 35.46 | 35.67 | 44.43 | 44.6 |
+| injector_amplitude | uApp | 39.62 | 35.46 | 35.67 | 44.44 | 44.6 |
 | tia_cm_loop_margin | deg | 94.08 | 100.9 | 93.61 | 94.49 | 90.74 |
-| adapt_preamp_gain | dB | 16.29 | 15.31 | 15.17 | 16.8 | 17.23 |
-| reference_limiting |  | 0.9973 | 0.9978 | 0.9962 | 1.002 | 0.9973 |
-| adapt_offset | dB | -11.4 to 10.4 |  |  |  |  |
+| adapt_preamp_gain | dB | 16.26 | 15.28 | 15.13 | 16.78 | 17.2 |
+| reference_limiting |  | 0.9991 | 0.9977 | 0.9951 | 0.9993 | 0.9994 |
+| adapt_offset | dB | -14.4 to 12.7 |  |  |  |  |
 | adapt_comparator_select |  | 0 | 0 | 0 | 0 | 0 |
-| adapt_code_distance | codes | 2 | 3 | 2 | 4 | 2 |
-| adapt_eye_ratio |  | 0.9971 | 0.9867 | 0.9771 | 0.9913 | 0.9985 |
+| adapt_code_distance | codes | 2 | 2 | 2 | 1 | 2 |
+| adapt_eye_ratio |  | 0.9982 | 0.9907 | 0.9955 | 0.9967 | 0.9966 |
 | adapt_dark_moves | steps | 0 | 0 | 0 | 0 | 0 |
-| adapt_cycles | TCK | 484 | 510 | 445 | 510 | 510 |
+| adapt_cycles | TCK | 471 | 510 | 510 | 510 | 510 |
 | adapt_logic_cycles | TCK | 289 |  |  |  |  |
-| adapt_power | mW | 1.763 |  |  |  |  |
+| adapt_power | mW | 1.754 |  |  |  |  |
 
 | corner | eye (mV) | jitter (ps) | bit errors | model against transistors (%) |
 |---|---|---|---|---|
-| tt | 326.2 | 59.2 | 0 | 1.58 |
-| ss_hot | 273.5 | 76.9 | 0 | 0.86 |
-| ss_cold | 344.8 | 74.1 | 0 | 0.70 |
-| ff_hot | 288.3 | 46.8 | 0 | 2.49 |
-| ff_cold | 425.5 | 52.8 | 0 | 2.02 |
+| tt | 403.3 | 59.6 | 0 | 1.88 |
+| ss_hot | 287.5 | 77.1 | 0 | 1.04 |
+| ss_cold | 320.7 | 73.9 | 0 | 0.61 |
+| ff_hot | 397.8 | 47.3 | 0 | 2.30 |
+| ff_cold | 613.2 | 53.4 | 0 | 2.30 |
 
-- Every binding row but the transimpedance is met at every corner where it ran. The eye opens 274 mV at
-  ss_hot, the noise is 0.881 uA at ff_hot, the offset stays within 1.27 uA at 3 sigma and the bandwidth
-  is 1.789 GHz at ss_hot with the adaptive loop's loads (1.802 GHz without them).
+- Every binding row but the transimpedance is met at every corner. The eye opens 288 mV at ss_hot,
+  the noise is 0.890 uA at ff_hot, the offset stays within 1.18 uA at 3 sigma and the bandwidth is
+  1.785 GHz at ss_hot with the adaptive loop's loads.
 - The transimpedance is out of reach for the specified blocks and is marked so in the locked limits,
-  with the three records of attempts in `doc/attempts/`. Its best figure is 77.3 dBOhm at ss_hot.
-- The power at tt (10.77 mW) now includes the adaptive loop's blocks, which draw 1.76 mW
-  (`adapt_power`).
+  with the three records of attempts in `doc/attempts/`. Its best figure is 77.8 dBOhm at ss_hot, and
+  it meets 80 dBOhm at tt, ff_hot and ff_cold.
+- The noise is the input-referred density integrated from 1 MHz to exactly 1.9 GHz by the `noise`
+  bench's post (`rxmodel/noise.py`).
+- The power at tt (11.16 mW) includes the adaptive loop's blocks, which draw 1.75 mW (`adapt_power`).
 - The adaptive loop's offset row misses by two orders of magnitude and its code-distance row by one
   code; both stand in `signoff/pending` with three recorded cuts each (below, Adaptive boost loop).
 - The default boost code is 5, chosen by the worst corner's bandwidth (`benches/lib/code.sp`).
-- The detector step is a stretch row and misses at ss_hot only (79.9 mV). The jitter, also a stretch
-  row, is 76.9 ps at ss_hot against 80 ps.
+- The detector step is a stretch row and misses at ss_hot only (86.5 mV). The jitter, also a stretch
+  row, is 77.1 ps at ss_hot against 80 ps.
 - `signoff run signoff/equalizer.toml` ends SIGNOFF PASS: DRC clean, LVS matched, and the extracted
   core alone spans 8.20 dB at ff_hot.
-- Crossed corners were run once outside CI by `make crossed` on the circuit before the adaptive loop,
-  and the results are in `doc/design_notes.rst`. The NIC's cancellation and the eye miss at the crossed
-  hot corners at 1.08 V with the passives at bcs, and both cases are listed in `signoff/pending`.
 - The datasheet is `doc/datasheet.rst`.
+
+`signoff run signoff/low_supply.toml` holds the channel's rows at two crossings of the specified
+supply and temperature that the locked corners leave out: typical transistors and passives at 1.08 V
+and 85 C (`tt_hot_low`), and fast transistors with the passives at bcs at 1.08 V and 85 C
+(`ff_hot_low`). The table is its spec check in the same run, which ended SIGNOFF OPEN.
+
+| row | unit | tt_hot_low | ff_hot_low |
+|---|---|---|---|
+| transimpedance | dBOhm | 76.74 | 76.43 |
+| bandwidth | GHz | 1.857 | 1.951 |
+| input_noise | uA rms | 0.858 | 0.9255 |
+| eye_height | mV | 261.2 | 254.1 |
+| function | bits | 0 | 0 |
+| eye_jitter | ps pp | 61.8 | 47.54 |
+
+- The eye is met at both crossings. The TIA's rppd load is lowest there, and the limiter's mirror takes
+  part of its current through an nMOS diode, so its tails rise where low thresholds leave headroom.
+- The noise misses at `ff_hot_low` (0.926 uA) after three recorded attempts, and stands in
+  `signoff/pending`. The TIA's rppd noise at bcs and 85 C gives 0.66 uA of it, and the TIA already
+  sits at the headroom of 1.08 V (`doc/design_notes.rst`, Channel at 1.08 V and 85 C).
+- The transimpedance misses at both, as at the locked corners at 1.08 V.
+
+The crossed corners of `corners/crossed.toml` run outside CI (`make crossed`), with results in
+`doc/design_notes.rst`. The NIC's cancellation at ff, 85 C, 1.08 V and the eye at ss, 85 C, 1.08 V,
+both with the passives at bcs, miss and are listed in `signoff/pending`.
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
-The eye above is the tt eye of the run before the adaptive loop, plotted by `tools/plot_eye.py`
-(`make eye` makes the same from a `signoff sim` of the `eye` bench). Long runs settle onto the
-low-frequency gain while isolated bits reach further, so the low-frequency transimpedance sets the
-opening.
+The eye above is the tt eye of the run above, plotted by `tools/plot_eye.py` (`make eye` makes the
+same from a `signoff sim` of the `eye` bench). Long runs settle onto the low-frequency gain while
+isolated bits reach further, so the low-frequency transimpedance sets the opening.
 
-The fresh-clone `.ci/run` with an empty HOME on 8 cores took 85 minutes (5114 s), with the adaptive
-loop's transistor run (`make adapt-run`) and a few single-bench checks beside it. The spec check of
-`signoff/schooner_rx.toml` took 3984 s, its faults 1068 s, and `signoff/equalizer.toml` about 45 s.
-That is well over the 30 minutes aimed at. By bench, from the run folders' file times, the longest runs
-a corner were `selftest` 29.8 minutes, `model` 25.1 (it simulates its own transistor eye), `eye` 23.2
-(and ff_hot stopped at its 30-minute limit), `nic` 19.0, `adapt_model` 9.8 and `flow` 9.4. The 30
-mismatch samples of `adapt_offset` took 18 CPU minutes and the 150 of `offset` 33. At every corner,
-in a later fresh-clone run (commit aeaaa42), `adapt_offset`'s 150 samples took 108 CPU minutes, and
-three ss_cold samples found no operating point, so the row runs at tt only (`signoff/pending`). The adaptive loop's
-blocks make every transient of the channel about 1.6 times slower (8 ns of the eye at tt: 93 s without
-them, 145 s with them), and the selftest and ff_hot runs were slowest while the comparator rested in
-evaluation. Powering the loop's blocks down while ADAPT_EN is low would return the channel's transients
-to their former speed.
+The fresh-clone `.ci/run` with an empty HOME on 8 cores took 44 minutes (2636 s). The spec check of
+`signoff/schooner_rx.toml` took 1983 s, its faults 87 s, `signoff/low_supply.toml` 536 s and
+`signoff/equalizer.toml` about 25 s. That is over the 30 minutes aimed at. By bench, from the run
+folders' file times, the longest runs a corner were `selftest` 21 to 25 minutes, `eye` 20 to 22
+(9 at the two crossings), and `model` 10 to 11.5 (it simulates its own transistor eye). At every
+corner, in an earlier fresh-clone run (commit aeaaa42), `adapt_offset`'s 150 samples took 108 CPU
+minutes, and three ss_cold samples found no operating point, so the row runs at tt only
+(`signoff/pending`). The adaptive loop's blocks make every transient of the channel about 1.6 times
+slower (8 ns of the eye at tt: 93 s without them, 145 s with them). Powering the loop's blocks down
+while ADAPT_EN is low would return the channel's transients to their former speed.
 
 ## Channel model
 
@@ -163,16 +181,15 @@ poles and static limiting curve, the offset loop's two-pole response in stage 1,
 input-referred `.noise` density. The
 `model` bench also simulates the transistors' PRBS7 eye at the same corner, bits and default code, and
 prints the difference of the two vertical openings (`model_agreement`, at most 15 %). The table is from
-the `model` bench of the whole run above, and ff_hot from `signoff sim` of `model` at ff_hot on commit
-8faf324, after the comparator change.
+the `model` bench of the whole run above.
 
 | corner | model eye (mV) | transistor eye (mV) | difference (%) | worst fit, 1 MHz to 5 GHz (dB) |
 |---|---|---|---|---|
-| tt | 331.4 | 326.3 | 1.58 | 0.48 |
-| ss_hot | 275.9 | 273.6 | 0.86 | 0.47 |
-| ss_cold | 347.2 | 344.8 | 0.70 | 0.65 |
-| ff_hot | 295.5 | 288.3 | 2.49 | 0.42 |
-| ff_cold | 434.1 | 425.5 | 2.02 | 0.64 |
+| tt | 410.9 | 403.3 | 1.88 | 0.47 |
+| ss_hot | 290.5 | 287.5 | 1.04 | 0.47 |
+| ss_cold | 322.7 | 320.7 | 0.61 | 0.65 |
+| ff_hot | 407.0 | 397.8 | 2.30 | 0.42 |
+| ff_cold | 627.3 | 613.2 | 2.30 | 0.61 |
 
 The longer runs are not in CI. `make model-long` fits the model at each corner and runs PRBS7 over
 10160 bits and PRBS15 over 32767 bits at 40 uApp with noise drawn from the `.noise` density (fixed
@@ -214,29 +231,28 @@ photodiode, 20, 40 and 200 uApp, and the detectors' offset at plus and minus the
 
 | corner | largest distance from the best-eye code | smallest adapted eye over the best eye | code steps with no light | most TCK to ADAPT_DONE |
 |---|---|---|---|---|
-| tt | 2 | 0.999 | 0 | 484 |
+| tt | 2 | 0.998 | 0 | 471 |
 | ss_hot | 2 | 0.991 | 0 | 510 |
 | ss_cold | 2 | 0.996 | 0 | 510 |
 | ff_hot | 1 | 0.997 | 0 | 510 |
-| ff_cold | 2 | 0.994 | 0 | 510 |
+| ff_cold | 2 | 0.997 | 0 | 510 |
 
-The table is from `signoff sim signoff/schooner_rx.toml adapt_model` at each corner on commit 2b3f322,
-after the model's detector fit was mended (limits: at most 1 code, at least 0.9, 0 steps, at most
-512 TCK).
+The table is from the `adapt_model` bench of the whole run above (limits: at most 1 code, at least
+0.9, 0 steps, at most 512 TCK).
 
 - The balance is set by the preamp's output pole against the copy's edge, which now comes from an
   rppd-and-MIM pole like the preamp's, so the two track within 4 % over the corners. Within one corner
   the balance still spans 1.0 to 2.2 codes over the photodiode and light cases, while the model's eye
   is flat within 0.5 % over codes 2 to 7, so the distance row misses by one code after three recorded
-  cuts (`signoff/pending`). The adapted eye stays within 0.9 % of the best eye in every case. Several
+  cuts (`signoff/pending`). The adapted eye stays within 1 % of the best eye in every case. Several
   cases end at the decision count (510 TCK), within 2 TCK of the 512 allowed.
 - The detectors' and comparator's offset misses its 0.12 dB limit by about two orders of magnitude
   after three recorded cuts, because the detector pair's offset is 80 times the 46 uV that the limit
   allows. Only cancellation would reach it (design notes). The model's cases apply the row's limit,
   not the measured offset, so they show the loop as it would be with the offset row met.
 - With no light the light check ends the loop with the code held, for either sign of the offsets.
-- The loop's blocks put 4.7 fF a side on the limiter input and 2.5 to 2.9 fF a side on OUTP/OUTN, and
-  the channel's bandwidth at ss_hot went from 1.802 to 1.789 GHz.
+- The loop's blocks put 4.7 fF a side on the limiter input and 2.5 to 2.9 fF a side on OUTP/OUTN,
+  which cost 13 MHz of the channel's bandwidth at ss_hot when they were added.
 - `make adapt-run` runs the loop on transistors at tt with the logic in d_cosim, from code 6 at
   40 uApp. On the blocks of commit 434de75 it stepped 6, 5, 4, 3 and held, with ADAPT_DONE after
   328 TCK, where the model for the same case ends at code 4 after 406 TCK. The run took 2 hours
@@ -277,8 +293,8 @@ check. Each must turn a passing item into a failing one. The figures in the last
 
 | fault | slip | caught by |
 |---|---|---|
-| `tia_load_bend` | both TIA loads given one bend with the unbent length, so each load doubles | `bandwidth` (1.11 to 1.42 GHz at every corner) |
-| `offset_loop_sign` | the offset loop's first gain pair takes the opposite filter nodes, so the loop feeds back with the wrong sign | `offset_loop_margin` (no unity crossing at ss_hot, -99 to -110 degrees at the other corners) |
+| `tia_load_bend` | both TIA loads given one bend with the unbent length, so each load doubles | `bandwidth` (1.11 to 1.39 GHz at every corner) |
+| `offset_loop_sign` | the offset loop's first gain pair takes the opposite filter nodes, so the loop feeds back with the wrong sign | `offset_loop_margin` (no unity crossing at tt, ss_hot, ss_cold and ff_hot, -115 degrees at ff_cold) |
 | `nic_drains_swapped` | the NIC row drawn with the input pair's drain straps, so both NIC devices are diode loads | `lvs` of `signoff/equalizer.toml` |
 | `tone_divider_bit` | the tone taken from the divider's bit 2, so SWA and SWB switch at TCK/8 | `logic_bench` (32 failed checks on the grown logic) |
 | `comparator_bands_swapped` | the input detector's high and low bands wired crosswise at the comparator's band select | `adapt_comparator_select` (8 of 8 comparisons wrong at tt) |
@@ -310,7 +326,8 @@ make test                   # unit tests of the model, the eye measurement, the 
 ```
 
 `signoff run signoff/schooner_rx.toml` runs every bench at every corner and holds each figure to the
-specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on
+specification, and `signoff run signoff/low_supply.toml` holds the eye, the transimpedance, the
+bandwidth and the noise at tt and ff at 1.08 V and 85 C. CI runs both and `signoff/equalizer.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on
 the list in `signoff/pending`, which CI prints. The locked transimpedance row names its three records of
 attempts in `doc/attempts/`, and the row is judged, printed and pending. `make signoff` runs the channel's
 configuration, and `make layout` draws the equalizer core first. `make crossed` runs each block's shortest
