@@ -1076,7 +1076,7 @@ same.
      - 0.406, 39.2
 
 * The offset loop (72.6 to 85.2 degrees, low corner 247 to 367 kHz), the TIA's common-mode loop (91 to
-  103 degrees), the bias loop (68 to 77 degrees) and start-up (ratio 0.989 to 0.996) hold at every
+  104 degrees), the bias loop (68 to 77 degrees) and start-up (ratio 0.989 to 0.996) hold at every
   crossed corner, and the NIC has no right-half-plane pole at any code.
 * The NIC cancels 48.1 % at ff, 85 C and 1.08 V with the passives at bcs, below the 50 % of
   ``nic_cancellation``. The NIC pair is 52 um for its tail's headroom at the slow corner, and its own
