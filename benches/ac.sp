@@ -15,6 +15,8 @@ let code_applied = (v(xrx.code0_b) gt half) + 2*(v(xrx.code1_b) gt half) + 4*(v(
 let supply_v = v(vdd)
 echo "code_applied = $&code_applied"
 echo "supply_v = $&supply_v"
+let light_ua = 1e6 * @iin[current]
+echo "light_ua = $&light_ua"
 
 ac dec 100 10meg 20g
 let zt = db(v(outp) - v(outn))

@@ -16,6 +16,8 @@ let code_applied = (v(xrx.code0_b) gt half) + 2*(v(xrx.code1_b) gt half) + 4*(v(
 let supply_v = v(vdd)
 echo "code_applied = $&code_applied"
 echo "supply_v = $&supply_v"
+let light_ua = 1e6 * @iin[current]
+echo "light_ua = $&light_ua"
 
 * The sweep runs past 1.9 GHz, so that the post's integral can end exactly at the band's edge.
 noise v(outp,outn) iin dec 50 1meg 2g
