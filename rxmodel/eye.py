@@ -14,6 +14,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from rxmodel import spice
 from rxmodel.prbs import prbs7
 
 
@@ -106,11 +107,7 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=8)
     args = parser.parse_args(argv)
 
-    path = args.waveform
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.error("no waveform given and SIGNOFF_DIR is not set")
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "eye.txt")
+    path = spice.run_file(parser, args.waveform, "eye.txt")
     try:
         time, value = read_waveform(path)
         eye = measure(time, value, prbs7(args.bits), args.bit_time, skip=args.skip)

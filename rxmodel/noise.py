@@ -1,11 +1,12 @@
 """Noise drawn from a spectral density, band noise of a .noise run, and bit error rates through the Gaussian Q function."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 from scipy import special
+
+from rxmodel import spice
 
 BAND = (1e6, 1.9e9)  # input noise band of the specification, Hz
 
@@ -111,8 +112,9 @@ def band_rms(frequency, density, low, high):
     """Root of the integral of density^2 from `low` to `high`.
 
     Between points the power density is taken as a power law (a straight line in log-log), which is
-    exact for one pole's roll-off and for flat or 1/f stretches. The band's edges are interpolated the
-    same way, so the points need not fall on them, but they must cover the band.
+    exact for flat, 1/f and other power-law stretches and within 0.1 % for one pole's roll-off at 50
+    points a decade. The band's edges are interpolated the same way, so the points need not fall on
+    them, but they must cover the band.
     """
     frequency, density = checked(frequency, density, positive=True)
     if not 0 < low < high:
@@ -141,17 +143,11 @@ def band_rms(frequency, density, low, high):
 
 def main(argv=None):
     """Print the input- and output-referred noise of a .noise table over the specified band."""
-    from rxmodel import spice
-
     parser = argparse.ArgumentParser(description="band noise of a wrdata table of .noise densities")
     parser.add_argument("table", nargs="?", help="default: $SIGNOFF_DIR/noise.txt")
     args = parser.parse_args(argv)
 
-    path = args.table
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.error("no table given and SIGNOFF_DIR is not set")
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "noise.txt")
+    path = spice.run_file(parser, args.table, "noise.txt")
     try:
         frequency, columns = spice.read_table(path, ["inoise_spectrum", "onoise_spectrum"])
         input_rms = band_rms(frequency, np.real(columns["inoise_spectrum"]), *BAND)

@@ -36,6 +36,15 @@ def expand(path, seen=()):
     return lines
 
 
+def run_file(parser, given, name):
+    """The file that a post reads: `given`, or `name` in the run folder that signoff sets in $SIGNOFF_DIR."""
+    if given is not None:
+        return given
+    if "SIGNOFF_DIR" not in os.environ:
+        parser.error(f"no file given, and SIGNOFF_DIR is not set to find {name}")
+    return os.path.join(os.environ["SIGNOFF_DIR"], name)
+
+
 def corner_files():
     """Header and cell netlist that signoff wrote for this corner."""
     files = []

@@ -94,3 +94,14 @@ def test_main_fails_on_a_missing_or_garbled_table(tmp_path):
     frequency = 1e6 * 10 ** (np.arange(0, 160) / 50)
     write_table(short, frequency, one_pole(frequency), one_pole(frequency))
     assert noise.main([str(short)]) == 2
+
+
+def test_main_reads_the_run_folder_or_refuses(tmp_path, monkeypatch, capsys):
+    frequency = 1e6 * 10 ** (np.arange(0, 166) / 50)
+    write_table(tmp_path / "noise.txt", frequency, one_pole(frequency), one_pole(frequency))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main([]) == 0
+    assert "in_rms_ua = " in capsys.readouterr().out
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(SystemExit):
+        noise.main([])
