@@ -103,7 +103,8 @@ Normal operation
 The host sets CFG_CODE, which reaches the equalizer unchanged while TEST_EN is low. Code 5 is the
 default, chosen for the bandwidth at the slow, hot corner. The limiter output rests at 0.82 V at
 ss_hot and 0.75 to 0.78 V at tt and ff at 1.08 V and 85 C, because the limiter's tails rise where the
-thresholds are low, and at 0.89 V at tt and ff_hot (``limiter_stage``). Once limited it swings about
+thresholds are low, and at 0.89 V at tt and ff_hot (``limiter_stage``, at the two crossings by
+``signoff sim`` on commit 8d699da). Once limited it swings about
 0.5 V a side at ss_hot and 0.9 V at ff_hot (stage 3's tail current in ``limiter_stage`` times its
 load), and the latch's tail stays within 0.365 to 0.509 mA (``latch_tail``). The differential eye
 at 40 uApp is 254 to 613 mV over the five corners and the two crossings at 1.08 V and 85 C (tables

@@ -44,7 +44,8 @@ The bias reference holds each block's load drop (I x R_rppd) flat over process a
 LVS, and the channel simulates its extracted netlist. The other blocks, the adaptive loop's among them,
 are simulated from their schematics with estimated wire loads. RST_N must be asserted at power-up, because the sequencer's
 registers and the code multiplexer are otherwise unknown. The limiter output rests at 0.82 V at ss_hot
-and 0.89 V at tt, and swings about 0.5 V a side when limited at ss_hot, into a CML latch with a
+and 0.89 V at tt (`limiter_stage` in the run under Results), and swings about 0.5 V a side when
+limited at ss_hot, into a CML latch with a
 current-source tail. The limiter's mirror takes about a third of its current through a resistor and an
 nMOS diode from VDD, so its tails rise where low thresholds leave headroom (tt and ff when hot, and
 1.32 V) and hold at ss, which makes up for the TIA's lower rppd load at tt and ff.
