@@ -598,7 +598,9 @@ The eyes are from the run above. The same run's ``signoff run signoff/low_supply
 channel's rows at typical transistors and passives at 1.08 V and 85 C (``tt_hot_low``) and at fast
 transistors with the passives at bcs at 1.08 V and 85 C (``ff_hot_low``), two crossings of the
 specified range that the corners above leave out. The noise there misses by 2.8 % and stands in
-``signoff/pending``.
+``signoff/pending``. The transimpedance is least over the specified range at ss, 85 C, 1.08 V with the
+passives at bcs: 74.0 dBOhm (``signoff sim`` of ``ac`` with ``corners/crossed.toml`` on commit
+8d699da).
 
 .. list-table::
    :header-rows: 1
@@ -654,8 +656,8 @@ specified range that the corners above leave out. The noise there misses by 2.8 
      - met on the schematic (stretch)
 
 The model's long runs (``make model-long``, model with noise from ``.noise``) give a sensitivity at a
-bit error rate of 1e-12 of 14.5 uApp at tt and 17.4 uApp at ff_hot, the poorest corner, and every
-corner receives 40 uApp far below 1e-12. The full table is in the model's long-run record.
+bit error rate of 1e-12 of 14.5 uApp at tt and 17.4 uApp at ff_hot, the poorest of the five corners
+run, and each of them receives 40 uApp far below 1e-12. The full table is in the model's long-run record.
 
 Curves
 ------
@@ -682,7 +684,7 @@ Curves
 
 .. figure:: model_bathtub_ff_hot.png
 
-   Bathtub at ff_hot, the corner with the poorest sensitivity (same target).
+   Bathtub at ff_hot, the poorest of the five corners run (same target).
 
 Test mode
 ---------
@@ -694,7 +696,9 @@ the test moves no mean current through the coupling or the loop. With the tone o
 together at TCK/16 (8 TCK on, 8 off) and give 40 uApp about the same mean. STROBE is a one-TCK pulse
 that rises on the edge that ends each step, where the tester reads DET. DONE rises one TCK after the
 sixteenth strobe and stays high until TEST_EN falls. Dropping TEST_EN returns the code to CFG_CODE and
-restarts the next run from step 0.
+restarts the next run from step 0. DET ripples with the tone, so its value at STROBE depends on the
+number of TCK from RST_N's release to TEST_EN's rise; the detector_step figures are for 3 TCK, the
+spacing of the ``selftest`` bench.
 
 The tone at TCK/16 lies far below every equalizer zero and is limited, so DET does not show a code's
 boost. Each code is screened for oscillation (DET must stay low with the tone off, which is the NIC's

@@ -463,7 +463,8 @@ record of the third round of attempts (``doc/attempts/transimpedance_third_round
        about 21.7 dB for three equal stages at 2.0 GHz.
      - serious
      - The row is marked out of reach in the locked limits with the records of the attempts. It is run
-       and printed, and its best figure stands in ``signoff/pending`` (77.3 dBOhm at ss_hot).
+       and printed, and its best and least figures stand in ``signoff/pending`` (77.8 dBOhm at ss_hot,
+       74.0 at ss, 85 C, 1.08 V with the passives at bcs).
      - ``ac`` at every corner in the whole run.
    * - C2
      - The eye needs about 76.5 dBOhm, not 80, because it runs at 0.94 to 0.96 of 40 uA times the

@@ -118,7 +118,8 @@ own. The spec check ended SIGNOFF OPEN, with every failure on the list in `signo
   1.785 GHz at ss_hot with the adaptive loop's loads.
 - The transimpedance is out of reach for the specified blocks and is marked so in the locked limits,
   with the three records of attempts in `doc/attempts/`. Its best figure is 77.8 dBOhm at ss_hot, and
-  it meets 80 dBOhm at tt, ff_hot and ff_cold.
+  74.0 at ss, 85 C, 1.08 V with the passives at bcs, its least over the specified range (`signoff sim`
+  of `ac` with `corners/crossed.toml` on commit 8d699da). It meets 80 dBOhm at tt, ff_hot and ff_cold.
 - The noise is the input-referred density integrated from 1 MHz to exactly 1.9 GHz by the `noise`
   bench's post (`rxmodel/noise.py`).
 - The power at tt (11.16 mW) includes the adaptive loop's blocks, which draw 1.75 mW (`adapt_power`).
@@ -207,7 +208,7 @@ holds it in full with the worst fit and the output noise.
 | ff_hot | 295 / 241 | 268 / 222 | 281 | 17.4 |
 | ff_cold | 435 / 374 | 395 / 349 | 300 | 14.2 |
 
-- Every corner receives 40 uApp far below 1e-12, and the sensitivity at 1e-12 is 17.4 uApp or better.
+- Each of the five corners receives 40 uApp far below 1e-12, and the sensitivity at 1e-12 is 17.4 uApp or better.
 - The eyes with noise are the inner opening over every bit of the run, so they are lower than the
   two-period eyes of the table above. At ss_hot and ff_hot they fall below the specification's
   250 mV (235 and 241 mV with PRBS7), which the row `eye_height` holds against the transistors' clean
