@@ -45,6 +45,7 @@ xbuf_code2 code2 code2_in vdd 0 sg13g2_buf_1
 xeq vdd 0 inp inn outp outn ib_eq code0 code1 code2 equalizer
 
 * LIMITER STAGE 1 AS THE LOAD
+* Its mirror and stage 1 keep the sizes of circuits/limiter.sp (tests/test_replica.py).
 xmb ib_la ib_la 0 0 sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 xrsup vdd supply_branch 0 rppd w=0.5u l=34u
 xmsup supply_branch supply_branch ib_la 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -7,7 +7,7 @@
 * and ff.
 XMB IB IB VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ 4 um fingers, as in every tail
 XRSUP VDD supply_branch VSS rppd w=0.5u l=34u  $ 17.5 kohm, 11 uA at ss_hot
-XMSUP supply_branch supply_branch IB VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSUP supply_branch supply_branch IB VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ second Vgs, long for a threshold that tracks XMB's
 
 * STAGE 1
 * The loads also carry the offset loop's 60 uA, so 556 ohm drops 0.253 V, close to stage 2.

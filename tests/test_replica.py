@@ -1,5 +1,6 @@
-"""The equalizer benches measure the drawn core through replicas, so each replica must keep the size
-of the schematic device that it stands for."""
+"""The equalizer benches measure the drawn core through replicas, and the boost bench loads the
+equalizer with a copy of the limiter's mirror and first stage, so each copy must keep the size of the
+schematic device that it stands for."""
 
 import re
 from pathlib import Path
@@ -28,6 +29,9 @@ STANDS_FOR = {
     "xbarernic": "xrnic",
 }
 
+# limiter's mirror and stage 1 in benches/boost.sp -> the same instance in circuits/limiter.sp
+LIMITER_LOAD = ["xmb", "xrsup", "xmsup", "xr1p", "xr1n", "xm1p", "xm1n", "xm1t"]
+
 
 def sizes(path):
     """Device model and w, l, ng of every instance line, by instance name."""
@@ -51,6 +55,23 @@ def test_every_replica_keeps_its_device_size():
     for name, source in STANDS_FOR.items():
         assert replica[name][0] and replica[name][1], f"{name} has no model or width"
         assert replica[name] == schematic[source], f"{name} differs from {source}"
+
+
+def test_the_boost_bench_keeps_the_limiter_stage_that_loads_it():
+    copy = sizes(ROOT / "benches/boost.sp")
+    schematic = sizes(ROOT / "circuits/limiter.sp")
+    for name in LIMITER_LOAD:
+        assert name in copy and name in schematic, f"{name} is missing from boost.sp or limiter.sp"
+        assert copy[name][0] and copy[name][1], f"{name} has no model or width"
+        assert copy[name] == schematic[name], f"{name} in boost.sp differs from limiter.sp"
+
+
+def test_a_changed_limiter_supply_branch_is_caught(tmp_path):
+    text = (ROOT / "circuits/limiter.sp").read_text()
+    changed = tmp_path / "limiter.sp"
+    changed.write_text(re.sub(r"(XRSUP .*?) l=(\S+)", r"\1 l=17u", text, count=1))
+    copy = sizes(ROOT / "benches/boost.sp")
+    assert copy["xrsup"] != sizes(changed)["xrsup"]
 
 
 def test_a_changed_schematic_size_is_caught(tmp_path):
