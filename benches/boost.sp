@@ -56,8 +56,10 @@ xm1n fbp outn tail1 0 sg13_lv_nmos w=30u l=0.13u ng=6 as=7.95p ad=5.7p ps=48.0u 
 xm1t tail1 ib_la 0 0 sg13_lv_nmos w=316u l=0.5u ng=79 as=60.64p ad=60.64p ps=350.32u pd=350.32u
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(ib_eq)
+save v(inp) v(inn) v(outp) v(outn) v(ib_eq) v(vdd) v(code0) v(code1) v(code2)
 op
+let supply_v = v(vdd)
+echo "supply_v = $&supply_v"
 let in_cm = (v(inp) + v(inn)) / 2
 let out_cm = (v(outp) + v(outn)) / 2
 let ib_v = v(ib_eq)
@@ -68,6 +70,11 @@ echo "ib_v = $&ib_v"
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
+  * code at the equalizer's pins, from the operating point of this code
+  op
+  let half = v(vdd) / 2
+  let code_applied = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half)
+  echo "code{$c}_applied = $&code_applied"
   ac dec 50 1e6 5e9
   let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
   meas ac gain_low find gain at=1e6
