@@ -13,12 +13,21 @@ xreplica xrx.eq_p xrx.eq_n xrx.tia_p xrx.xeq.sp xrx.xeq.np xrx.xeq.nn xrx.ib_eq 
 .control
 * BODY AND OUTPUT CONDUCTANCE OF THE PAIR
 op
+let supply_v = v(vdd)
+echo "supply_v = $&supply_v"
+let light_ua = 1e6 * @iin[current]
+echo "light_ua = $&light_ua"
 let feed = 1 + (@n.xreplica.xpair.nsg13_lv_nmos[gmb] + @n.xreplica.xpair.nsg13_lv_nmos[gds])/@n.xreplica.xpair.nsg13_lv_nmos[gm]
 set feed = "$&feed"
 
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
+  * code at the equalizer's pins, from the operating point of this code
+  op
+  let half = v(vdd) / 2
+  let code_applied = (v(xrx.code0_b) gt half) + 2*(v(xrx.code1_b) gt half) + 4*(v(xrx.code2_b) gt half)
+  echo "code{$c}_applied = $&code_applied"
   ac dec 50 1e6 5e9
   let gain = db((v(xrx.eq_p) - v(xrx.eq_n))/(v(xrx.tia_p) - v(xrx.tia_n)))
   meas ac gain_low find gain at=1e6

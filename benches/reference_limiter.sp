@@ -61,6 +61,7 @@ cdet_n outn 0 15f
 
 .control
 save v(outp) v(outn) v(vdd) v(inp) v(inn) i(vrl) i(vcin_p)
++ v(sw0_b) v(sw1_b) v(sw2_b) v(sw3_b) v(sw4_b) v(sw5_b) v(sw6_b) v(sw7_b) v(sw8_b) v(sw9_b)
 + @n.xrl.xm1t.nsg13_lv_nmos[vds] @n.xrl.xm1t.nsg13_lv_nmos[vdss]
 + @n.xrl.xm2t.nsg13_lv_nmos[vds] @n.xrl.xm2t.nsg13_lv_nmos[vdss]
 + @n.xrl.xm3t.nsg13_lv_nmos[vds] @n.xrl.xm3t.nsg13_lv_nmos[vdss]
@@ -163,6 +164,14 @@ foreach w 32 64 128 256 512
   meas tran sw_min min v(outp) from=1.6n to=6.4n
   let sw_mv = 1e3 * (sw_max - sw_min)
   echo "swing_w{$w}_mv = $&sw_mv"
+  * word at the DAC's pins, from the last point of this run
+  let last = length(v(outp)) - 1
+  let half = v(vdd)[last] / 2
+  let word_applied = (v(sw0_b)[last] gt half) + 2*(v(sw1_b)[last] gt half) + 4*(v(sw2_b)[last] gt half)
+  + + 8*(v(sw3_b)[last] gt half) + 16*(v(sw4_b)[last] gt half) + 32*(v(sw5_b)[last] gt half)
+  + + 64*(v(sw6_b)[last] gt half) + 128*(v(sw7_b)[last] gt half) + 256*(v(sw8_b)[last] gt half)
+  + + 512*(v(sw9_b)[last] gt half)
+  echo "word_w{$w}_applied = $&word_applied"
   if $w = 256
     echo "swing_mv = $&sw_mv"
   end

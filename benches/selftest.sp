@@ -41,6 +41,9 @@ meas tran t_strobe_off when v(strobe_a)=0.6 rise=1
 meas tran t_strobe_on when v(strobe_a)=0.6 rise=2
 meas tran det_off find v(det) at=t_strobe_off
 meas tran det_on find v(det) at=t_strobe_on
+meas tran supply_mean avg v(vdd) from=0 to=5.4u
+let supply_v = supply_mean
+echo "supply_v = $&supply_v"
 let det_off_mv = det_off * 1e3
 let det_on_mv = det_on * 1e3
 let det_step_mv = (det_on - det_off) * 1e3
